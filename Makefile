@@ -1,0 +1,43 @@
+CONFIG := signoff/pukora.toml
+CORNERS := $(shell sed -n 's/^name = "\([a-z][a-z]_[0-9]v[0-9]*_[0-9]*c\)"$$/\1/p' signoff/pukora.limits.toml)
+TYPICAL := tt_1v80_27c
+CORNER ?= $(TYPICAL)
+SIM := signoff sim $(CONFIG)
+
+ifeq ($(filter $(CORNER),$(CORNERS)),)
+$(error unknown corner '$(CORNER)'; the corners are: $(CORNERS))
+endif
+
+.PHONY: decks typical corners sim test unit signoff column model bist datasheet
+
+decks:
+	python3 benches/stimulus.py
+
+typical: decks
+	$(SIM) macro --corner $(CORNER)
+	$(SIM) access --corner $(CORNER)
+	$(SIM) energy --corner $(CORNER)
+
+corners: decks
+	$(foreach corner,$(filter-out $(TYPICAL),$(CORNERS)),$(SIM) macro --corner $(corner) &&) true
+	$(foreach corner,$(CORNERS),$(SIM) snm --corner $(corner) --samples 30 --at vdd=0.95 &&) true
+	$(SIM) write --corner ss_1v62_0c --samples 30
+
+# one bench at one corner: make sim BENCH=write CORNER=ss_1v62_0c
+sim: decks
+	$(SIM) $(BENCH) --corner $(CORNER)
+
+unit:
+	python3 -m pytest -q tests
+
+# the generated decks must be the ones committed
+test: unit
+	python3 benches/stimulus.py
+	git diff --exit-code -- benches
+	signoff run $(CONFIG)
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+column model bist datasheet:
+	@echo "make $@: not built yet, see signoff/pending" >&2
+	@exit 1

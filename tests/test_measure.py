@@ -1,0 +1,810 @@
+import os
+import subprocess
+import sys
+from bisect import bisect_right
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+import stimulus  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+BITS = stimulus.BITS
+WORDS = stimulus.WORDS
+PERIOD = stimulus.PERIOD_NS
+HALF = PERIOD / 2
+SUPPLY = 1.8
+SLOW_SUPPLY = 1.62
+TRIP = 0.54
+RAMP_NS = 0.1
+DOUT_DELAY_NS = 3.0
+# the deck's clock passes a kit buffer, which puts its mid-swing crossing
+# this long after the pwl corner
+CLOCK_LAG_NS = 0.13
+
+
+# waveform building
+
+def steps(changes, start, ramp=RAMP_NS):
+    """(time, level) changes as ramps centred on their times."""
+    points = [(0.0, start)]
+    level = start
+    for time, new in sorted(changes):
+        if new != level:
+            points += [(time - ramp / 2, level), (time + ramp / 2, new)]
+            level = new
+    return points
+
+
+def sample(points, grid):
+    times = [t for t, _ in points]
+    values = []
+    for t in grid:
+        i = bisect_right(times, t)
+        if i == 0:
+            values.append(points[0][1])
+        elif i == len(points):
+            values.append(points[-1][1])
+        else:
+            (t0, v0), (t1, v1) = points[i - 1], points[i]
+            values.append(v0 + (v1 - v0) * (t - t0) / (t1 - t0))
+    return values
+
+
+def table(signals, end_ns):
+    """Signals of (ns, V) points on one shared time scale in seconds, as wrdata writes it."""
+    grid = {0.0, end_ns}
+    for points in signals.values():
+        grid.update(round(t, 9) for t, _ in points if 0.0 <= t <= end_ns)
+    grid = sorted(grid)
+    columns = {"time": [t * 1e-9 for t in grid]}
+    for name, points in signals.items():
+        columns[name] = sample(points, grid)
+    return columns
+
+
+def write_wrdata(path, columns):
+    lines = [" " + " ".join(f"{name:<14}" for name in columns)]
+    for row in zip(*columns.values()):
+        lines.append(" " + "  ".join(f"{value:.7e}" for value in row) + " ")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def clock_edge(bench, k):
+    return bench.edge(k) + CLOCK_LAG_NS
+
+
+def clock(bench, supply):
+    levels = stimulus.clock_points(bench)
+    return steps([(t + CLOCK_LAG_NS, supply * level) for t, level in levels[1:]],
+                 supply * levels[0][1])
+
+
+def sample_time(bench, index):
+    return clock_edge(bench, index + 1) - measure.SAMPLE_BEFORE_NS
+
+
+def expected_bit(word, bit):
+    return (word >> bit) & 1
+
+
+def dout_signals(bench, supply, upsets=()):
+    """dout settling DOUT_DELAY_NS after each read edge, and (read, bit, level) upsets at the sample."""
+    reads = stimulus.expected_reads(bench.cycles, bench.array)
+    signals = {}
+    for bit in range(BITS):
+        changes = [(clock_edge(bench, index) + DOUT_DELAY_NS, supply * expected_bit(word, bit))
+                   for index, word in reads]
+        for number, upset_bit, level in upsets:
+            if upset_bit == bit:
+                index, word = reads[number]
+                middle = sample_time(bench, index)
+                changes += [(middle - 0.1, level), (middle + 0.1, supply * expected_bit(word, bit))]
+        signals[f"v(dout{bit})"] = steps(changes, 0.0)
+    return signals
+
+
+def readback_table(name, upsets=(), end_ns=None):
+    bench = stimulus.benches()[name]
+    signals = {"v(clk)": clock(bench, SUPPLY), **dout_signals(bench, SUPPLY, upsets)}
+    return table(signals, bench.stop_ns if end_ns is None else end_ns)
+
+
+def trip_signals(supply):
+    crossing = 150.0 * (1 - TRIP / supply)
+    return {"v(trip_rbl)": [(0.0, supply), (150.0, 0.0)],
+            "v(trip_sout)": steps([(crossing, supply)], 0.0)}
+
+
+def discharge(supply, through, recharge):
+    """One RBL pulse: a 1 ns fall that passes TRIP at `through`, then precharge."""
+    start = through - (supply - TRIP) / supply
+    return [(start, supply), (start + 1.0, 0.0), (recharge, 0.0), (recharge + 0.2, supply)]
+
+
+# access bench: reads alternate 0x0000 (bitlines stay high) and 0xFFFF (all discharge)
+
+def access_table(dout_delays, bounce=None, stuck=None):
+    bench = stimulus.benches()["access"]
+    supply = SLOW_SUPPLY
+    reads = stimulus.expected_reads(bench.cycles, bench.array)
+    rd_en, sae = [], []
+    rwl = {stimulus.ZERO_WORD: [], stimulus.ONES_WORD: []}
+    rbl = [[(0.0, supply)] for _ in range(BITS)]
+    sout = [[] for _ in range(BITS)]
+    dout = [[] for _ in range(BITS)]
+    for number, (index, word) in enumerate(reads):
+        edge = clock_edge(bench, index)
+        late = 0.01 * number
+        rd_en += [(edge + 0.4 + late, supply), (edge + HALF + 0.3, 0.0)]
+        rwl[bench.cycles[index].addr] += [(edge + 0.9 + late, supply), (edge + HALF + 0.4, 0.0)]
+        sae += [(edge + 4.6 + late, supply), (edge + HALF + 0.5, 0.0)]
+        for bit in range(BITS):
+            slow = 0.3 if bit == 9 else 0.0
+            if word:
+                rbl[bit] += discharge(supply, edge + 2.0 + late + slow, edge + HALF + 1.0)
+                sout[bit] += [(edge + 2.4 + late + slow, supply), (edge + HALF + 1.5, 0.0)]
+            if stuck and number >= stuck[0] and bit == stuck[1]:
+                continue
+            new = supply * expected_bit(word, bit)
+            settle = edge + dout_delays[number] + (0.25 if bit == 6 else 0.0)
+            if bounce == number and bit == 3:
+                old = supply - new
+                dout[bit] += [(settle - 2.0, new), (settle - 1.5, old)]
+                settle += 0.4
+            dout[bit].append((settle, new))
+
+    signals = {"v(clk)": clock(bench, supply), "v(xdut.rd_en)": steps(rd_en, 0.0),
+               "v(xdut.xctl.sae)": steps(sae, 0.0)}
+    signals.update({f"v(xdut.rwl{word})": steps(changes, 0.0) for word, changes in rwl.items()})
+    for bit in range(BITS):
+        signals[f"v(xdut.xcol{bit}.rbl)"] = rbl[bit]
+        signals[f"v(xdut.sout{bit})"] = steps(sout[bit], 0.0)
+    for bit in range(BITS):
+        signals[f"v(dout{bit})"] = steps(dout[bit], supply)
+    signals.update(trip_signals(supply))
+    return table(signals, bench.stop_ns)
+
+
+def access_path(number):
+    late = 0.01 * number
+    return {"t_rd_en_ns": 0.4 + late, "t_rwl_ns": 0.9 + late, "t_sae_ns": 4.6 + late,
+            "t_rbl_trip_ns": 2.3 + late, "t_sout_ns": 2.7 + late}
+
+
+# timing bench: W5, W10, R5, R10, W10, R10
+
+WORDLINE_FALL_NS = 2.0
+WORDLINE_OFF_NS = 9.0
+
+
+def timing_table(wl_margins, rbl_ends, supply=SUPPLY, vddp=None):
+    bench = stimulus.benches()["timing"]
+    high = supply if vddp is None else vddp
+    wordlines = {f"v(xdut.{kind}{word})": [(0.0, 0.0)]
+                 for kind in ("rwl", "wwl") for word in (stimulus.ZERO_WORD, stimulus.ONES_WORD)}
+    clkd, sae = [], []
+    rbl = [[(0.0, supply)] for _ in range(BITS)]
+    for k, cycle in enumerate(bench.cycles):
+        edge = clock_edge(bench, k)
+        off = edge + WORDLINE_OFF_NS
+        name = f"v(xdut.{'wwl' if cycle.op == 'write' else 'rwl'}{cycle.addr})"
+        # falls linearly, passing 10 % of its high level at `off`
+        wordlines[name] += [(edge + 0.85, 0.0), (edge + 0.95, high),
+                            (off - 0.9 * WORDLINE_FALL_NS, high), (off + 0.1 * WORDLINE_FALL_NS, 0.0)]
+        clkd += [(edge + 0.3, supply), (off + wl_margins[k], 0.0)]
+        if cycle.op == "read":
+            sae += [(edge + 4.6, supply), (edge + HALF + 0.5, 0.0)]
+        if k in rbl_ends:
+            for bit in range(BITS):
+                through = edge + rbl_ends[k] - (0.0 if bit == 9 else 0.3)
+                rbl[bit] += discharge(supply, through, edge + HALF + 1.0)
+
+    signals = {"v(clk)": clock(bench, supply), "v(xdut.vddp)": [(0.0, high)],
+               "v(xdut.xctl.clkd)": steps(clkd, 0.0), "v(xdut.xctl.sae)": steps(sae, 0.0)}
+    signals.update(wordlines)
+    signals.update({f"v(xdut.xcol{bit}.rbl)": rbl[bit] for bit in range(BITS)})
+    signals.update(trip_signals(supply))
+    return table(signals, bench.stop_ns)
+
+
+# wake bench
+
+def wake_table(upsets=(), end_ns=None, vddp_top=SUPPLY):
+    bench = stimulus.benches()["wake"]
+    signals = {"v(clk)": clock(bench, SUPPLY),
+               "v(sleep)": steps([(5.0, 0.0)], SUPPLY),
+               "v(xdut.vddp)": [(0.0, 0.0), (10.0, 0.0), (50.0, vddp_top)]}
+    for word in range(WORDS):
+        signals[f"v(xdut.rwl{word})"] = [(0.0, 0.0)]
+        signals[f"v(xdut.wwl{word})"] = [(0.0, 0.0)]
+    # full swing before the fall of sleep and after the first access, both outside the window
+    signals["v(xdut.rwl0)"] = [(0.0, 0.0), (1.5, 0.0), (2.0, SUPPLY), (2.5, 0.0)]
+    signals["v(xdut.wwl3)"] = [(0.0, 0.0), (29.5, 0.0), (30.0, 0.15), (30.5, 0.0)]
+    signals["v(xdut.rwl7)"] = [(0.0, 0.0), (39.5, 0.0), (40.0, 0.12), (40.5, 0.0)]
+    for index, cycle in enumerate(bench.cycles):
+        edge = clock_edge(bench, index)
+        signals[f"v(xdut.rwl{cycle.addr})"] += [(edge + 0.85, 0.0), (edge + 0.95, SUPPLY),
+                                                 (edge + 12.0, SUPPLY), (edge + 12.1, 0.0)]
+    signals.update(dout_signals(bench, SUPPLY, upsets))
+    return table(signals, bench.stop_ns + 2.0 if end_ns is None else end_ns)
+
+
+# supply currents
+
+def energy_table(read_current, retention_current):
+    bench = stimulus.benches()["energy"]
+    start, stop = bench.edge(1), bench.edge(4)
+    # ramps and spikes outside the three measured reads must not count
+    vdd = [(0.0, 0.0), (bench.edge(0) + 1.0, 0.0), (bench.edge(0) + 1.5, -5e-3),
+           (bench.edge(0) + 2.0, 0.0), (start - 0.2, 0.0), (start, -read_current),
+           (stop, -read_current), (stop + 0.2, 0.0), (stop + 0.4, -5e-3), (stop + 0.6, 0.0)]
+    signals = {"v(clk)": clock(bench, SUPPLY), "i(vdd)": vdd,
+               "i(vret)": [(0.0, -retention_current)]}
+    return table(signals, bench.stop_ns)
+
+
+STANDBY_SPIKE_C = 0.5 * 2e-9 * 2e-6
+
+
+def standby_table(clock_until=None):
+    bench = stimulus.benches()["standby"]
+    levels = stimulus.clock_points(bench)
+    if clock_until is not None:
+        levels = [point for point in levels if point[0] < clock_until]
+    rises = [t + CLOCK_LAG_NS for t, level in levels[1:] if level == 1]
+    clk = steps([(t + CLOCK_LAG_NS, SUPPLY * level) for t, level in levels[1:]], SUPPLY * levels[0][1])
+    vdd = [(0.0, -30e-9)]
+    for rise in rises:
+        vdd += [(rise + 0.5, -30e-9), (rise + 1.5, -30e-9 - 2e-6), (rise + 2.5, -30e-9)]
+    # a large event in the first half, which the last 200 ns leave out
+    vdd = sorted(vdd + [(500.0, -30e-9), (500.1, -1e-3), (500.2, -30e-9)])
+    signals = {"v(clk)": clk, "i(vdd)": vdd, "i(vret)": [(0.0, -20e-9)]}
+    return table(signals, bench.stop_ns)
+
+
+# cell benches
+
+def inverter(threshold, supply):
+    """Ideal step: output high below threshold, low above it."""
+    return [0.0, threshold, threshold, supply], [supply, supply, 0.0, 0.0]
+
+
+def write_table(write_times, supply=SLOW_SUPPLY, flip=(True, True)):
+    """Two writes, wwl at 50 % at 4 ns and 13 ns, each rising node at 90 % write_times later."""
+    def rising(at, kick):
+        # a 1 ns ramp that passes 90 % at `at`, then a dip to 85 % as wwl falls
+        return [(at - 0.9, 0.0), (at + 0.1, supply),
+                (kick, supply), (kick + 0.2, 0.85 * supply), (kick + 0.6, supply)]
+
+    nodes = {"low": [(0.0, 0.0)], "high": [(0.0, supply)]}
+    low, high = "low", "high"
+    for edge, write_time, flipped in zip((4.0, 13.0), write_times, flip):
+        if flipped:
+            nodes[low] += rising(edge + write_time, edge + 5.0)
+            nodes[high] += [(edge + write_time - 0.4, supply), (edge + write_time, 0.0)]
+            low, high = high, low
+    signals = {"v(wwl0)": steps([(4.0, supply), (9.0, 0.0), (13.0, supply), (18.0, 0.0)], 0.0),
+               "v(x1.xcell0.q)": nodes["low"], "v(x1.xcell0.qb)": nodes["high"]}
+    return table(signals, 22.0)
+
+
+def hold_table(dips, supply=1.98, rwl_fall=27.0):
+    rbl = [(0.0, supply), (0.3, supply), (0.5, 0.1), (0.7, supply)]
+    for time, low in dips:
+        rbl += [(time - 0.5, 1.6), (time, low), (time + 0.5, 1.6)]
+    rbl += [(28.0, 1.6), (28.5, 0.3), (29.0, 1.6)]
+    rwl_changes = [(1.0, supply)] + ([(rwl_fall, 0.0)] if rwl_fall else [])
+    signals = {"v(rwl)": steps(rwl_changes, 0.0), "v(rbl)": rbl, "v(sout)": [(0.0, 0.0)]}
+    return table(signals, 30.0)
+
+
+def trip_sweep(supply=1.98, descending=False, extra_crossing=False):
+    forced = [0.0, 0.64, 0.66, supply]
+    sout = [supply, supply, 0.0, 0.0]
+    if extra_crossing:
+        forced = [0.0, 0.2, 0.3, 0.4, 0.64, 0.66, supply]
+        sout = [supply, supply, 0.0, supply, supply, 0.0, 0.0]
+    if descending:
+        forced, sout = forced[::-1], sout[::-1]
+    return {"v-sweep": forced, "v(sout)": sout}
+
+
+# read_table
+
+def test_read_table_columns_by_name(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(" time           v(clk)         i(vdd)        \n"
+                    " 0.0000000e+00  0.0000000e+00 -1.2500000e-06 \n"
+                    " 2.0000000e-13  1.8000000e+00 -2.5000000e-06 \n"
+                    "\n")
+    columns = measure.read_table(path)
+    assert list(columns) == ["time", "v(clk)", "i(vdd)"]
+    assert columns["time"] == [0.0, 2e-13]
+    assert columns["v(clk)"] == [0.0, 1.8]
+    assert columns["i(vdd)"] == [-1.25e-6, -2.5e-6]
+    assert measure.scale(columns) is columns["time"]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "time\n0\n1\n",
+    "time v(clk)\n0 0\n1e-9 1.8x\n2e-9 1.8\n3e-9 1.8\n",
+    "time v(clk)\n0 0\n1e-9\n2e-9 1.8\n3e-9 1.8\n",
+    "time v(clk)\n0 0\n1e-9 1.8 0\n2e-9 1.8\n3e-9 1.8\n",
+    "time v(clk)\n0 0\n",
+    "time v(clk)\n0 0\n1e-9 nan\n2e-9 1.8\n",
+    "time v(clk)\n0 0\n1e-9 inf\n2e-9 1.8\n",
+], ids=["empty", "scale only", "not a number", "short row", "long row", "one row", "nan", "inf"])
+def test_read_table_garbled(tmp_path, text):
+    path = tmp_path / "run.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        measure.read_table(path)
+
+
+def test_read_table_missing(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_table(tmp_path / "absent.txt")
+
+
+def test_missing_column():
+    with pytest.raises(MeasureError):
+        measure.column({"time": [0.0, 1.0]}, "v(clk)")
+
+
+# crossings, value_at, integral
+
+def test_crossings_by_edge():
+    times, values = [0.0, 1.0, 3.0], [0.0, 1.0, 0.0]
+    assert measure.crossings(times, values, 0.25, "rise") == pytest.approx([0.25])
+    assert measure.crossings(times, values, 0.25, "fall") == pytest.approx([2.5])
+    assert measure.crossings(times, values, 0.25) == pytest.approx([0.25, 2.5])
+    assert measure.crossings(times, values, 1.5) == []
+
+
+def test_crossings_touching_the_level_count_once():
+    times, values = [0.0, 1.0, 2.0, 3.0], [0.0, 0.5, 0.5, 1.0]
+    assert measure.crossings(times, values, 0.5, "rise") == pytest.approx([1.0])
+    assert measure.crossings(times, values[::-1], 0.5, "fall") == pytest.approx([2.0])
+
+
+def test_value_at():
+    times, values = [0.0, 2.0, 4.0], [1.0, 3.0, -1.0]
+    assert measure.value_at(times, values, 0.0) == 1.0
+    assert measure.value_at(times, values, 0.5) == pytest.approx(1.5)
+    assert measure.value_at(times, values, 3.0) == pytest.approx(1.0)
+    assert measure.value_at(times, values, 4.0) == -1.0
+    for outside in (-0.1, 4.1):
+        with pytest.raises(MeasureError):
+            measure.value_at(times, values, outside)
+
+
+def test_integral_cut_at_the_window():
+    times, values = [0.0, 1.0, 2.0], [0.0, 2.0, 0.0]
+    assert measure.integral(times, values, 0.0, 2.0) == pytest.approx(2.0)
+    assert measure.integral(times, values, 0.0, 1.0) == pytest.approx(1.0)
+    assert measure.integral(times, values, 0.5, 1.5) == pytest.approx(1.5)
+    assert measure.integral(times, [-v for v in values], 0.5, 2.0) == pytest.approx(-1.75)
+
+
+@pytest.mark.parametrize("start, stop", [(-0.1, 1.0), (1.0, 2.1), (1.0, 1.0), (1.5, 0.5)])
+def test_integral_window_outside(start, stop):
+    with pytest.raises(MeasureError):
+        measure.integral([0.0, 1.0, 2.0], [0.0, 2.0, 0.0], start, stop)
+
+
+# read_words, bit_errors
+
+def test_read_words_clean():
+    bench = stimulus.benches()["macro"]
+    reads = stimulus.expected_reads(bench.cycles, bench.array)
+    words = measure.read_words(readback_table("macro"), bench, SUPPLY)
+    assert words == [[expected_bit(word, bit) for bit in range(BITS)] for _, word in reads]
+    assert words[0] == [1, 0] * 8
+    assert measure.bit_errors(readback_table("macro"), bench, SUPPLY) == 0
+
+
+@pytest.mark.parametrize("expected", [0, 1])
+@pytest.mark.parametrize("distance, errors", [(0.15, 0), (0.25, 1), (0.5, 1), (1.0, 1)],
+                         ids=["inside the level", "outside the level", "mid-supply", "flipped"])
+def test_bit_errors_one_upset(expected, distance, errors):
+    bench = stimulus.benches()["macro"]
+    number = 40
+    word = stimulus.expected_reads(bench.cycles, bench.array)[number][1]
+    bit = next(b for b in range(BITS) if expected_bit(word, b) == expected)
+    level = SUPPLY * (expected + (distance if expected == 0 else -distance))
+    columns = readback_table("macro", [(number, bit, level)])
+    assert measure.bit_errors(columns, bench, SUPPLY) == errors
+
+
+def test_read_words_mid_supply():
+    bench = stimulus.benches()["macro"]
+    columns = readback_table("macro", [(40, 9, SUPPLY / 2)])
+    words = measure.read_words(columns, bench, SUPPLY)
+    assert words[40][9] is None
+    assert sum(bit is None for word in words for bit in word) == 1
+
+
+def test_bit_errors_count_every_bit():
+    bench = stimulus.benches()["macro"]
+    upsets = [(0, 0, 0.0), (0, 15, SUPPLY), (47, 7, SUPPLY / 2)]
+    assert measure.bit_errors(readback_table("macro", upsets), bench, SUPPLY) == 3
+
+
+def test_bit_errors_missing_edge_or_column():
+    bench = stimulus.benches()["macro"]
+    clipped = readback_table("macro", end_ns=bench.edge(len(bench.cycles)) - 2.0)
+    with pytest.raises(MeasureError):
+        measure.bit_errors(clipped, bench, SUPPLY)
+    partial = readback_table("macro")
+    del partial["v(dout11)"]
+    with pytest.raises(MeasureError):
+        measure.bit_errors(partial, bench, SUPPLY)
+
+
+@pytest.mark.parametrize("name", ["retention", "wake"])
+def test_bit_errors_run_ending_at_deck_stop(name):
+    bench = stimulus.benches()[name]
+    assert measure.bit_errors(readback_table(name, end_ns=bench.stop_ns), bench, SUPPLY) == 0
+
+
+# access
+
+@pytest.mark.parametrize("dout_delays, worst", [
+    ([7.5, 5.9, 5.4, 5.5, 5.3, 5.6], 1),
+    ([7.5, 5.6, 5.3, 5.5, 5.4, 5.9], 5),
+], ids=["worst first", "worst last"])
+def test_access_worst_read(dout_delays, worst):
+    bench = stimulus.benches()["access"]
+    figures = measure.access(access_table(dout_delays), bench, SLOW_SUPPLY)
+    assert figures["access_ns"] == pytest.approx(dout_delays[worst] + 0.25, abs=1e-6)
+    assert figures["dout_edges_max"] == 1
+    for name, value in access_path(worst).items():
+        assert figures[name] == pytest.approx(value, abs=1e-6), name
+
+
+def test_access_takes_the_last_crossing():
+    bench = stimulus.benches()["access"]
+    dout_delays = [7.5, 5.4, 5.4, 5.5, 5.3, 5.6]
+    figures = measure.access(access_table(dout_delays, bounce=3), bench, SLOW_SUPPLY)
+    assert figures["access_ns"] == pytest.approx(5.5 + 0.4, abs=1e-6)
+    assert figures["dout_edges_max"] == 3
+    assert figures["t_sout_ns"] == pytest.approx(access_path(3)["t_sout_ns"], abs=1e-6)
+
+
+def test_access_bit_that_never_moves():
+    bench = stimulus.benches()["access"]
+    columns = access_table([7.5, 5.4, 5.4, 5.5, 5.3, 5.6], stuck=(3, 12))
+    with pytest.raises(MeasureError):
+        measure.access(columns, bench, SLOW_SUPPLY)
+
+
+def test_access_worst_read_without_discharge():
+    bench = stimulus.benches()["access"]
+    dout_delays = [7.5, 5.4, 5.9, 5.5, 5.3, 5.6]
+    figures = measure.access(access_table(dout_delays), bench, SLOW_SUPPLY)
+    assert figures["access_ns"] == pytest.approx(5.9 + 0.25, abs=1e-6)
+
+
+# trip_level
+
+def test_trip_level():
+    signals = trip_signals(SLOW_SUPPLY)
+    assert measure.trip_level(table(signals, 185.0), SLOW_SUPPLY) == pytest.approx(TRIP, abs=1e-9)
+
+
+@pytest.mark.parametrize("sout", [
+    [(0.0, 0.0)],
+    steps([(50.0, SLOW_SUPPLY), (60.0, 0.0), (100.0, SLOW_SUPPLY)], 0.0),
+], ids=["never rises", "rises twice"])
+def test_trip_level_needs_one_rise(sout):
+    signals = {"v(trip_rbl)": trip_signals(SLOW_SUPPLY)["v(trip_rbl)"], "v(trip_sout)": sout}
+    with pytest.raises(MeasureError):
+        measure.trip_level(table(signals, 185.0), SLOW_SUPPLY)
+
+
+# energy, standby
+
+def test_energy_per_read():
+    bench = stimulus.benches()["energy"]
+    columns = energy_table(read_current=60e-6, retention_current=2e-6)
+    # (1.8 V x 60 uA + 1.0 V x 2 uA) x 26.04 ns
+    assert measure.energy(columns, bench, SUPPLY, 1.0) == pytest.approx(2.8644, rel=1e-9)
+
+
+def test_energy_missing_current():
+    bench = stimulus.benches()["energy"]
+    columns = energy_table(60e-6, 2e-6)
+    del columns["i(vret)"]
+    with pytest.raises(MeasureError):
+        measure.energy(columns, bench, SUPPLY, 1.0)
+
+
+def test_standby_over_whole_periods():
+    expected = 30.0 + 20.0 + STANDBY_SPIKE_C / (PERIOD * 1e-9) * 1e9
+    assert measure.standby(standby_table(), SUPPLY) == pytest.approx(expected, rel=1e-9)
+
+
+def test_standby_needs_two_edges():
+    with pytest.raises(MeasureError):
+        measure.standby(standby_table(clock_until=780.0), SUPPLY)
+
+
+# wake
+
+def test_wake():
+    figures = measure.wake(wake_table(), stimulus.benches()["wake"], SUPPLY)
+    assert figures["wake_errors"] == 0
+    assert figures["wake_ns"] == pytest.approx(10.0 + 0.95 * 40.0 - 5.0, abs=1e-6)
+    assert figures["wl_wake_max_v"] == pytest.approx(0.15, abs=1e-9)
+
+
+def test_wake_counts_errors():
+    upsets = [(0, 4, 0.0 if expected_bit(stimulus.RETENTION_ARRAY[0], 4) else SUPPLY)]
+    figures = measure.wake(wake_table(upsets), stimulus.benches()["wake"], SUPPLY)
+    assert figures["wake_errors"] == 1
+
+
+def test_wake_vddp_short_of_good():
+    with pytest.raises(MeasureError):
+        measure.wake(wake_table(vddp_top=0.9 * SUPPLY), stimulus.benches()["wake"], SUPPLY)
+
+
+def test_wake_missing_wordline():
+    columns = wake_table()
+    del columns["v(xdut.wwl15)"]
+    with pytest.raises(MeasureError):
+        measure.wake(columns, stimulus.benches()["wake"], SUPPLY)
+
+
+# timing
+
+@pytest.mark.parametrize("wl_margins, rbl_ends", [
+    ([0.5, 0.9, 0.8, 1.0, 0.7, 0.95], {3: 2.3, 5: 1.9}),
+    ([0.95, 0.9, 0.8, 1.0, 0.7, 0.5], {3: 1.9, 5: 2.3}),
+], ids=["worst first", "worst last"])
+def test_timing_worst_cycle(wl_margins, rbl_ends):
+    figures = measure.timing(timing_table(wl_margins, rbl_ends), stimulus.benches()["timing"], SUPPLY)
+    assert figures["wl_off_margin_ns"] == pytest.approx(0.5, abs=1e-6)
+    # sae less the wordline rise and twice its distance to the slowest trip
+    assert figures["sense_margin_ns"] == pytest.approx(4.6 - 0.9 - 2 * (2.3 - 0.9), abs=1e-6)
+    assert figures["sense_margin_ns"] == pytest.approx(0.9, abs=1e-6)
+
+
+def test_timing_negative_margins():
+    wl_margins = [0.5, 0.9, -0.2, 1.0, 0.7, 0.95]
+    columns = timing_table(wl_margins, {3: 3.0, 5: 1.9})
+    figures = measure.timing(columns, stimulus.benches()["timing"], SUPPLY)
+    assert figures["wl_off_margin_ns"] == pytest.approx(-0.2, abs=1e-6)
+    assert figures["sense_margin_ns"] == pytest.approx(-0.5, abs=1e-6)
+
+
+def test_timing_without_discharge():
+    with pytest.raises(MeasureError):
+        measure.timing(timing_table([0.5] * 6, {}), stimulus.benches()["timing"], SUPPLY)
+
+
+def test_timing_missing_clkd():
+    columns = timing_table([0.5] * 6, {3: 2.3})
+    columns["v(xdut.xctl.clkd)"] = [SUPPLY] * len(columns["time"])
+    with pytest.raises(MeasureError):
+        measure.timing(columns, stimulus.benches()["timing"], SUPPLY)
+
+
+def test_timing_wordline_off_at_vddp():
+    wl_margins = [0.5, 0.9, 0.8, 1.0, 0.7, 0.95]
+    columns = timing_table(wl_margins, {3: 2.3, 5: 1.9}, vddp=1.5)
+    figures = measure.timing(columns, stimulus.benches()["timing"], SUPPLY)
+    assert figures["wl_off_margin_ns"] == pytest.approx(0.5, abs=1e-6)
+
+
+# butterfly_snm
+
+def test_snm_ideal_inverters():
+    forced_q, qb_response = inverter(0.475, 0.95)
+    forced_qb, q_response = inverter(0.475, 0.95)
+    snm = measure.butterfly_snm(forced_q, qb_response, forced_qb, q_response)
+    assert snm == pytest.approx(0.475, abs=1e-9)
+
+
+@pytest.mark.parametrize("q_threshold, qb_threshold", [(0.7, 0.9), (1.1, 0.9), (0.9, 0.7), (0.9, 1.1)])
+def test_snm_smaller_lobe(q_threshold, qb_threshold):
+    forced_q, qb_response = inverter(q_threshold, SUPPLY)
+    forced_qb, q_response = inverter(qb_threshold, SUPPLY)
+    snm = measure.butterfly_snm(forced_q, qb_response, forced_qb, q_response)
+    assert snm == pytest.approx(0.7, abs=1e-9)
+
+
+def test_snm_square_lobe_off_the_grid():
+    forced_q, qb_response = inverter(0.8, SUPPLY)
+    forced_qb, q_response = inverter(1.0, SUPPLY)
+    # both lobes are squares, so the largest one touches at a single point the
+    # function's 2000-step walk along the diagonal need not land on
+    snm = measure.butterfly_snm(forced_q, qb_response, forced_qb, q_response)
+    assert snm == pytest.approx(0.8, abs=2e-3)
+
+
+def test_snm_sweep_direction():
+    forced_q, qb_response = inverter(0.7, SUPPLY)
+    forced_qb, q_response = inverter(0.9, SUPPLY)
+    snm = measure.butterfly_snm(forced_q[::-1], qb_response[::-1], forced_qb, q_response)
+    assert snm == pytest.approx(0.7, abs=1e-9)
+
+
+def test_snm_curves_apart():
+    with pytest.raises(MeasureError):
+        measure.butterfly_snm([0.0, 0.1], [SUPPLY, SUPPLY], [0.0, 0.1], [SUPPLY, SUPPLY])
+
+
+# write_time
+
+@pytest.mark.parametrize("write_times", [(1.2, 2.0), (2.0, 1.2)], ids=["worst last", "worst first"])
+def test_write_time_worst_write(write_times):
+    assert measure.write_time(write_table(write_times), SLOW_SUPPLY) == pytest.approx(2.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("flip", [(False, True), (True, False)], ids=["first", "second"])
+def test_write_time_cell_not_flipped(flip):
+    with pytest.raises(MeasureError):
+        measure.write_time(write_table((1.2, 2.0), flip=flip), SLOW_SUPPLY)
+
+
+def test_write_time_wordline_never_rises():
+    columns = write_table((1.2, 2.0))
+    columns["v(wwl0)"] = [0.0] * len(columns["time"])
+    with pytest.raises(MeasureError):
+        measure.write_time(columns, SLOW_SUPPLY)
+
+
+def test_write_time_needs_three_columns():
+    columns = write_table((1.2, 2.0))
+    columns["v(x1.xcell1.q)"] = columns["v(x1.xcell0.q)"]
+    with pytest.raises(MeasureError):
+        measure.write_time(columns, SLOW_SUPPLY)
+
+
+# rbl_margin
+
+@pytest.mark.parametrize("dips", [[(8.0, 1.3), (20.0, 1.2)], [(8.0, 1.2), (20.0, 1.3)]],
+                         ids=["lowest last", "lowest first"])
+@pytest.mark.parametrize("descending", [False, True], ids=["rising sweep", "falling sweep"])
+def test_rbl_margin_lowest_point(dips, descending):
+    margin = measure.rbl_margin(hold_table(dips), trip_sweep(descending=descending), 1.98)
+    assert margin == pytest.approx((1.2 - 0.65) * 1e3, abs=1e-6)
+
+
+def test_rbl_margin_below_trip():
+    margin = measure.rbl_margin(hold_table([(12.0, 0.5)]), trip_sweep(), 1.98)
+    assert margin == pytest.approx(-150.0, abs=1e-6)
+
+
+def test_rbl_margin_sense_crossing_twice():
+    with pytest.raises(MeasureError):
+        measure.rbl_margin(hold_table([(8.0, 1.3)]), trip_sweep(extra_crossing=True), 1.98)
+
+
+def test_rbl_margin_no_whole_pulse():
+    with pytest.raises(MeasureError):
+        measure.rbl_margin(hold_table([(8.0, 1.3)], rwl_fall=None), trip_sweep(), 1.98)
+
+
+def test_rbl_margin_needs_three_columns():
+    hold = hold_table([(8.0, 1.3)])
+    del hold["v(sout)"]
+    with pytest.raises(MeasureError):
+        measure.rbl_margin(hold, trip_sweep(), 1.98)
+
+
+# figures and the command line
+
+def snm_tables():
+    forced, response = inverter(0.475, 0.95)
+    return {"snm_q.txt": {"v-sweep": forced, "v(x1.qb)": response},
+            "snm_qb.txt": {"v-sweep": forced, "v(x1.q)": response}}
+
+
+def write_files(folder, tables):
+    for name, columns in tables.items():
+        write_wrdata(folder / name, columns)
+
+
+# bench: supply, data files, figures
+FIGURE_CASES = {
+    "macro": (SUPPLY, lambda: {"macro.txt": readback_table("macro")}, {"bit_errors": 0}),
+    "retention": (SUPPLY, lambda: {"retention.txt": readback_table(
+        "retention", [(5, 2, SUPPLY / 2)], stimulus.benches()["retention"].stop_ns + 2.0)},
+        {"retention_errors": 1}),
+    "access": (SLOW_SUPPLY, lambda: {"access.txt": access_table([7.5, 5.6, 5.3, 5.5, 5.4, 5.9])},
+               {"access_ns": 6.15, "dout_edges_max": 1, **access_path(5)}),
+    "energy": (SUPPLY, lambda: {"energy.txt": energy_table(60e-6, 2e-6)}, {"read_energy_pj": 2.8644}),
+    "standby": (SUPPLY, lambda: {"standby.txt": standby_table()},
+                {"standby_na": 50.0 + STANDBY_SPIKE_C / (PERIOD * 1e-9) * 1e9}),
+    "wake": (SUPPLY, lambda: {"wake.txt": wake_table()},
+             {"wake_errors": 0, "wake_ns": 43.0, "wl_wake_max_v": 0.15}),
+    "timing": (SUPPLY, lambda: {"timing.txt": timing_table([0.95, 0.9, 0.8, 1.0, 0.7, 0.5],
+                                                           {3: 1.9, 5: 2.3})},
+               {"wl_off_margin_ns": 0.5, "sense_margin_ns": 0.9}),
+    "snm": (0.95, snm_tables, {"hold_snm_mv": 475.0}),
+    "write": (SLOW_SUPPLY, lambda: {"write.txt": write_table((1.2, 2.0))}, {"write_ns": 2.0}),
+    "rbl_hold": (1.98, lambda: {"rbl_hold.txt": hold_table([(8.0, 1.2)]), "rbl_trip.txt": trip_sweep()},
+                 {"rbl_margin_mv": 550.0}),
+}
+
+
+@pytest.mark.parametrize("bench", list(FIGURE_CASES))
+def test_figures_from_files(tmp_path, monkeypatch, bench):
+    supply, tables, expected = FIGURE_CASES[bench]
+    write_files(tmp_path, tables())
+    monkeypatch.setenv("SIGNOFF_VDD", str(supply))
+    monkeypatch.setenv("SIGNOFF_VRET", "1.0")
+    figures = measure.figures(bench, tmp_path)
+    assert set(figures) == set(expected)
+    for name, value in expected.items():
+        # files carry eight significant digits, as ngspice writes them with numdgt=7
+        assert figures[name] == pytest.approx(value, rel=1e-5, abs=1e-4), name
+
+
+def test_figures_energy_needs_retention_supply(tmp_path, monkeypatch):
+    write_files(tmp_path, {"energy.txt": energy_table(60e-6, 2e-6)})
+    monkeypatch.setenv("SIGNOFF_VDD", str(SUPPLY))
+    monkeypatch.delenv("SIGNOFF_VRET", raising=False)
+    with pytest.raises(MeasureError):
+        measure.figures("energy", tmp_path)
+
+
+def test_main_prints_figures(tmp_path, monkeypatch, capsys):
+    write_files(tmp_path, {"write.txt": write_table((1.25, 0.5))})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(SLOW_SUPPLY))
+    measure.main(["measure.py", "write"])
+    assert capsys.readouterr().out == "write_ns = 1.25\n"
+
+
+@pytest.mark.parametrize("environment, argv", [
+    ({"SIGNOFF_VDD": "0.95"}, ["measure.py", "snm"]),
+    ({"SIGNOFF_DIR": "{folder}"}, ["measure.py", "snm"]),
+    ({"SIGNOFF_DIR": "", "SIGNOFF_VDD": "0.95"}, ["measure.py", "snm"]),
+    ({"SIGNOFF_DIR": "{folder}", "SIGNOFF_VDD": "0.95 V"}, ["measure.py", "snm"]),
+    ({"SIGNOFF_DIR": "{folder}", "SIGNOFF_VDD": "0.95"}, ["measure.py", "energy"]),
+    ({"SIGNOFF_DIR": "{folder}", "SIGNOFF_VDD": "0.95"}, ["measure.py", "write"]),
+    ({"SIGNOFF_DIR": "{folder}", "SIGNOFF_VDD": "0.95"}, ["measure.py", "bogus"]),
+    ({"SIGNOFF_DIR": "{folder}", "SIGNOFF_VDD": "0.95"}, ["measure.py"]),
+], ids=["no SIGNOFF_DIR", "no SIGNOFF_VDD", "empty SIGNOFF_DIR", "SIGNOFF_VDD not a number",
+        "missing file", "garbled file", "unknown bench", "no bench"])
+def test_main_fails(tmp_path, monkeypatch, capsys, environment, argv):
+    write_files(tmp_path, snm_tables())
+    (tmp_path / "write.txt").write_text("time v(wwl0) v(x1.xcell0.q) v(x1.xcell0.qb)\n"
+                                        "0 0 0 0.95\n1e-9 0.95 0,5 0.95\n")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    for name, value in environment.items():
+        monkeypatch.setenv(name, value.format(folder=tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        measure.main(argv)
+    assert stop.value.code not in (0, None)
+    assert capsys.readouterr().out == ""
+
+
+def run_script(bench, environment):
+    clean = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), bench],
+                          env={**clean, **environment}, capture_output=True, text=True, timeout=60)
+
+
+def test_command_line(tmp_path):
+    write_files(tmp_path, snm_tables())
+    result = run_script("snm", {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "0.95"})
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "hold_snm_mv = 475\n"
+
+
+def test_command_line_without_folder(tmp_path):
+    write_files(tmp_path, snm_tables())
+    result = run_script("snm", {"SIGNOFF_VDD": "0.95"})
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR" in result.stderr
+    assert result.stdout == ""
