@@ -210,6 +210,19 @@ def cell_ic(array, supply):
     return lines
 
 
+def latch_ic(bench, level):
+    """Stored nodes of the io latches at level (dout low), the ready flop cleared."""
+    stored = [f"xla{i}" for i in range(4)] + [f"xld{i}" for i in range(BITS)] + [f"xlo{i}" for i in range(BITS)]
+    lines = [f".ic v(xdut.xio.{latch}.s)={level}" for latch in stored]
+    if bench.name == "wake":
+        lines.append("* en and we latches come up set, the case the ready flop must hold off")
+        lines.append(".ic v(xdut.xio.xlen.s)=0 v(xdut.xio.xlwe.s)=0")
+    else:
+        lines.append(f".ic v(xdut.xio.xlen.s)={level} v(xdut.xio.xlwe.s)={level}")
+    lines.append(".ic v(xdut.xctl.rdy)=0 v(xdut.xctl.m)=0 v(xdut.xctl.mb)={vdd} v(xdut.xctl.sb)={vdd}")
+    return lines
+
+
 DOUTS = " ".join(f"v(dout{i})" for i in range(BITS))
 INNER = {
     "rd_en": "xdut.rd_en", "wr_en": "xdut.wr_en", "clkd": "xdut.xctl.clkd",
@@ -265,15 +278,17 @@ def deck(bench):
                   "xtrip trip_rbl vdd trip_sout vdd vss readpath",
                   "ctrip trip_sout vss 3f"]
     asleep_at_start = bench.sleep_ns and bench.sleep_ns[0] < 0
-    lines += ["", "* array contents, and the ready flop cleared as at power-up"]
+    lines += ["", "* array contents"]
     lines += cell_ic(bench.array, "{vret}" if asleep_at_start else "{vdd}")
+    lines += ["", "* every latch and the ready flop set, or the operating point falls back to gmin stepping",
+              "* for tens of minutes"]
+    lines += latch_ic(bench, "0" if asleep_at_start else "{vdd}")
     if bench.name == "wake":
         lines.append(".ic v(xdut.vddp)=0")
-    elif not asleep_at_start:
-        lines.append(".ic v(xdut.xctl.rdy)=0 v(xdut.xctl.m)=0")
-    if bench.name == "wake":
-        lines.append("* en and we latches come up set, the case the ready flop must hold off")
-        lines.append(".ic v(xdut.xio.xlen.s)=0 v(xdut.xio.xlwe.s)=0")
+    else:
+        rail = "0" if asleep_at_start else "{vdd}"
+        array_rail = "{vret}" if asleep_at_start else "{vdd}"
+        lines.append(f".nodeset v(xdut.vddp)={rail} v(xdut.vdda)={array_rail}")
     lines += ["",
               ".control",
               "set wr_singlescale",

@@ -5,11 +5,10 @@ vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 vss vss 0 0
 
-* idle wordlines low, precharge off
+* idle wordlines low
 vs_lo s_lo 0 0
 xb_lo s_lo vss vss vdrv vdrv lo sky130_fd_sc_hd__buf_2
 vs_hi s_hi 0 {vdd}
-xb_hi s_hi vss vss vdrv vdrv pre_b sky130_fd_sc_hd__buf_2
 
 * data and write enable
 vs_d s_d 0 pwl(0 0 2n 0 2.1n {vdd} 11n {vdd} 11.1n 0)
@@ -23,37 +22,59 @@ xb_wwb s_wwb vss vss vdrv vdrv wwb0 sky130_fd_sc_hd__buf_2
 xwd wwb0 wwl0 vdd vss inv wn=1.0 wp=2.0
 
 * the 15 other columns on the same wordline, and its wire
-xload wwl0 vss gateload w=12.6
+xwl_load wwl0 vss gateload w=12.6
 cw_wwl0 wwl0 vss 12f
 
-x1 wwl0 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
-+ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
-+ pre_b d wen sout vdd vdd vss column
+* cell under test next to the write driver, 15 more cells on the bitlines
+x1 wwl0 lo wbl wblb rbl vdd vss bitcell
+xload1 lo lo wbl wblb rbl vdd vss bitcell
+xload2 lo lo wbl wblb rbl vdd vss bitcell
+xload3 lo lo wbl wblb rbl vdd vss bitcell
+xload4 lo lo wbl wblb rbl vdd vss bitcell
+xload5 lo lo wbl wblb rbl vdd vss bitcell
+xload6 lo lo wbl wblb rbl vdd vss bitcell
+xload7 lo lo wbl wblb rbl vdd vss bitcell
+xload8 lo lo wbl wblb rbl vdd vss bitcell
+xload9 lo lo wbl wblb rbl vdd vss bitcell
+xload10 lo lo wbl wblb rbl vdd vss bitcell
+xload11 lo lo wbl wblb rbl vdd vss bitcell
+xload12 lo lo wbl wblb rbl vdd vss bitcell
+xload13 lo lo wbl wblb rbl vdd vss bitcell
+xload14 lo lo wbl wblb rbl vdd vss bitcell
+xload15 lo lo wbl wblb rbl vdd vss bitcell
+xwrite d wen wbl wblb vdd vss writedriver
 
-* cell under test holds 0, the rest of the column 0 as well
-.ic v(x1.xcell0.q)=0 v(x1.xcell0.qb)={vdd}
-.ic v(x1.xcell1.q)=0 v(x1.xcell1.qb)={vdd}
-.ic v(x1.xcell2.q)=0 v(x1.xcell2.qb)={vdd}
-.ic v(x1.xcell3.q)=0 v(x1.xcell3.qb)={vdd}
-.ic v(x1.xcell4.q)=0 v(x1.xcell4.qb)={vdd}
-.ic v(x1.xcell5.q)=0 v(x1.xcell5.qb)={vdd}
-.ic v(x1.xcell6.q)=0 v(x1.xcell6.qb)={vdd}
-.ic v(x1.xcell7.q)=0 v(x1.xcell7.qb)={vdd}
-.ic v(x1.xcell8.q)=0 v(x1.xcell8.qb)={vdd}
-.ic v(x1.xcell9.q)=0 v(x1.xcell9.qb)={vdd}
-.ic v(x1.xcell10.q)=0 v(x1.xcell10.qb)={vdd}
-.ic v(x1.xcell11.q)=0 v(x1.xcell11.qb)={vdd}
-.ic v(x1.xcell12.q)=0 v(x1.xcell12.qb)={vdd}
-.ic v(x1.xcell13.q)=0 v(x1.xcell13.qb)={vdd}
-.ic v(x1.xcell14.q)=0 v(x1.xcell14.qb)={vdd}
-.ic v(x1.xcell15.q)=0 v(x1.xcell15.qb)={vdd}
+* bitline wire as in the column
+cw_wbl wbl vss 8f
+cw_wblb wblb vss 8f
+
+* read bitline held high
+xb_rbl s_hi vss vss vdrv vdrv rbl sky130_fd_sc_hd__buf_2
+
+* cell under test holds 0, the others 0 as well
+.ic v(x1.q)=0 v(x1.qb)={vdd}
+.ic v(xload1.q)=0 v(xload1.qb)={vdd}
+.ic v(xload2.q)=0 v(xload2.qb)={vdd}
+.ic v(xload3.q)=0 v(xload3.qb)={vdd}
+.ic v(xload4.q)=0 v(xload4.qb)={vdd}
+.ic v(xload5.q)=0 v(xload5.qb)={vdd}
+.ic v(xload6.q)=0 v(xload6.qb)={vdd}
+.ic v(xload7.q)=0 v(xload7.qb)={vdd}
+.ic v(xload8.q)=0 v(xload8.qb)={vdd}
+.ic v(xload9.q)=0 v(xload9.qb)={vdd}
+.ic v(xload10.q)=0 v(xload10.qb)={vdd}
+.ic v(xload11.q)=0 v(xload11.qb)={vdd}
+.ic v(xload12.q)=0 v(xload12.qb)={vdd}
+.ic v(xload13.q)=0 v(xload13.qb)={vdd}
+.ic v(xload14.q)=0 v(xload14.qb)={vdd}
+.ic v(xload15.q)=0 v(xload15.qb)={vdd}
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(wwl0) v(x1.xcell0.q) v(x1.xcell0.qb)
+save v(wwl0) v(x1.q) v(x1.qb)
 tran 10p 22n
-wrdata write.txt v(wwl0) v(x1.xcell0.q) v(x1.xcell0.qb)
+wrdata write.txt v(wwl0) v(x1.q) v(x1.qb)
 .endc
 .end
