@@ -283,12 +283,12 @@ def deck(bench):
     lines += ["", "* every latch and the ready flop set, or the operating point falls back to gmin stepping",
               "* for tens of minutes"]
     lines += latch_ic(bench, "0" if asleep_at_start else "{vdd}")
-    if bench.name == "wake":
+    if asleep_at_start:
+        # vddp starts collapsed, the switch leakage into it then counts at its full vdd drop
         lines.append(".ic v(xdut.vddp)=0")
+        lines.append(".nodeset v(xdut.vdda)={vret}")
     else:
-        rail = "0" if asleep_at_start else "{vdd}"
-        array_rail = "{vret}" if asleep_at_start else "{vdd}"
-        lines.append(f".nodeset v(xdut.vddp)={rail} v(xdut.vdda)={array_rail}")
+        lines.append(".nodeset v(xdut.vddp)={vdd} v(xdut.vdda)={vdd}")
     lines += ["",
               ".control",
               "set wr_singlescale",

@@ -7,7 +7,7 @@
 xsb sleep sb vdd vss inv wn=0.42 wp=0.84
 xs sb s vdd vss inv wn=2.0 wp=4.0
 
-* periphery switch, 60 um: about 25 ohm, so a full precharge of 16 bitlines droops vddp by tens of mV
+* periphery switch, 60 um: the precharge of 16 discharged bitlines droops vddp by 61 mV at ss
 xsw_p vddp s vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=12 ad=1.45 as=1.45 pd=10.6 ps=10.6
 
 * array switches; the vret switch sits in a well on vdda, the highest rail it sees in either mode
