@@ -57,7 +57,54 @@ macro ignores `en` until its `ready` flop is set, at the first falling edge of
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic with estimated wire loads. None is
+from an extracted layout or from the model yet. Run A is `make test` (`signoff
+run signoff/pukora.toml -j 6`) on a clean clone of commit 55b55c3, whose
+sign-off ended in SIGNOFF FAIL only because the `macro` run at sf reached its
+60 minute limit (see `doc/notes/macro-timeout-in-ci.md`). Run B is
+`signoff sim signoff/pukora.toml macro --corner sf_1v62_0c` on the same
+circuit with the limit at 120 minutes.
+
+| row | limit | result | where | run |
+|---|---|---|---|---|
+| `function_typical`, bit errors of the whole macro | 0 | 0 | tt_1v80_27c | A |
+| `array_pattern`, bit errors of the whole macro | 0 | 0 at tt, ss, ff and fs; SF_RESULT at sf | every corner | A, B |
+| `access_time`, clock to `dout` | at most 8 ns | 4.90 ns | ss_1v62_0c | A |
+| `rbl_margin`, RBL above the trip for 26 ns | at least 150 mV | 968 mV | ff_1v98_70c | A |
+| `hold_snm` at 0.95 V, worst of 30 samples | at least 120 mV | 205.5 mV | fs_1v98_70c, sample 13 | A |
+| `write_time`, worst of 30 samples | at most 5 ns | 0.270 ns | ss_1v62_0c, sample 11 | A |
+| `standby`, `vdd` plus `vret` current in sleep | at most 80 nA | 14.3 nA | tt_1v80_27c, vret 1.05 V | A |
+| `read_energy`, all 16 bitlines discharging | at most 4 pJ | 3.05 pJ | tt_1v80_27c | A |
+| `model_agreement` | at most 15 % | not built | | |
+| `bist_*` (five rows) | | not built | | |
+| `standby_hot` (stretch) | at most 1000 nA | 899 nA | ff_1v98_70c, vret 1.05 V | A |
+| `hold_snm_0v8` (stretch) | at least 80 mV | 114.9 mV | fs_1v98_70c, sample 13 | A |
+| `wl_off_margin` | at least 0.3 ns | 0.459 ns | ff_1v98_70c, worst of five corners | A |
+| `sense_margin` | at least 0 ns | 1.78 ns | ff_1v98_70c, worst of five corners | A |
+| `dout_edges`, `dout` edges per bit and read | at most 1 | 1 | ss_1v62_0c | A |
+| `retention`, errors after 1 us of sleep | 0 | 0 | tt, ss and ff | A |
+| `wake_errors`, errors after a wake with `clk` high | 0 | 0 | tt, ss and ff | A |
+| `wake_wordline`, highest wordline in the wake | at most 0.2 V | 0.061 V | ss_1v62_0c, worst of three | A |
+| `wake_time`, `sleep` fall to `vddp` at 95 % | at most 100 ns | 1.04 ns | ss_1v62_0c, worst of three | A |
+
+At ss the read splits as follows (run A, `access` bench, times after the clock
+pin crosses half supply): `rd_en` 0.51 ns, RWL 0.75 ns, RBL at the trip
+1.07 ns, `sout` 1.28 ns, `sae` 4.24 ns and `dout` 4.90 ns. `sae` is placed
+for the slowest bitline of a mismatched array, so the `sae` chain, not the
+bitline, sets the access time. The waveforms of one read at ss are in
+`doc/access_ss.png` (made by `python3 doc/plot_access.py` from the `access`
+data of a `signoff sim` run at ss on the same circuit).
+
+The planted fault `tests/faults/cell_pullup_gate.patch` turns `hold_snm` into a
+failing row (run A, check `faults`).
+
+The whole sign-off of run A took 79 minutes of wall time on 8 cores (4,712 s
+for the specification rows, 43 s for the planted fault), which misses the
+30 minute aim by about 50 minutes. Twenty whole-macro runs are needed, each
+spends about five minutes and 3 GB of memory on ngspice's expansion of the
+kit's device subcircuits before its first time step, so at most six run side by
+side, and the five 96-cycle `macro` runs take 48 to over 60 minutes each in
+that company.
 
 ## Set-up
 
@@ -93,7 +140,7 @@ printed by `benches/measure.py` from the data the deck writes.
 
 | bench | holds | what it does | figures | CPU at ss_1v62_0c |
 |---|---|---|---|---|
-| `macro` | whole macro | writes checkerboard, reads it, writes the inverse, reads it, writes a different word to every row and reads all 16 (96 cycles), `dout` sampled 0.3 ns before the next edge | `bit_errors` | MACRO_CPU |
+| `macro` | whole macro | writes checkerboard, reads it, writes the inverse, reads it, writes a different word to every row and reads all 16 (96 cycles), `dout` sampled 0.3 ns before the next edge | `bit_errors` | 2,632 s |
 | `access` | whole macro, array set by `.ic` | six reads alternating word 5 (0x0000) and word 10 (0xFFFF), the first not counted | `access_ns`, `dout_edges_max`, `t_rd_en_ns`, `t_rwl_ns`, `t_rbl_trip_ns`, `t_sout_ns`, `t_sae_ns` | 399 s |
 | `energy` | whole macro, array set by `.ic` | four reads of word 10, supply charge over the last three | `read_energy_pj` | 259 s |
 | `standby` | whole macro asleep, array set by `.ic` | 1 us of sleep with `clk` running, mean of the `vdd` and `vret` currents over the whole clock periods in the last 200 ns | `standby_na` | 584 s |
@@ -105,7 +152,7 @@ printed by `benches/measure.py` from the data the deck writes.
 | `rbl_hold` | column, decoder-sized RWL driver | cell 0 holds 0, the other 15 hold 1, RWL high for 26 ns, then a DC sweep of the same sense inverter | `rbl_margin_mv` | 8 s |
 
 The CPU times were measured with `/usr/bin/time signoff sim signoff/pukora.toml
-BENCH --corner ss_1v62_0c` on the commit of the results above, with five or six
+BENCH --corner ss_1v62_0c` on the circuit of run A, with five or six
 whole-macro runs side by side on this 8-core machine, which shares its memory
 bandwidth between them.
 About five minutes of each whole-macro run is ngspice expanding the kit's
