@@ -61,14 +61,13 @@ Every figure below is from the schematic with estimated wire loads. None is
 from an extracted layout or from the model yet. Run A is `make test` (`signoff
 run signoff/pukora.toml -j 6`) on a clean clone of commit 55b55c3, whose
 sign-off ended in SIGNOFF FAIL only because the `macro` run at sf reached its
-60 minute limit (see `doc/notes/macro-timeout-in-ci.md`). Run B is
-`signoff sim signoff/pukora.toml macro --corner sf_1v62_0c` on the same
-circuit with the limit at 120 minutes.
+60 minute limit (see `doc/notes/macro-timeout-in-ci.md`). The limit is
+now 120 minutes, and no whole run has been made with it yet.
 
 | row | limit | result | where | run |
 |---|---|---|---|---|
 | `function_typical`, bit errors of the whole macro | 0 | 0 | tt_1v80_27c | A |
-| `array_pattern`, bit errors of the whole macro | 0 | 0 at tt, ss, ff and fs; SF_RESULT at sf | every corner | A, B |
+| `array_pattern`, bit errors of the whole macro | 0 | 0 at tt, ss, ff and fs; not measured at sf (time-out) | every corner | A |
 | `access_time`, clock to `dout` | at most 8 ns | 4.90 ns | ss_1v62_0c | A |
 | `rbl_margin`, RBL above the trip for 26 ns | at least 150 mV | 968 mV | ff_1v98_70c | A |
 | `hold_snm` at 0.95 V, worst of 30 samples | at least 120 mV | 205.5 mV | fs_1v98_70c, sample 13 | A |

@@ -6,5 +6,4 @@ runs sharing the memory bandwidth, `macro` took 48 to 58 minutes (tt, ss, ff
 and fs) against 40 to 44 minutes with fewer beside it, and the sf run reached
 its 60 minute limit and was stopped, so `array_pattern` had no figure at sf.
 
-`minutes` of the `macro` bench is now 120. The sf run alone on the same
-circuit is recorded in the README.
+`minutes` of the `macro` bench is now 120.
