@@ -224,10 +224,6 @@ def latch_ic(bench, level):
 
 
 DOUTS = " ".join(f"v(dout{i})" for i in range(BITS))
-INNER = {
-    "rd_en": "xdut.rd_en", "wr_en": "xdut.wr_en", "clkd": "xdut.xctl.clkd",
-    "sae": "xdut.xctl.sae", "vddp": "xdut.vddp", "ready": "xdut.ready",
-}
 
 SAVES = {
     "macro": "v(clk) " + DOUTS,
