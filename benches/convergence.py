@@ -42,7 +42,43 @@ def halve_steps(deck):
     text = re.sub(r"^(\s*)tran\s+(.*)$", halve, deck, flags=re.MULTILINE)
     if count == 0:
         raise ConvergenceError("the deck has no tran line")
-    return text
+    return halve_pacing(text)
+
+
+PACING = re.compile(r"^vpace pace 0 pwl\(((?:[^)]|\n\+)*)\)", re.MULTILINE | re.IGNORECASE)
+
+
+def halve_pacing(deck):
+    """The deck with a corner added midway between the paced corners of its pacing source.
+
+    Corners no further apart than the pacing grid (the smallest gap) get a
+    midpoint; the long gaps between windows are left as they are.
+    """
+    match = PACING.search(deck)
+    if match is None:
+        return deck
+    words = match.group(1).replace("\n+", " ").split()
+    if len(words) % 2 or any(level != "0" for level in words[1::2]):
+        raise ConvergenceError("the pacing source is not a list of corners at 0 V")
+    times = [nanoseconds(word) for word in words[0::2]]
+    gaps = [b - a for a, b in zip(times, times[1:])]
+    if len(times) < 3 or min(gaps) <= 0:
+        raise ConvergenceError("the pacing source has no window of corners in rising time")
+    grid = min(gaps[1:])
+    halved = [times[0]]
+    for a, b in zip(times, times[1:]):
+        if a > 0 and b - a <= 1.5 * grid:
+            halved.append((a + b) / 2)
+        halved.append(b)
+    body = " ".join(f"{t:.4f}n 0" for t in halved)
+    return deck[:match.start()] + f"vpace pace 0 pwl({body})" + deck[match.end():]
+
+
+def nanoseconds(word):
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)(n?)s?", word.lower())
+    if not match:
+        raise ConvergenceError(f"not a pacing time: {word}")
+    return float(match.group(1)) if match.group(2) else float(match.group(1)) * 1e9
 
 
 def scaled(value, factor):

@@ -60,11 +60,20 @@ def write_then_read(values, late_phase):
     return [Cycle(op, addr, data, late=(k % 2 == late_phase)) for k, (op, addr, data) in enumerate(ops)]
 
 
+# macro starts with a different word in each row, set by .ic
+MACRO_ARRAY = [unique(w) for w in range(WORDS)]
+
+
 def macro_cycles():
-    cycles = []
+    """Reads of the starting words, then checkerboard and its inverse written and read.
+
+    The starting words differ from row to row and from the checkerboard, so a
+    read that lands on the wrong row, or a write that does and so leaves a
+    starting word in place, shows as an error.
+    """
+    cycles = [Cycle("read", w, late=(w % 2 == 0)) for w in range(WORDS)]
     cycles += write_then_read([checkerboard(w) for w in range(WORDS)], 1)
     cycles += write_then_read([checkerboard(w, inverse=True) for w in range(WORDS)], 0)
-    cycles += write_then_read([unique(w) for w in range(WORDS)], 1)
     return cycles
 
 
@@ -131,6 +140,7 @@ class Bench:
     hold_clock_high: tuple = ()
     hostile_until_ns: float = 0.0
     max_step_ns: float = 0.5
+    paced: list = field(default_factory=list)
     options: str = ""
     groups: dict = field(default_factory=dict)
 
@@ -153,18 +163,24 @@ WAKE_CLOCK_HIGH_TO_NS = 60.0
 REENTRY_IDLE_CYCLES = 2
 REENTRY_SLEEP_NS = 1000.0
 
-# the access deck resolves its edges with this largest step
+# the access deck resolves its edges with this largest step, and with a step
+# pacing of 0.1 ns from just before each rising edge of clk until the read
+# wordline is up at ss, where 50 ps alone moved the rd_en and RWL crossings at
+# ff by 2.0 and 2.45 % against 25 ps
 ACCESS_MAX_STEP_NS = 0.05
+ACCESS_PACING_NS = (-0.1, 1.0, 0.1)
 
 # macro reads logic levels only, so it takes longer steps between edges and a
-# looser relative tolerance, which cut its cost per cycle by 40 % at ss
+# looser relative tolerance: 2 ns and reltol=3e-3 cut its cost per cycle by
+# 40 % at ss, and reltol=1e-2 took 26 % fewer time points again, with every
+# sampled dout level within 4.3 mV of the reltol=3e-3 run
 MACRO_MAX_STEP_NS = 2.0
-MACRO_OPTIONS = "reltol=3e-3"
+MACRO_OPTIONS = "reltol=1e-2"
 
 # the standby deck spends its whole run asleep, where only the clock gate moves
 STANDBY_MAX_STEP_NS = 2.0
 # the wake deck reads the peak of wordline glitches, which 2 ns steps moved by
-# 14 % against 0.5 ns at ss
+# 14 % against 0.5 ns at ss, and pacing the wake alone at 0.5 ns by 2.1 %
 WAKE_MAX_STEP_NS = 0.5
 
 
@@ -183,14 +199,21 @@ def wake_bench():
                  groups={"wake": range(0, WORDS), "retention": range(slots, slots + WORDS)})
 
 
+def access_bench():
+    bench = Bench("access", access_cycles(), access_array(), RUN_START_NS,
+                  stop_ns=RUN_START_NS + 6 * PERIOD_NS + 1, max_step_ns=ACCESS_MAX_STEP_NS)
+    before, after, grid = ACCESS_PACING_NS
+    bench.paced = [(bench.edge(k) + before, bench.edge(k) + after, grid) for k in range(len(bench.cycles))]
+    return bench
+
+
 def benches():
     macro = macro_cycles()
     return {
-        "macro": Bench("macro", macro, [0] * WORDS, RUN_START_NS,
+        "macro": Bench("macro", macro, MACRO_ARRAY, RUN_START_NS,
                        stop_ns=RUN_START_NS + len(macro) * PERIOD_NS + 1,
                        max_step_ns=MACRO_MAX_STEP_NS, options=MACRO_OPTIONS),
-        "access": Bench("access", access_cycles(), access_array(), RUN_START_NS,
-                        stop_ns=RUN_START_NS + 6 * PERIOD_NS + 1, max_step_ns=ACCESS_MAX_STEP_NS),
+        "access": access_bench(),
         "energy": Bench("energy", energy_cycles(), ACCESS_ARRAY, RUN_START_NS,
                         stop_ns=RUN_START_NS + 4 * PERIOD_NS + 1),
         "standby": Bench("standby", [], RETENTION_ARRAY, 2.0, stop_ns=1000.0,
@@ -258,6 +281,32 @@ def pwl(points):
             words.append(f"{time:.3f}n {{{last}*vdd}} {time + EDGE_NS:.3f}n {{{level}*vdd}}")
             last = level
     return "pwl(" + " ".join(words) + ")"
+
+
+def pacing_times(windows):
+    """Corner times (ns) of the pacing source: every grid_ns across each (start, stop, grid_ns)."""
+    times = set()
+    for start, stop, grid in windows:
+        count = math.floor((stop - start) / grid + 1e-9)
+        times.update(round(start + k * grid, 3) for k in range(count + 1))
+    return sorted(times)
+
+
+def pacing(windows):
+    """A source on a node of its own with a corner every grid step inside each window.
+
+    ngspice takes a time point at every corner of a PWL source and starts the
+    step after it at a tenth of the last one, so no step inside a window is
+    longer than its grid, while the largest step of the tran line holds
+    elsewhere.
+    """
+    words = ["0 0"] + [f"{t:.3f}n 0" for t in pacing_times(windows) if t > 0]
+    lines = ["* step pacing: a corner every " + ", ".join(f"{g:g} ns from {a:g} to {b:g} ns" for a, b, g in windows)]
+    lines.append("vpace pace 0 pwl(" + words[0])
+    for k in range(1, len(words), 12):
+        lines.append("+ " + " ".join(words[k:k + 12]))
+    lines[-1] += ")"
+    return lines
 
 
 def sleep_points(bench):
@@ -358,7 +407,12 @@ def harness():
               "cq_vdd q_vdd 0 1p",
               "fq_vret 0 q_vret vret 1",
               "cq_vret q_vret 0 1p",
-              ".ic v(q_vdd)=0 v(q_vret)=0"]
+              ".ic v(q_vdd)=0 v(q_vret)=0",
+              "",
+              "* the operating point goes straight to gmin stepping: the direct solution failed at",
+              "* some corners and decks, and its 100 failed iterations cost 4 CPU-minutes at sf",
+              "* against 47 s more for gmin stepping where the direct solution succeeds",
+              ".option noopiter"]
     return "\n".join(lines) + "\n"
 
 
@@ -377,6 +431,8 @@ def deck(bench):
                   "vtrip trip_rbl 0 pwl(0 {vdd} 150n 0)",
                   "xtrip trip_rbl vdd trip_sout vdd vss readpath",
                   "ctrip trip_sout vss 3f"]
+    if bench.paced:
+        lines += ["", *pacing(bench.paced)]
     asleep = bench.asleep_at_start()
     lines += ["", "* array contents"]
     lines += cell_ic(bench.array, "{vret}" if asleep else "{vdd}")

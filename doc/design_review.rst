@@ -104,7 +104,8 @@ testbench or run that now covers it. Severity is as the finding was rated
        time and the wordline-off margin were interpolations.
      - serious
      - The ``access`` deck, which now also carries the timing margins, runs
-       with a largest step of 0.1 ns.
+       with a largest step of 50 ps, paced at 0.1 ns from just before each
+       rising edge of ``clk`` to 1 ns after it.
      - ``benches/convergence.py`` runs of ``access`` at ss and ff with the
        step halved (``doc/notes/step-convergence.md``).
    * - R9
@@ -112,8 +113,9 @@ testbench or run that now covers it. Severity is as the finding was rated
        and would overrun CI on a 2-core machine.
      - serious
      - KLU for every transient, 16 whole-macro runs (``access`` carries the
-       timing margins, ``wake`` the retention read-back), and ``macro`` on
-       longer steps and a looser tolerance.
+       timing margins, ``wake`` the retention read-back), ``macro`` on
+       longer steps and a looser tolerance with 80 cycles in place of 96, and
+       every whole-macro operating point straight to gmin stepping.
      - The wall and CPU times of the whole sign-off, in the README.
    * - R10
      - The slowest of 256 read stacks and the spread of the unselected

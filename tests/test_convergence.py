@@ -26,6 +26,26 @@ def test_halve_steps_refuses(deck):
         convergence.halve_steps(deck)
 
 
+PACED = "vpace pace 0 pwl(0 0\n+ 10.000n 0 10.100n 0 10.200n 0\n+ 36.000n 0 36.100n 0)\ntran 50p 60n 0 50p\n"
+
+
+def test_halve_steps_halves_the_pacing_grid():
+    halved = convergence.halve_steps(PACED)
+    assert halved.startswith("vpace pace 0 pwl(0.0000n 0 10.0000n 0 10.0500n 0 10.1000n 0 10.1500n 0 "
+                             "10.2000n 0 36.0000n 0 36.0500n 0 36.1000n 0)\n")
+    assert halved.endswith("tran 25p 60n 0 25p\n")
+    assert "vpace" not in convergence.halve_steps("tran 50p 60n 0 50p\n")
+
+
+@pytest.mark.parametrize("deck", [PACED.replace("10.100n 0", "10.100n 1"),
+                                  PACED.replace("10.100n 0", "10.100x 0"),
+                                  PACED.replace("10.100n 0 10.200n 0", "10.200n 0 10.100n 0")],
+                         ids=["not at 0 V", "not a time", "out of order"])
+def test_halve_pacing_refuses(deck):
+    with pytest.raises(ConvergenceError):
+        convergence.halve_steps(deck)
+
+
 def test_printed_figures():
     text = "access_ns = 4.9817\n  sense_trip_v = 0.79\nsomething else\n"
     assert convergence.printed_figures(text) == {"access_ns": 4.9817, "sense_trip_v": 0.79}

@@ -373,7 +373,8 @@ def test_read_words_clean():
     reads = stimulus.expected_reads(bench.cycles, bench.array)
     words = measure.read_words(readback_table("macro"), bench, SUPPLY)
     assert words == [[expected_bit(word, bit) for bit in range(BITS)] for _, word in reads]
-    assert words[0] == [1, 0] * 8
+    # the first read returns the starting word of row 0, 0x93F0
+    assert words[0] == [0, 0, 0, 0, 1, 1, 1, 1, 1, 1, 0, 0, 1, 0, 0, 1]
     assert measure.bit_errors(readback_table("macro"), bench, SUPPLY) == 0
 
 
@@ -400,7 +401,7 @@ def test_read_words_mid_supply():
 
 def test_bit_errors_count_every_bit():
     bench = stimulus.benches()["macro"]
-    upsets = [(0, 0, 0.0), (0, 15, SUPPLY), (47, 7, SUPPLY / 2)]
+    upsets = [(0, 0, SUPPLY), (0, 15, 0.0), (47, 7, SUPPLY / 2)]
     assert measure.bit_errors(readback_table("macro", upsets), bench, SUPPLY) == 3
 
 

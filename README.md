@@ -196,7 +196,7 @@ KLU.
 
 | bench | holds | what it does | figures | corners | one run in run B |
 |---|---|---|---|---|---|
-| `macro` | whole macro | writes checkerboard, reads it, writes the inverse, reads it, writes a different word to every row and reads all 16 (96 cycles), every other cycle at the 3 ns setup and 0.5 ns hold, `dout` sampled 0.3 ns before the next edge | `bit_errors` | all five | 31 min |
+| `macro` | whole macro, a different word in every row set by `.ic` | reads all 16 starting words, writes checkerboard, reads it, writes the inverse and reads it (80 cycles), every other cycle at the 3 ns setup and 0.5 ns hold, `dout` sampled 0.3 ns before the next edge; a read or a write that lands on the wrong row shows as an error | `bit_errors` | all five | 31 min |
 | `access` | whole macro, array set by `.ic` | writes 0x0000 to word 5 and 0xFFFF to word 10 over their inverses, then four reads alternating the two, on 50 ps steps | `access_ns`, `dout_edges_max`, `wl_off_margin_ns`, `sense_margin_ns`, `sense_trip_v`, the path crossings `t_rd_en_ns` to `t_sout_ns` | all five | 14 min |
 | `energy` | whole macro, array set by `.ic` | four reads of word 10, supply charge over the last three | `read_energy_pj` | tt | 10 min |
 | `standby` | whole macro asleep, array set by `.ic` | 1 us of sleep with `clk` running, supply charge over the whole clock periods in the last 200 ns | `standby_na` | tt and ff at `vret` 1.05 V | 7 min |
@@ -226,15 +226,18 @@ chain, not by the bitline, so the 1.26 um over 0.42 um inverter is kept.
 
 Each whole-macro deck that prints a time, a charge or a glitch was checked
 against a run with its step halved (`python3 benches/convergence.py BENCH
-CORNER`, recorded in `doc/notes/step-convergence.md`). `access` runs on 50 ps steps: halving them
-moves every row's figure by less than 2 % at ss and ff, and at ss every figure
-by at most 0.4 %. At ff the crossing times of `rd_en` and RWL after the clock,
-which split the access path and judge nothing, move by 2.0 % and 2.45 % (5 and
-10 ps), which is left open. `energy` (0.5 ns) and `standby` (2 ns) move by
+CORNER`, recorded in `doc/notes/step-convergence.md`). `access` runs on 50 ps
+steps, paced at 0.1 ns from just before each rising edge of `clk` to 1 ns
+after it by a PWL source whose corners force time points. Halving both moves
+every figure it prints by at most 0.75 % at ss and 1.77 % at ff (the RWL
+crossing after the clock). Without the pacing the `rd_en` and RWL crossings at
+ff had moved by 2.0 % and 2.45 %. `energy` (0.5 ns) and `standby` (2 ns) move by
 0.16 % and 0.14 %, and `wake` (0.5 ns) does not move in six digits. The
 `read` bench's discharge and droop moved by under 0.02 % and 1.1 mV with its
 steps halved (sample 7 at ss and ff). `macro` reads logic levels only, 0.3 ns
-before each edge, and runs on 2 ns steps with `reltol=3e-3`. `snm` is a DC
+before each edge, and runs on 2 ns steps with `reltol=1e-2`: at ss every
+sampled `dout` level came within 4.3 mV of a run with `reltol=3e-3`, and the
+bit errors were the same (none). `snm` is a DC
 sweep, and `write` and `rbl_hold` were not rerun with halved steps.
 
 ## Layout
