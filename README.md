@@ -235,9 +235,8 @@ ff had moved by 2.0 % and 2.45 %. `energy` (0.5 ns) and `standby` (2 ns) move by
 0.16 % and 0.14 %, and `wake` (0.5 ns) does not move in six digits. The
 `read` bench's discharge and droop moved by under 0.02 % and 1.1 mV with its
 steps halved (sample 7 at ss and ff). `macro` reads logic levels only, 0.3 ns
-before each edge, and runs on 2 ns steps with `reltol=1e-2`: at ss every
-sampled `dout` level came within 4.3 mV of a run with `reltol=3e-3`, and the
-bit errors were the same (none). `snm` is a DC
+before each edge, and runs on 2 ns steps with `reltol=3e-3`; `reltol=1e-2`
+read three wrong bits at sf (`doc/notes/macro-reltol.md`). `snm` is a DC
 sweep, and `write` and `rbl_hold` were not rerun with halved steps.
 
 ## Layout

@@ -11,10 +11,9 @@ Each lever was measured on one bench at one corner before it was kept:
 | KLU for every transient | the same time points and waveforms, the matrix solve about ten times faster, the whole run about three times faster where the solve dominated |
 | `access` carries the timing margins, `wake` the retention read-back | 16 whole-macro runs in place of 20, each saving 3 to 5 minutes before its first time point |
 | `macro` on 2 ns steps with `reltol=3e-3` | transient time of eight cycles at ss from 142 s to 84 s |
-| `reltol=1e-2` in `macro` | a further 20 %, not taken |
 | `standby` on 2 ns steps with charge meters | the figure converged (0.14 % against 1 ns) at about 7 minutes a run |
 | `macro` reads its starting words from `.ic` in place of writing and reading a third pattern (80 cycles, not 96) | 5,523 time points at ss against 6,617 |
-| `reltol=1e-2` in `macro` | 4,110 time points at ss against 5,523 and 943 CPU-seconds against 1,209, every sampled `dout` level within 4.3 mV of `reltol=3e-3` (both runs with `rshunt=1e12`) |
+| `reltol=1e-2` in `macro` | 4,110 time points at ss against 5,523 and 943 CPU-seconds against 1,209, but three wrong bits at sf, not taken (`doc/notes/macro-reltol.md`) |
 | every whole-macro operating point straight to gmin stepping (`noopiter`) | 164 s of analysis at sf against 403 s, 151 s at ss against 104 s (`doc/notes/operating-point-gmin.md`) |
 | `access` paced at 0.1 ns for 1.1 ns around each clock edge | 4 % more time points, bought for step convergence at ff |
 | `wake` on 2 ns steps with only its wake paced at 0.5 ns | 19 % fewer time points, but `wl_wake_max_v` 2.1 % low, not taken |

@@ -46,8 +46,9 @@ the last one, so the steps through the `rd_en` and RWL edges are 5 to 40 ps,
 and 50 ps elsewhere. It added 4 % time points (4,036 against 3,879 at ff).
 `benches/convergence.py` halves the pacing grid together with the steps
 (0.05 ns and 25 ps). The runs below are `signoff sim` of the `access` deck of
-this change with the column extracted, four or five whole-macro runs side by
-side:
+commit 2713732 with the column extracted, four or five whole-macro runs side
+by side, made before the harness gained `.option noopiter` (which leaves the
+operating point within 0.1 mV):
 
 | corner | figure | 50 ps, 0.1 ns pacing | 25 ps, 0.05 ns pacing | change |
 |---|---|---|---|---|
