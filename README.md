@@ -60,9 +60,9 @@ the first falling edge of `clk` after the periphery rail is good.
 
 ## Results
 
-Run B is `bash .ci/run` (which runs `make test`) with an empty `HOME` on a
-clean clone of commit 3ed4aee, with a copy of the shared folder beside it, on
-this 8-core machine. It drew and extracted the column, passed the 159 unit
+Run E is `bash .ci/run` (which runs `make test`) with an empty `HOME` on a
+clean clone of commit 60c2564, with a copy of the shared folder beside it, on
+this 8-core machine. It drew and extracted the column, passed the 171 unit
 tests and the deck regeneration check, ended `signoff run
 signoff/column.toml` in SIGNOFF PASS and `signoff run signoff/pukora.toml -j 6`
 in SIGNOFF OPEN, with only the model and the March C- controller's rows
@@ -70,90 +70,95 @@ failing, all of them listed in `signoff/pending`. The column is simulated from
 its extraction (capacitance only) in every testbench that holds it. The
 decoder, header, control and io are simulated from their schematics with
 estimated wire loads, and `snm` and `write` hold the schematic bit cell.
-Run C, the same command on a clean clone of commit 6ca7e1d (the same circuits
-and decks, with shared test helpers and this README), ended the same way with
-every figure below equal to run B's.
+Runs B (commit 3ed4aee) and C (commit 6ca7e1d), on the 96-cycle `macro` deck
+and the `access` deck without step pacing, ended the same way with the same
+figures, but for the access time (4.98 ns).
 
 | row | limit | result | where | view | run |
 |---|---|---|---|---|---|
-| `function_typical`, bit errors of the whole macro | 0 | 0 | tt_1v80_27c | extracted column | B |
-| `array_pattern`, bit errors of the whole macro, with every other cycle at the 3 ns setup and 0.5 ns hold | 0 | 0 at all five corners | every corner | extracted column | B |
-| `access_time`, clock to `dout` | at most 8 ns | 4.98 ns | ss_1v62_0c | extracted column | B |
-| `rbl_margin`, RBL above the trip for 26 ns | at least 150 mV | 963 mV | ff_1v98_70c | extracted column | B |
-| `column_rbl_margin`, the same in the column's own configuration | at least 150 mV | 962 mV | ff_1v98_70c | extracted column | B |
-| `hold_snm` at 0.95 V, worst of 30 samples | at least 120 mV | 205.5 mV | fs_1v98_70c, sample 13 | schematic | B |
-| `write_time`, worst of 30 samples | at most 5 ns | 0.270 ns | ss_1v62_0c, sample 11 | schematic | B |
-| `standby`, `vdd` plus `vret` current in sleep | at most 80 nA | 9.33 nA | tt_1v80_27c, vret 1.05 V | extracted column | B |
-| `read_energy`, all 16 bitlines discharging | at most 4 pJ | 3.29 pJ | tt_1v80_27c | extracted column | B |
+| `function_typical`, bit errors of the whole macro | 0 | 0 | tt_1v80_27c | extracted column | E |
+| `array_pattern`, bit errors of the whole macro, with every other cycle at the 3 ns setup and 0.5 ns hold | 0 | 0 at all five corners | every corner | extracted column | E |
+| `access_time`, clock to `dout` | at most 8 ns | 4.99 ns | ss_1v62_0c | extracted column | E |
+| `rbl_margin`, RBL above the trip for 26 ns | at least 150 mV | 963 mV | ff_1v98_70c | extracted column | E |
+| `column_rbl_margin`, the same in the column's own configuration | at least 150 mV | 962 mV | ff_1v98_70c | extracted column | E |
+| `hold_snm` at 0.95 V, worst of 30 samples | at least 120 mV | 205.5 mV | fs_1v98_70c, sample 13 | schematic | E |
+| `write_time`, worst of 30 samples | at most 5 ns | 0.270 ns | ss_1v62_0c, sample 11 | schematic | E |
+| `standby`, `vdd` plus `vret` current in sleep | at most 80 nA | 9.33 nA | tt_1v80_27c, vret 1.05 V | extracted column | E |
+| `read_energy`, all 16 bitlines discharging | at most 4 pJ | 3.29 pJ | tt_1v80_27c | extracted column | E |
 | `model_agreement` | at most 15 % | not built | | | |
 | `bist_*` (five rows) | | not built | | | |
-| `standby_hot` (stretch) | at most 1000 nA | 900 nA | ff_1v98_70c, vret 1.05 V | extracted column | B |
-| `hold_snm_0v8` (stretch) | at least 80 mV | 114.9 mV | fs_1v98_70c, sample 13 | schematic | B |
-| `wl_off_margin` | at least 0.3 ns | 0.413 ns | ff_1v98_70c, worst of five corners | extracted column | B |
-| `sense_margin` | at least 0 ns | 1.69 ns | ff_1v98_70c, worst of five corners | extracted column | B |
-| `dout_edges`, `dout` edges per bit and read | at most 1 | 1 | ss_1v62_0c | extracted column | B |
-| `read_discharge`, RWL to the sense trip, worst of 30 samples | at most 1.5 ns | 0.417 ns | ss_1v62_0c, sample 6 | extracted column | B |
-| `read_droop`, RBL above the trip for 26 ns with 15 leaking cells, worst of 30 samples | at least 150 mV | 888 mV | ff_1v98_70c, sample 12 | extracted column | B |
-| `retention`, errors after entering sleep from a read, 1 us of sleep and a wake | 0 | 0 | tt, ss and ff | extracted column | B |
-| `wake_errors`, errors after a wake with `clk` high | 0 | 0 | tt, ss and ff | extracted column | B |
-| `wake_wordline`, highest wordline in the wake | at most 0.2 V | 0.116 V | ss_1v62_0c, worst of three | extracted column | B |
-| `wake_time`, `sleep` fall to `vddp` at 95 % | at most 100 ns | 1.16 ns | ss_1v62_0c, worst of three | extracted column | B |
+| `standby_hot` (stretch) | at most 1000 nA | 900 nA | ff_1v98_70c, vret 1.05 V | extracted column | E |
+| `hold_snm_0v8` (stretch) | at least 80 mV | 114.9 mV | fs_1v98_70c, sample 13 | schematic | E |
+| `wl_off_margin` | at least 0.3 ns | 0.413 ns | ff_1v98_70c, worst of five corners | extracted column | E |
+| `sense_margin` | at least 0 ns | 1.69 ns | ff_1v98_70c, worst of five corners | extracted column | E |
+| `dout_edges`, `dout` edges per bit and read | at most 1 | 1 | ss_1v62_0c | extracted column | E |
+| `read_discharge`, RWL to the sense trip, worst of 30 samples | at most 1.5 ns | 0.417 ns | ss_1v62_0c, sample 6 | extracted column | E |
+| `read_droop`, RBL above the trip for 26 ns with 15 leaking cells, worst of 30 samples | at least 150 mV | 888 mV | ff_1v98_70c, sample 12 | extracted column | E |
+| `retention`, errors after entering sleep from a read, 1 us of sleep and a wake | 0 | 0 | tt, ss and ff | extracted column | E |
+| `wake_errors`, errors after a wake with `clk` high | 0 | 0 | tt, ss and ff | extracted column | E |
+| `wake_wordline`, highest wordline in the wake | at most 0.2 V | 0.116 V | ss_1v62_0c, worst of three | extracted column | E |
+| `wake_time`, `sleep` fall to `vddp` at 95 % | at most 100 ns | 1.16 ns | ss_1v62_0c, worst of three | extracted column | E |
 
 signoff's status lines call every row "met on the schematic", because the
 periphery of the macro has no layout. Its notes list the blocks simulated
 from their netlists (the kit cells, header, control, io and decoder), and the
 column is the extracted one.
 
-At ss the read splits as follows (run B, `access` at ss, times after the clock
-pin crosses half supply): `rd_en` 0.50 ns, RWL 0.77 ns, RBL at the trip
-1.16 ns, `sout` 1.40 ns, `sae` 4.34 ns and `dout` 4.98 ns. `sae` is placed
+At ss the read splits as follows (run E, `access` at ss, times after the clock
+pin crosses half supply): `rd_en` 0.51 ns, RWL 0.77 ns, RBL at the trip
+1.17 ns, `sout` 1.41 ns, `sae` 4.35 ns and `dout` 4.99 ns. `sae` is placed
 for the slowest bitline of a mismatched array, so the `sae` chain, not the
 bitline, sets the access time. The sense trip is 0.79 V at ss, 0.90 V at tt
 and 1.01 V at ff. The waveforms of that read are in `doc/access_ss.png` (made
-by `python3 doc/plot_access.py` from the `access` data of run B at ss).
+by `python3 doc/plot_access.py` from the `access` data of run E at ss).
 
 ![one read at ss](doc/access_ss.png)
 
 The planted faults are caught: `tests/faults/cell_pullup_gate.patch` turns
 `hold_snm` into a failing row, and `tests/faults/cell_q_mcon.patch` fails the
-column's LVS (run B, check `faults` of each configuration).
+column's LVS (run E, check `faults` of each configuration).
 
 ### Sign-off cost
 
-Run C took 58 minutes of wall time (3,487 s) and 282 CPU-minutes
-(16,930 s of user and system time), and run B 75 minutes and 346 CPU-minutes,
-against the 40 minutes and 200 CPU-minutes the sign-off must stay within.
-Both are unmet, and run C stands as the best measured figure. In run B the
-whole-macro runs took 339 of the 380 run-minutes (each run on a core of its
-own, six side by side):
+Run E took 55 minutes of wall time (3,321 s) and 274 CPU-minutes (16,467 s
+of user and system time), against the 40 minutes and 200 CPU-minutes the
+sign-off must stay within. Both are unmet, and run E stands as the best
+measured figure (run C: 58 minutes and 282 CPU-minutes; run B: 75 minutes
+and 346). In run E the whole-macro runs took 241 of the 270 run-minutes, each
+run on a core of its own, six side by side:
 
-| bench | runs | run-minutes in run B |
+| bench | runs | run-minutes in run E |
 |---|---|---|
-| `macro` | 5 | 172 |
-| `wake` | 3 | 74 |
-| `access` | 5 | 69 |
-| `read` | 60 | 25 |
-| `standby` | 2 | 14 |
-| `snm` | 300 | 12 |
-| `energy` | 1 | 10 |
-| `write` | 30 | 5 |
-| `rbl_hold` | 1 | 0.5 |
+| `macro` | 5 | 112.5 |
+| `wake` | 3 | 60.2 |
+| `access` | 5 | 50.6 |
+| `read` | 60 | 16.8 |
+| `standby` | 2 | 12.3 |
+| `snm` | 300 | 8.4 |
+| `energy` | 1 | 5.6 |
+| `write` | 30 | 3.1 |
+| `rbl_hold` | 1 | 0.4 |
 
-Each whole-macro run spends 3 to 5 minutes reading the netlist and solving
-its operating point before the first time point (about 70 of the
-346 CPU-minutes for 16 runs), and the transient costs 15 to 20 CPU-seconds a
+Each whole-macro run spends about 1.5 minutes reading the netlist and
+2.5 minutes on its operating point before the first time point (about
+64 CPU-minutes for 16 runs), and the transient costs 15 to 20 CPU-seconds a
 cycle of 3,258 devices, three quarters of it in device evaluation, which no
-solver option reaches. Every lever that keeps every check was taken and
-measured on one bench at one corner: KLU (the same time points and waveforms
-three times faster), 16 whole-macro runs in place of 20, 2 ns steps and
-`reltol=3e-3` for `macro` (41 % less transient time at ss), a `standby` deck
-of its own on 2 ns steps. The 96 cycles of `macro` at five corners alone take
-172 run-minutes, so the budget would need fewer of its cycles or corners,
-which would drop checks of `array_pattern`. Run B shared the machine with one
-more whole-macro run (a convergence run of `wake`) for its last 18 minutes,
-and run C with a 3-minute operating-point run. At run C's 282 CPU-minutes a
-2-core machine would take about 140 minutes for the same sign-off, over the
-120 minute CI limit.
+solver option reaches. Every lever that keeps every check was measured on one
+bench at one corner and taken: KLU (the same time points and waveforms three
+times faster), 16 whole-macro runs in place of 20, 2 ns steps and
+`reltol=3e-3` for `macro` (41 % less transient time at ss), `macro`'s
+starting words read from `.ic` in place of a third written pattern (80 cycles
+in place of 96, 17 % fewer time points), every whole-macro operating point
+straight to gmin stepping (the failed direct solutions had cost 4 minutes
+each in 5 of the 16 runs of run C), and a `standby` deck of its own on
+2 ns steps. Three levers were measured and not taken, because each moved a
+check: `reltol=1e-2` in `macro` read three wrong bits at sf, and 2 ns steps
+with a paced wake or `reltol=3e-3` in `wake` moved `wl_wake_max_v` by 2.1 %
+and by two thirds (`doc/notes/sign-off-cost.md`). What is left is 16 runs of
+the whole macro at about 4 minutes each before the first time point, and the
+80 cycles of `macro` at five corners and the 2 us of `wake` on 0.5 ns steps at three.
+At run E's 274 CPU-minutes a 2-core machine would take about 140 minutes for
+the same sign-off, over the 120 minute CI limit.
 
 ## Set-up
 
@@ -194,19 +199,19 @@ Inputs change 0.5 ns after the rising edge, except in the late cycles of
 `benches/readport.py` from the data the deck writes. Every transient runs on
 KLU.
 
-| bench | holds | what it does | figures | corners | one run in run B |
+| bench | holds | what it does | figures | corners | one run in run E |
 |---|---|---|---|---|---|
-| `macro` | whole macro, a different word in every row set by `.ic` | reads all 16 starting words, writes checkerboard, reads it, writes the inverse and reads it (80 cycles), every other cycle at the 3 ns setup and 0.5 ns hold, `dout` sampled 0.3 ns before the next edge; a read or a write that lands on the wrong row shows as an error | `bit_errors` | all five | 31 min |
-| `access` | whole macro, array set by `.ic` | writes 0x0000 to word 5 and 0xFFFF to word 10 over their inverses, then four reads alternating the two, on 50 ps steps | `access_ns`, `dout_edges_max`, `wl_off_margin_ns`, `sense_margin_ns`, `sense_trip_v`, the path crossings `t_rd_en_ns` to `t_sout_ns` | all five | 14 min |
-| `energy` | whole macro, array set by `.ic` | four reads of word 10, supply charge over the last three | `read_energy_pj` | tt | 10 min |
-| `standby` | whole macro asleep, array set by `.ic` | 1 us of sleep with `clk` running, supply charge over the whole clock periods in the last 200 ns | `standby_na` | tt and ff at `vret` 1.05 V | 7 min |
-| `wake` | whole macro, `vddp` from 0 | `sleep` falls with `clk` held high for 55 ns, the `en` and `we` latches set and every input asserted, all 16 words are read, then sleep is entered from an idle cycle for 1 us with `clk` running, and all 16 words are read again | `wake_errors`, `wake_ns`, `wl_wake_max_v`, `retention_errors` | tt, ss, ff | 25 min |
-| `snm` | bit cell | butterfly of one instance in hold, q and qb forced in turn through 1 mohm | `hold_snm_mv` | all five, 30 samples, at 0.95 V and 0.8 V | 2 to 3 s a sample |
-| `write` | bit cell, 15 loading cells, write driver, WWL driver | writes a 1, then a 0, against the stored value | `write_ns` | ss, 30 samples | 10 s a sample |
-| `rbl_hold` | column, decoder-sized RWL driver loaded by the other 15 columns | cell 0 holds 0, the other 15 hold 1, RWL high for 26 ns, then a DC sweep of the same sense inverter | `rbl_margin_mv` | ff | 32 s (ff) |
-| `read` | column, as `rbl_hold` | one cell discharges RBL to its own sense trip, then 15 leaking cells hold RBL for 26 ns against the keeper, then the trip sweep | `read_discharge_ns`, `read_droop_margin_mv` | ss and ff, 30 samples | 25 s a sample |
+| `macro` | whole macro, a different word in every row set by `.ic` | reads all 16 starting words, writes checkerboard, reads it, writes the inverse and reads it (80 cycles), every other cycle at the 3 ns setup and 0.5 ns hold, `dout` sampled 0.3 ns before the next edge; a read or a write that lands on the wrong row shows as an error | `bit_errors` | all five | 21 min |
+| `access` | whole macro, array set by `.ic` | writes 0x0000 to word 5 and 0xFFFF to word 10 over their inverses, then four reads alternating the two, on 50 ps steps, paced at 0.1 ns through the first nanosecond after each clock edge | `access_ns`, `dout_edges_max`, `wl_off_margin_ns`, `sense_margin_ns`, `sense_trip_v`, the path crossings `t_rd_en_ns` to `t_sout_ns` | all five | 12 min |
+| `energy` | whole macro, array set by `.ic` | four reads of word 10, supply charge over the last three | `read_energy_pj` | tt | 6 min |
+| `standby` | whole macro asleep, array set by `.ic` | 1 us of sleep with `clk` running, supply charge over the whole clock periods in the last 200 ns | `standby_na` | tt and ff at `vret` 1.05 V | 6 min |
+| `wake` | whole macro, `vddp` from 0 | `sleep` falls with `clk` held high for 55 ns, the `en` and `we` latches set and every input asserted, all 16 words are read, then sleep is entered from an idle cycle for 1 us with `clk` running, and all 16 words are read again | `wake_errors`, `wake_ns`, `wl_wake_max_v`, `retention_errors` | tt, ss, ff | 20 min |
+| `snm` | bit cell | butterfly of one instance in hold, q and qb forced in turn through 1 mohm | `hold_snm_mv` | all five, 30 samples, at 0.95 V and 0.8 V | 1 to 3 s a sample |
+| `write` | bit cell, 15 loading cells, write driver, WWL driver | writes a 1, then a 0, against the stored value | `write_ns` | ss, 30 samples | 6 to 8 s a sample |
+| `rbl_hold` | column, decoder-sized RWL driver loaded by the other 15 columns | cell 0 holds 0, the other 15 hold 1, RWL high for 26 ns, then a DC sweep of the same sense inverter | `rbl_margin_mv` | ff | 27 s (ff) |
+| `read` | column, as `rbl_hold` | one cell discharges RBL to its own sense trip, then 15 leaking cells hold RBL for 26 ns against the keeper, then the trip sweep | `read_discharge_ns`, `read_droop_margin_mv` | ss and ff, 30 samples | 10 to 24 s a sample |
 
-The times are those of the run at ss, or at the bench's only corner, in run B,
+The times are those of the run at ss, or at the bench's only corner, in run E,
 each run on a core of its own with five more beside it.
 
 The supply charge of `energy` and `standby` is read from a meter in the

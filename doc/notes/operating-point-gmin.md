@@ -30,6 +30,8 @@ stepping as well, and no committed deck carries a shunt.
 The failed direct iterations cost about 2.4 s each against 0.75 s for a
 gmin step. So the harness now sets `.option noopiter` for every whole-macro
 deck: 47 s more where the direct solution succeeded, 4 minutes less where it
-failed, and no run depends on whether Newton happens to converge. Why the
+failed, and no run depends on whether Newton happens to converge. In run E
+(`bash .ci/run` on commit 60c2564) all 16 whole-macro runs went through gmin
+stepping to completion and none fell back to source stepping. Why the
 direct iteration fails at some corners and not at others was not found; the
 fix of that cause stays open.

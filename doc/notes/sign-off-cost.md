@@ -19,13 +19,21 @@ Each lever was measured on one bench at one corner before it was kept:
 | `wake` on 2 ns steps with only its wake paced at 0.5 ns | 19 % fewer time points, but `wl_wake_max_v` 2.1 % low, not taken |
 | `reltol=3e-3` in `wake` | `wl_wake_max_v` 0.039 V against 0.116 V at ss, not taken |
 
-The whole run B (`bash .ci/run` on commit 3ed4aee) then took 75 minutes and
+The whole run B (`bash .ci/run` on commit 3ed4aee) took 75 minutes and
 346 CPU-minutes, and run C (the same on commit 6ca7e1d, on a quieter machine)
-58 minutes and 282 CPU-minutes. The work the sign-off does grew at the same time: the column
-is simulated from its extraction in every whole-macro deck, `access` resolves
-its edges on 50 ps steps at all five corners, and `read` adds 60 mismatch
-samples. `macro` alone takes 172 of the 380 run-minutes, because its
-96 cycles at five corners cost 15 to 20 CPU-seconds each, three quarters of
-it in the kit's device evaluation for 3,258 transistors. The budget is met
-only with fewer `macro` cycles or corners, which would drop checks of
-`array_pattern`, so the run stands as the best measured figure.
+58 minutes and 282 CPU-minutes. The work the sign-off does grew at the same
+time: the column is simulated from its extraction in every whole-macro deck,
+`access` resolves its edges on 50 ps steps at all five corners, and `read`
+adds 60 mismatch samples.
+
+Run E (the same on commit 60c2564, with the 80-cycle `macro`, `noopiter` and
+the paced `access`) took 55 minutes and 274 CPU-minutes. Of its 270
+run-minutes, `macro` took 112.5 (five runs of 21 to 23 minutes), `wake` 60.2
+and `access` 50.6. Before its first time point each whole-macro run spends
+about 1.5 minutes reading the netlist and 2.5 minutes on gmin stepping, which
+no deck option shortened, and the rest is the transient at 15 to 20
+CPU-seconds a cycle, three quarters of it in the kit's device evaluation for
+3,258 transistors. The budget would be met only with fewer cycles or corners
+of `macro` and `wake`, or a shorter sleep in `wake`, which would drop or
+weaken checks of `array_pattern` and `retention`, so run E stands as the best
+measured figure.
