@@ -12,11 +12,16 @@ clock fell, so that 0xE60F was sampled. The same deck with `reltol=3e-3`
 read all 48 words right at sf, as the 96-cycle deck did at every corner in
 runs B and C.
 
-Cause: not found in the circuit. The deck saves only `clk` and `dout`, and the
-only difference between the failing run and the passing ones is the
-tolerance, so the second move of `dout` is taken to be an error of the
-integration on 2 ns steps, not a race in the read path; the timing margins
-of `access` (wordline off before `clkd`, `sae` after the slowest bitline)
-are met at sf on 50 ps steps.
+Cause: an error of the integration, not of the circuit. Two copies of the
+deck cut to 18 cycles, saving the control and read path of bits 11, 13, 14
+and 15, ran at sf with `reltol=1e-2` and `reltol=3e-3` (`signoff sim`, 6.5 and
+7.3 CPU-minutes). Both read the right word onto `dout` and both closed the
+output latch (`olat` low) 14.4 ns after the edge. With `reltol=1e-2` the
+closed latches of bits 11, 14 and 15 then flipped 17.6 ns after the edge,
+1.4 ns after the input latches had opened for the next cycle, with `olat`
+still low, while `clkd` and `sout11` had rung up to 1.76 and 1.77 V, 0.15 V
+over the 1.62 V rail, on 2 ns steps. With `reltol=3e-3` nothing rang over
+the rail and the latches held through the same events.
 
-Fix: `macro` stays at `reltol=3e-3`.
+Fix: `macro` stays at `reltol=3e-3`. Run E (`bash .ci/run` on commit 60c2564)
+read every word right at all five corners with it.
