@@ -72,7 +72,9 @@ decoder, header, control and io are simulated from their schematics with
 estimated wire loads, and `snm` and `write` hold the schematic bit cell.
 Runs B (commit 3ed4aee) and C (commit 6ca7e1d), on the 96-cycle `macro` deck
 and the `access` deck without step pacing, ended the same way with the same
-figures, but for the access time (4.98 ns).
+figures, but for the access time (4.98 ns). Run F, the same command on a
+clean clone of commit cbdaf31 (which only moves `wake` ahead of `access` in
+`signoff/pukora.toml` and edits notes), printed the same table as run E.
 
 | row | limit | result | where | view | run |
 |---|---|---|---|---|---|
@@ -120,24 +122,27 @@ column's LVS (run E, check `faults` of each configuration).
 
 ### Sign-off cost
 
-Run E took 55 minutes of wall time (3,321 s) and 274 CPU-minutes (16,467 s
-of user and system time), against the 40 minutes and 200 CPU-minutes the
-sign-off must stay within. Both are unmet, and run E stands as the best
-measured figure (run C: 58 minutes and 282 CPU-minutes; run B: 75 minutes
-and 346). In run E the whole-macro runs took 241 of the 270 run-minutes, each
-run on a core of its own, six side by side:
+Run F took 51 minutes of wall time (3,063 s) and 251 CPU-minutes (15,076 s
+of user and system time), and run E, on the same decks, 55 minutes and
+274 CPU-minutes, against the 40 minutes and 200 CPU-minutes the sign-off must
+stay within. Both are unmet, and run F stands as the best measured figure
+(run C: 58 minutes and 282 CPU-minutes; run B: 75 minutes and 346). The two
+runs simulate the same decks, and the machine was quieter in run F. In run F
+the whole-macro runs
+took 219 of the 246 run-minutes, each run on a core of its own, six side
+by side:
 
-| bench | runs | run-minutes in run E |
+| bench | runs | run-minutes in run F |
 |---|---|---|
-| `macro` | 5 | 112.5 |
-| `wake` | 3 | 60.2 |
-| `access` | 5 | 50.6 |
-| `read` | 60 | 16.8 |
-| `standby` | 2 | 12.3 |
-| `snm` | 300 | 8.4 |
-| `energy` | 1 | 5.6 |
-| `write` | 30 | 3.1 |
-| `rbl_hold` | 1 | 0.4 |
+| `macro` | 5 | 97.7 |
+| `wake` | 3 | 58.3 |
+| `access` | 5 | 47.9 |
+| `read` | 60 | 16.2 |
+| `standby` | 2 | 10.8 |
+| `snm` | 300 | 7.8 |
+| `energy` | 1 | 4.4 |
+| `write` | 30 | 3.0 |
+| `rbl_hold` | 1 | 0.3 |
 
 Each whole-macro run spends about 1.5 minutes reading the netlist and
 2.5 minutes on its operating point before the first time point (about
@@ -157,8 +162,11 @@ with a paced wake or `reltol=3e-3` in `wake` moved `wl_wake_max_v` by 2.1 %
 and by two thirds (`doc/notes/sign-off-cost.md`). What is left is 16 runs of
 the whole macro at about 4 minutes each before the first time point, and the
 80 cycles of `macro` at five corners and the 2 us of `wake` on 0.5 ns steps at three.
-At run E's 274 CPU-minutes a 2-core machine would take about 140 minutes for
-the same sign-off, over the 120 minute CI limit.
+signoff starts the five `macro` runs and `access` at ss first, whatever the
+order of the benches in the configuration, so the `wake` runs start only as
+the `macro` runs end and finish last. At run F's 251 CPU-minutes a 2-core
+machine would take about 130 minutes for the same sign-off, over the
+120 minute CI limit.
 
 ## Set-up
 

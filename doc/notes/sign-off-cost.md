@@ -35,5 +35,7 @@ no deck option shortened, and the rest is the transient at 15 to 20
 CPU-seconds a cycle, three quarters of it in the kit's device evaluation for
 3,258 transistors. The budget would be met only with fewer cycles or corners
 of `macro` and `wake`, or a shorter sleep in `wake`, which would drop or
-weaken checks of `array_pattern` and `retention`, so run E stands as the best
-measured figure.
+weaken checks of `array_pattern` and `retention`. Run F (the same decks on
+commit cbdaf31, on a quieter machine) took 51 minutes and 251 CPU-minutes and
+stands as the best measured figure. Moving `wake` ahead of `access` in the
+configuration did not change the order in which signoff started the runs.
