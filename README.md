@@ -128,9 +128,8 @@ of user and system time), and run E, on the same decks, 55 minutes and
 stay within. Both are unmet, and run F stands as the best measured figure
 (run C: 58 minutes and 282 CPU-minutes; run B: 75 minutes and 346). The two
 runs simulate the same decks, and the machine was quieter in run F. In run F
-the whole-macro runs
-took 219 of the 246 run-minutes, each run on a core of its own, six side
-by side:
+the whole-macro runs took 219 of the 246 run-minutes, each run on a core of
+its own, six side by side:
 
 | bench | runs | run-minutes in run F |
 |---|---|---|
