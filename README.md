@@ -125,9 +125,11 @@ column's LVS (run E, check `faults` of each configuration).
 Run F took 51 minutes of wall time (3,063 s) and 251 CPU-minutes (15,076 s
 of user and system time), and run E, on the same decks, 55 minutes and
 274 CPU-minutes, against the 40 minutes and 200 CPU-minutes the sign-off must
-stay within. Both are unmet, and run F stands as the best measured figure
-(run C: 58 minutes and 282 CPU-minutes; run B: 75 minutes and 346). The two
-runs simulate the same decks, and the machine was quieter in run F. In run F
+stay within. Both are unmet. Run G, the same command on commit 30bedf5 (the
+same decks, with this README), took 48 minutes (2,889 s) and 242 CPU-minutes
+(14,519 s) with the same table, and stands as the best measured figure (run
+C: 58 minutes and 282 CPU-minutes; run B: 75 minutes and 346). Runs E, F and
+G simulate the same decks, and differ in the load of the machine. In run F
 the whole-macro runs took 219 of the 246 run-minutes, each run on a core of
 its own, six side by side:
 
@@ -163,8 +165,8 @@ the whole macro at about 4 minutes each before the first time point, and the
 80 cycles of `macro` at five corners and the 2 us of `wake` on 0.5 ns steps at three.
 signoff starts the five `macro` runs and `access` at ss first, whatever the
 order of the benches in the configuration, so the `wake` runs start only as
-the `macro` runs end and finish last. At run F's 251 CPU-minutes a 2-core
-machine would take about 130 minutes for the same sign-off, over the
+the `macro` runs end and finish last. At run G's 242 CPU-minutes a 2-core
+machine would take about 125 minutes for the same sign-off, over the
 120 minute CI limit.
 
 ## Set-up

@@ -36,6 +36,7 @@ CPU-seconds a cycle, three quarters of it in the kit's device evaluation for
 3,258 transistors. The budget would be met only with fewer cycles or corners
 of `macro` and `wake`, or a shorter sleep in `wake`, which would drop or
 weaken checks of `array_pattern` and `retention`. Run F (the same decks on
-commit cbdaf31, on a quieter machine) took 51 minutes and 251 CPU-minutes and
-stands as the best measured figure. Moving `wake` ahead of `access` in the
+commit cbdaf31, on a quieter machine) took 51 minutes and 251 CPU-minutes,
+and run G (on commit 30bedf5) 48 minutes and 242 CPU-minutes, the best
+measured figure. Moving `wake` ahead of `access` in the
 configuration did not change the order in which signoff started the runs.
