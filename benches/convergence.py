@@ -75,18 +75,24 @@ def halve_pacing(deck):
 
 
 def nanoseconds(word):
-    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)(n?)s?", word.lower())
-    if not match:
+    """A pacing corner's time in ns, written in ns or in seconds."""
+    number, unit = time_parts(word, "pacing time")
+    if unit not in ("n", ""):
         raise ConvergenceError(f"not a pacing time: {word}")
-    return float(match.group(1)) if match.group(2) else float(match.group(1)) * 1e9
+    return number if unit else number * 1e9
+
+
+def time_parts(value, what="time"):
+    """A SPICE time as its number and its unit prefix ('' for seconds)."""
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)s?", value.lower())
+    if not match:
+        raise ConvergenceError(f"not a {what}: {value}")
+    return float(match.group(1)), match.group(2)
 
 
 def scaled(value, factor):
-    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)s?", value.lower())
-    if not match:
-        raise ConvergenceError(f"not a time: {value}")
-    number = float(match.group(1)) * factor
-    return f"{number:g}{match.group(2)}"
+    number, unit = time_parts(value)
+    return f"{number * factor:g}{unit}"
 
 
 def printed_figures(text):

@@ -47,6 +47,10 @@ def unique(word):
     return sum(n << (4 * i) for i, n in enumerate(nibbles))
 
 
+# a different word in every row: macro starts from it, and wake and standby keep it in sleep
+UNIQUE_ARRAY = [unique(w) for w in range(WORDS)]
+
+
 def write_then_read(values, late_phase):
     """Writes of every word, then reads of every word; every other cycle is late.
 
@@ -58,10 +62,6 @@ def write_then_read(values, late_phase):
     ops = ([("write", w, v) for w, v in enumerate(values)]
            + [("read", w, 0) for w in range(WORDS)])
     return [Cycle(op, addr, data, late=(k % 2 == late_phase)) for k, (op, addr, data) in enumerate(ops)]
-
-
-# macro starts with a different word in each row, set by .ic
-MACRO_ARRAY = [unique(w) for w in range(WORDS)]
 
 
 def macro_cycles():
@@ -82,7 +82,6 @@ ZERO_WORD = 5
 ONES_WORD = 10
 ACCESS_ARRAY = [0x0000 if w == ZERO_WORD else 0xFFFF if w == ONES_WORD else checkerboard(w)
                 for w in range(WORDS)]
-RETENTION_ARRAY = [unique(w) for w in range(WORDS)]
 
 
 def access_array():
@@ -190,7 +189,7 @@ def wake_bench():
     sleep_fall = sleep_rise + REENTRY_SLEEP_NS
     slots = math.ceil((sleep_fall + 2 * PERIOD_NS - start) / PERIOD_NS)
     cycles = read_all() + idle(slots - WORDS) + read_all()
-    return Bench("wake", cycles, RETENTION_ARRAY, start,
+    return Bench("wake", cycles, UNIQUE_ARRAY, start,
                  stop_ns=start + len(cycles) * PERIOD_NS + 1,
                  sleep_ns=[(-1.0, WAKE_SLEEP_FALL_NS), (sleep_rise, sleep_fall)],
                  hold_clock_high=(0.0, WAKE_CLOCK_HIGH_TO_NS),
@@ -210,13 +209,13 @@ def access_bench():
 def benches():
     macro = macro_cycles()
     return {
-        "macro": Bench("macro", macro, MACRO_ARRAY, RUN_START_NS,
+        "macro": Bench("macro", macro, UNIQUE_ARRAY, RUN_START_NS,
                        stop_ns=RUN_START_NS + len(macro) * PERIOD_NS + 1,
                        max_step_ns=MACRO_MAX_STEP_NS, options=MACRO_OPTIONS),
         "access": access_bench(),
         "energy": Bench("energy", energy_cycles(), ACCESS_ARRAY, RUN_START_NS,
                         stop_ns=RUN_START_NS + 4 * PERIOD_NS + 1),
-        "standby": Bench("standby", [], RETENTION_ARRAY, 2.0, stop_ns=1000.0,
+        "standby": Bench("standby", [], UNIQUE_ARRAY, 2.0, stop_ns=1000.0,
                          sleep_ns=[(-1.0, math.inf)], max_step_ns=STANDBY_MAX_STEP_NS),
         "wake": wake_bench(),
     }

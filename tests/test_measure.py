@@ -548,7 +548,7 @@ def test_wake():
 
 
 def test_wake_counts_errors():
-    upsets = [(0, 4, 0.0 if expected_bit(stimulus.RETENTION_ARRAY[0], 4) else SUPPLY)]
+    upsets = [(0, 4, 0.0 if expected_bit(stimulus.UNIQUE_ARRAY[0], 4) else SUPPLY)]
     figures = measure.wake(wake_table(upsets), stimulus.benches()["wake"], SUPPLY)
     assert figures["wake_errors"] == 1
 
