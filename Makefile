@@ -59,6 +59,16 @@ column:
 	$(MAGIC) layout/column.tcl
 	signoff run signoff/column.toml
 
-model bist datasheet:
+model:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
+
+# the March C- controller: its Icarus bench, then the stock OpenROAD flow at the slow and fast corners
+bist:
+	python3 benches/bist.py
+	python3 flow/bist_flow.py
+
+# from the spec folder of a signoff run: make datasheet RUN=build/signoff/pukora
+RUN ?= build/signoff/pukora
+datasheet:
+	python3 doc/datasheet.py $(RUN)

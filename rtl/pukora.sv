@@ -1,0 +1,154 @@
+`timescale 1ns / 1ps
+
+module pukora #(
+  parameter real SETUP_NS = 3.0,
+  parameter real HOLD_NS = 0.5,
+  parameter real DOUT_MIN_NS = 1.0,
+  parameter real DOUT_MAX_NS = 8.0,
+  // sleep fall to vddp good
+  parameter real RAIL_NS = 5.0
+) (
+  input  logic        clk,
+  input  logic        en,
+  input  logic        we,
+  input  logic        sleep,
+  input  logic [3:0]  addr,
+  input  logic [15:0] din,
+  output logic [15:0] dout
+);
+
+  localparam real TOLERANCE_NS = 0.001;
+
+  logic [15:0] words [16];
+  logic [15:0] latch;
+  logic        ready = 1'b0;
+  logic        last_en = 1'b0;
+  integer      violations = 0;
+
+  // power-up counts as a wake at time 0
+  realtime rail_good = RAIL_NS;
+
+  assign dout = sleep ? 16'h0000 : latch;
+
+  function automatic logic too_close(input realtime interval, input realtime window);
+    return interval < window - TOLERANCE_NS;
+  endfunction
+
+  string path;
+  initial path = $sformatf("%m");
+
+  task automatic violation(input string what);
+    violations = violations + 1;
+    $display("%s: %s at %0.3f ns", path, what, $realtime);
+  endtask
+
+  // input changes, in the order {en, we, addr, din}
+  realtime rise = -1.0e9;
+  realtime en_changed = -1.0e9;
+  realtime we_changed = -1.0e9;
+  realtime addr_changed = -1.0e9;
+  realtime din_changed = -1.0e9;
+  logic [3:0] late = 4'b0000;
+
+  always @(en) begin
+    late[3] = late[3] | too_close($realtime - rise, HOLD_NS);
+    en_changed = $realtime;
+  end
+
+  always @(we) begin
+    late[2] = late[2] | too_close($realtime - rise, HOLD_NS);
+    we_changed = $realtime;
+  end
+
+  always @(addr) begin
+    late[1] = late[1] | too_close($realtime - rise, HOLD_NS);
+    addr_changed = $realtime;
+  end
+
+  always @(din) begin
+    late[0] = late[0] | too_close($realtime - rise, HOLD_NS);
+    din_changed = $realtime;
+  end
+
+  // wake
+  always @(sleep)
+    if (sleep === 1'b0) begin
+      rail_good = $realtime + RAIL_NS;
+    end else begin
+      ready = 1'b0;
+      latch = 16'hxxxx;
+      if (sleep !== 1'b1)
+        violation("sleep unknown");
+      else if (last_en !== 1'b0 || en !== 1'b0)
+        violation("en not 0 in the cycle before sleep rose");
+    end
+
+  always @(negedge clk)
+    if (sleep === 1'b0 && $realtime >= rail_good)
+      ready = 1'b1;
+
+  // capture
+  logic        awake;
+  logic        capture_en;
+  logic        capture_we;
+  logic [3:0]  capture_addr;
+  logic [15:0] capture_din;
+  logic [3:0]  early;
+  logic [3:0]  used;
+  logic [3:0]  unknown;
+  logic [3:0]  broken;
+
+  always @(posedge clk) begin
+    rise = $realtime;
+    late = 4'b0000;
+    early = {too_close(rise - en_changed, SETUP_NS), too_close(rise - we_changed, SETUP_NS),
+             too_close(rise - addr_changed, SETUP_NS), too_close(rise - din_changed, SETUP_NS)};
+    awake = sleep === 1'b0 && ready;
+    capture_en = en;
+    capture_we = we;
+    capture_addr = addr;
+    capture_din = din;
+
+    if (sleep !== 1'b0 && en !== 1'b0)
+      violation("en not 0 in sleep");
+
+    // the latches close at the rise, so an input that moves before the hold ends is captured unknown
+    #(HOLD_NS);
+    if (awake) begin
+      used = {1'b1, capture_en !== 1'b0, capture_en !== 1'b0, capture_en !== 1'b0 && capture_we !== 1'b0};
+      unknown = {$isunknown(capture_en), $isunknown(capture_we), $isunknown(capture_addr),
+                 $isunknown(capture_din)};
+      broken = (early | late | unknown) & used;
+      if (broken != 4'b0000)
+        violation($sformatf("setup, hold or unknown input (en we addr din: %b)", broken));
+      if (broken[3]) capture_en = 1'bx;
+      if (broken[2]) capture_we = 1'bx;
+      if (broken[1]) capture_addr = 4'bxxxx;
+      if (broken[0]) capture_din = 16'hxxxx;
+      last_en = capture_en;
+      access();
+    end
+  end
+
+  // an access with an unknown or violated input leaves its row and dout unknown
+  task automatic access();
+    logic sure;
+    sure = capture_en === 1'b1 && !$isunknown({capture_we, capture_addr});
+
+    if (capture_en !== 1'b0 && capture_we !== 1'b0) begin
+      if (sure)
+        words[capture_addr] = capture_din;
+      else if (!$isunknown(capture_addr))
+        words[capture_addr] = 16'hxxxx;
+      else
+        for (int word = 0; word < 16; word++)
+          words[word] = 16'hxxxx;
+    end
+
+    if (capture_en !== 1'b0 && capture_we !== 1'b1) begin
+      latch <= #(DOUT_MIN_NS - HOLD_NS) 16'hxxxx;
+      latch <= #(DOUT_MAX_NS - HOLD_NS) (sure ? words[capture_addr] : 16'hxxxx);
+    end
+  endtask
+
+endmodule
