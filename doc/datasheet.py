@@ -1,0 +1,571 @@
+#!/usr/bin/env python3
+"""Write doc/datasheet.md from one sign-off run: python3 doc/datasheet.py RUN.
+
+RUN is the output folder of `signoff run signoff/pukora.toml` (build/signoff/pukora).
+"""
+
+import argparse
+import csv
+import fnmatch
+import json
+import math
+import os
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+from PIL import Image
+
+ROOT = Path(__file__).resolve().parent.parent
+NOT_MEASURED = "not measured in this run"
+
+# the view each bench simulates
+VIEWS = {
+    "snm": "schematic",
+    "write": "schematic",
+    "macro": "extracted column with schematic periphery",
+    "access": "extracted column with schematic periphery",
+    "energy": "extracted column with schematic periphery",
+    "standby": "extracted column with schematic periphery",
+    "wake": "extracted column with schematic periphery",
+    "rbl_hold": "extracted column with schematic periphery",
+    "read": "extracted column with schematic periphery",
+    "model": "model",
+    "bist": "logic",
+    "bist_flow": "logic",
+}
+
+PINS = [
+    ("`clk`", "input", "vdd", "clock, inputs are captured at the rising edge, duty cycle 40 to 60 %"),
+    ("`en`", "input", "vdd", "access enable"),
+    ("`we`", "input", "vdd", "1 writes, 0 reads"),
+    ("`addr[3:0]`", "input", "vdd", "word address"),
+    ("`din[15:0]`", "input", "vdd", "write data, AM-AM correction in bits 8:0 and AM-PM in bits 15:9"),
+    ("`dout[15:0]`", "output", "vdd", "read data, held through write and idle cycles, driven low in sleep"),
+    ("`sleep`", "input", "vdd", "1 selects retention"),
+    ("`vdd`", "supply", "1.62 to 1.98 V", "periphery, and the array when awake, on in sleep"),
+    ("`vret`", "supply", "0.95 to 1.05 V", "array in sleep"),
+    ("`vss`", "ground", "", ""),
+]
+
+SETUP_NS = 3.0
+HOLD_NS = 0.5
+PERIOD_NS = 1e3 / 38.4
+
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+
+# plots drawn before their scripts recorded a run in the file
+PLOT_SOURCES = {
+    "access_ss.png": "the `access` testbench at ss_1v62_0c in run E, by `python3 doc/plot_access.py`",
+    "column.png": "the GDS that `make column` draws, by `doc/plot_column.py`",
+}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# inputs
+
+def shown(path):
+    path = Path(path).resolve()
+    try:
+        return str(path.relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def load_config(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{shown(path)}: missing")
+    with open(path, "rb") as stream:
+        try:
+            config = tomllib.load(stream)
+        except tomllib.TOMLDecodeError as error:
+            raise DatasheetError(f"{shown(path)}: {error}") from None
+    included = config.pop("include", [])
+    merged = {}
+    for name in [included] if isinstance(included, str) else included:
+        for key, value in load_config(ROOT / name).items():
+            merged.setdefault(key, [] if isinstance(value, list) else value)
+            if isinstance(value, list):
+                merged[key] = merged[key] + value
+    for key, value in config.items():
+        merged[key] = merged.get(key, []) + value if isinstance(value, list) else value
+    return merged
+
+
+def parse_limit(text):
+    found = re.fullmatch(r"(?:at least (\S+?))?(?:, )?(?:at most (\S+))?", text)
+    if text == "no limit":
+        return None, None
+    if not text or not found or not (found[1] or found[2]):
+        raise DatasheetError(f"unknown limit {text!r}")
+    try:
+        return tuple(float(word) if word else None for word in found.groups())
+    except ValueError:
+        raise DatasheetError(f"unknown limit {text!r}") from None
+
+
+def read_table(path):
+    """The rows of spec/table.md, in order, each a dict under TABLE_HEADER's names."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{shown(path)}: missing")
+    lines = [line for line in path.read_text().split("\n") if line.strip()]
+    if len(lines) < 3:
+        raise DatasheetError(f"{shown(path)}: no rows")
+
+    def cells(line, number):
+        if not (line.startswith("|") and line.endswith("|")):
+            raise DatasheetError(f"{shown(path)}:{number}: not a table line")
+        parts = [part.strip().replace(r"\|", "|") for part in re.split(r"(?<!\\)\|", line[1:-1])]
+        if len(parts) != len(TABLE_HEADER):
+            raise DatasheetError(f"{shown(path)}:{number}: {len(parts)} cells, not {len(TABLE_HEADER)}")
+        return parts
+
+    if cells(lines[0], 1) != TABLE_HEADER:
+        raise DatasheetError(f"{shown(path)}: the header is not {' | '.join(TABLE_HEADER)}")
+    if not re.fullmatch(r"(\|---)+\|", lines[1]):
+        raise DatasheetError(f"{shown(path)}:2: no header rule")
+    rows = []
+    for number, line in enumerate(lines[2:], start=3):
+        row = dict(zip(TABLE_HEADER, cells(line, number)))
+        row["limits"] = parse_limit(row["Limit"])
+        status = row["Status"]
+        if not re.fullmatch(r"(not measured|(met|missed|measured)( on the schematic)?)( \(stretch\))?", status):
+            raise DatasheetError(f"{shown(path)}:{number}: unknown status {status!r}")
+        numbers = {}
+        for key in ("Worst", "Least", "Greatest"):
+            if row[key]:
+                try:
+                    numbers[key] = float(row[key])
+                except ValueError:
+                    raise DatasheetError(f"{shown(path)}:{number}: {key} {row[key]!r} is not a number") from None
+        if status.startswith("not measured") != (not numbers):
+            raise DatasheetError(f"{shown(path)}:{number}: the status {status!r} and the figures disagree")
+        row["numbers"] = numbers
+        rows.append(row)
+    return rows
+
+
+def read_values(path):
+    """{row name: [(value, where)]} from spec/values.csv, in the file's order."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{shown(path)}: missing")
+    with open(path, newline="") as stream:
+        lines = list(csv.reader(stream))
+    if not lines or lines[0] != VALUES_HEADER:
+        raise DatasheetError(f"{shown(path)}: the header is not {','.join(VALUES_HEADER)}")
+    values = {}
+    for number, line in enumerate(lines[1:], start=2):
+        if not line:
+            continue
+        if len(line) != len(VALUES_HEADER) or not line[0] or not line[1]:
+            raise DatasheetError(f"{shown(path)}:{number}: not a row, where, value, unit and netlist")
+        try:
+            value = float(line[2])
+        except ValueError:
+            raise DatasheetError(f"{shown(path)}:{number}: {line[2]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{shown(path)}:{number}: {line[2]} is not finite")
+        values.setdefault(line[0], []).append((value, line[1]))
+    return values
+
+
+def margin(limits, value):
+    low, high = limits
+    margins = [value - low if low is not None else math.inf, high - value if high is not None else math.inf]
+    return min(margins) if min(margins) < math.inf else 0.0
+
+
+def worst(limits, values):
+    """The (value, where) with the least margin to the limits, the first of equals."""
+    if not values:
+        raise DatasheetError("no values to take the worst of")
+    return min(values, key=lambda pair: margin(limits, pair[0]))
+
+
+def same(a, b):
+    return math.isclose(a, b, rel_tol=1e-4, abs_tol=1e-12)
+
+
+def pending_reasons(path):
+    path = Path(path)
+    if not path.is_file():
+        return None
+    reasons = []
+    for line in path.read_text().split("\n"):
+        words = line.split(None, 1)
+        if words and not words[0].startswith("#"):
+            reasons.append((words[0], words[1].strip() if len(words) > 1 else ""))
+    return reasons
+
+
+def reason_for(reasons, key):
+    return next((reason for pattern, reason in reasons or [] if fnmatch.fnmatchcase(key, pattern)), None)
+
+
+def printed(folder, name):
+    """The value a run folder's logs print as `name = value`, or None if no log prints it."""
+    for log in ("post.log", "command.log", "run.log"):
+        path = Path(folder) / log
+        if not path.is_file():
+            continue
+        found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", path.read_text(errors="replace"))
+        if not found:
+            continue
+        try:
+            numbers = {float(word) for word in found}
+        except ValueError:
+            raise DatasheetError(f"{shown(path)}: {name} = {found[0]} is not a number") from None
+        if len(numbers) > 1 or not all(map(math.isfinite, numbers)):
+            raise DatasheetError(f"{shown(path)}: {name} is printed as {', '.join(found)}")
+        return numbers.pop()
+    return None
+
+
+def plot_source(path, run):
+    """The run a plot was made from, as its script recorded it in the PNG."""
+    with Image.open(path) as image:
+        recorded, command = image.info.get("Source"), image.info.get("Comment")
+    if not recorded:
+        return PLOT_SOURCES.get(path.name, "a run that the file does not record")
+    other = ", not the run of this datasheet" * (recorded != shown(run))
+    return f"`{recorded}`{other}, by `{command or 'its script'}`"
+
+
+# the run
+
+class Run:
+    def __init__(self, folder, config_path):
+        self.folder = Path(folder)
+        self.config = load_config(config_path)
+        self.name = self.config.get("name", Path(config_path).stem)
+        self.corners = self.config.get("corner", [])
+        table = read_table(self.folder / "spec" / "table.md")
+        values = read_values(self.folder / "spec" / "values.csv")
+
+        specs = self.config.get("spec", [])
+        by_about = {}
+        for spec in specs:
+            by_about.setdefault(spec.get("about") or spec["name"], spec)
+        if len(by_about) != len(specs):
+            raise DatasheetError("two rows of the configuration share their words")
+        self.rows = {}
+        for line in table:
+            spec = by_about.get(line["Row"])
+            if spec is None:
+                raise DatasheetError(f"the row {line['Row']!r} of the run is not in {shown(config_path)}")
+            self.rows[spec["name"]] = self.row(spec, line, values.pop(spec["name"], []))
+        if missing := [spec["name"] for spec in specs if spec["name"] not in self.rows]:
+            raise DatasheetError(f"the run's table has no row {', '.join(missing)}")
+        if values:
+            raise DatasheetError(f"values.csv holds rows the table lacks: {', '.join(values)}")
+
+    def row(self, spec, line, values):
+        bench = spec.get("figure", "").rpartition(".")[0]
+        if bench not in VIEWS:
+            raise DatasheetError(f"no view is known for bench {bench!r} of row {spec['name']}")
+        row = {"name": spec["name"], "bench": bench, "view": VIEWS[bench], "unit": spec.get("unit", ""),
+               "limits": line["limits"], "limit": line["Limit"], "stretch": bool(spec.get("stretch")),
+               "status": line["Status"].replace(" on the schematic", "").replace(" (stretch)", ""),
+               "values": values, "worst": None, "samples": spec.get("samples", 0)}
+        if (spec.get("min"), spec.get("max")) != line["limits"]:
+            raise DatasheetError(f"the run's limit of {spec['name']} ({line['Limit']}) is not the configuration's")
+        if bool(values) != bool(line["numbers"]):
+            raise DatasheetError(f"the table and values.csv disagree on whether {spec['name']} was measured")
+        if values:
+            row["worst"] = worst(line["limits"], values)
+            numbers = [value for value, _ in values]
+            expected = {"Worst": row["worst"][0], "Least": min(numbers), "Greatest": max(numbers)}
+            for key, value in expected.items():
+                if not same(value, line["numbers"][key]):
+                    raise DatasheetError(f"{spec['name']}: values.csv gives {key.lower()} {value:.5g}, "
+                                         f"the table {line[key]}")
+        return row
+
+    def figure(self, bench, corner, name):
+        folder = self.folder / "spec" / bench / corner
+        return printed(folder, name) if folder.is_dir() else None
+
+
+def read_column(folder):
+    folder = Path(folder)
+    report_path = folder / "report.json"
+    if not report_path.is_file():
+        raise DatasheetError(f"{shown(report_path)}: missing (make column leaves it)")
+    try:
+        report = json.loads(report_path.read_text())
+        figures = report["figures"]
+    except (json.JSONDecodeError, KeyError, TypeError):
+        raise DatasheetError(f"{shown(report_path)}: no figures") from None
+    return {"verdict": report.get("verdict", ""), "figures": figures,
+            "rows": read_table(folder / "spec" / "table.md")}
+
+
+# writing
+
+def number(value, unit=""):
+    if value is None:
+        return NOT_MEASURED
+    if value != 0 and abs(value) < 1e-3:
+        text = f"{value:.2g}"
+    elif abs(value) >= 1e3:
+        text = f"{value:.0f}"
+    else:
+        text = f"{value:.4g}"
+    return f"{text} {unit}".strip()
+
+
+def table(header, lines):
+    text = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    text += ["| " + " | ".join(str(cell) for cell in line) + " |" for line in lines]
+    return "\n".join(text)
+
+
+def limit_text(row):
+    return f"{row['limit']} {row['unit']}".strip() if row else ""
+
+
+def row_figure(row):
+    return number(row["worst"][0], row["unit"]) if row and row["worst"] else NOT_MEASURED
+
+
+def row_where(row):
+    if not row or not row["worst"]:
+        return ""
+    count = len(row["values"])
+    return row["worst"][1] + f" (worst of {count})" * (count > 1)
+
+
+def figure_lines(rows, labels):
+    """(label, limit, figure, where, view) for each (label, row name)."""
+    lines = []
+    for label, name in labels:
+        row = rows.get(name)
+        lines.append((label, limit_text(row), row_figure(row), row_where(row), row["view"] if row else ""))
+    return lines
+
+
+def image(path, out, caption):
+    return f"![{caption}]({os.path.relpath(path, out.parent)})"
+
+
+def datasheet(run, column, column_folder, out, reasons, plots):
+    rows = run.rows
+    figure_header = ["figure", "limit", "value", "where", "view"]
+    text = [
+        f"<!-- generated by doc/datasheet.py from {shown(run.folder)}: make datasheet RUN=... rewrites this file -->",
+        "# pukora 16 x 16 SRAM macro",
+        "",
+        "pukora is a synchronous 16-word by 16-bit SRAM macro on SKY130, built from 8T cells whose two-transistor "
+        "read stack is decoupled from the storage latch, so a read never disturbs a cell. It holds the digital "
+        "predistortion table of a polar NB-IoT transmitter, one table entry a word, and reads one word in each "
+        "cycle of a 38.4 MHz clock down to a 1.62 V supply. In sleep the periphery is power gated and the array "
+        "is held on the retention rail `vret`. A word is one row of the array, so every access reads or writes "
+        "all 16 columns. Every device is `nfet_01v8` or `pfet_01v8`.",
+        "",
+        f"This datasheet was generated by doc/datasheet.py from the sign-off run in `{shown(run.folder)}` and the "
+        f"column's own run in `{shown(column_folder)}`. Every measured figure below is taken from those runs, and "
+        f"one that they lack is marked \"{NOT_MEASURED}\".",
+        "",
+    ]
+
+    def add(*parts):
+        text.extend(parts)
+
+    # pins and conditions
+    add("## Pins", "", table(["pin", "direction", "level", "function"], PINS), "")
+    add("## Operating conditions", "",
+        table(["quantity", "range"], [
+            ("`vdd`", "1.62 to 1.98 V"),
+            ("`vret`", "0.95 to 1.05 V"),
+            ("temperature", "0 to 70 C"),
+            ("clock", f"38.4 MHz ({PERIOD_NS:.2f} ns), duty cycle 40 to 60 %"),
+        ]), "",
+        "The sign-off corners are listed below, each with the `vret` its testbenches apply.", "",
+        table(["corner", "process", "vdd", "temperature", "vret"],
+              [(corner["name"], corner["process"], number(corner["vdd"], "V"), number(corner["temp"], "C"),
+                number(corner.get("params", {}).get("vret"), "V")) for corner in run.corners]), "")
+
+    # timing
+    access = rows.get("access_time")
+    access_limit = f"{access['limits'][1]:g}" if access and access["limits"][1] is not None else ""
+    add("## Timing", "",
+        "Inputs are captured at the rising edge of `clk`. The `macro` testbench drives every other cycle at exactly "
+        "the setup and hold below, at every corner (row `array_pattern`). `dout` changes at most once a read and "
+        "holds the word through write and idle cycles.", "",
+        table(["parameter", "min", "max", "unit"], [
+            ("setup of `addr`, `din`, `en`, `we` to the rising edge of `clk`", f"{SETUP_NS:g}", "", "ns"),
+            ("hold of the same inputs after the rising edge of `clk`", f"{HOLD_NS:g}", "", "ns"),
+            ("clock period", f"{PERIOD_NS:.2f}", "", "ns"),
+            ("access time, `clk` to `dout`, at ss_1v62_0c", "", access_limit, "ns"),
+        ]), "",
+        "The access time runs from `clk` at half supply to the last `dout` bit at half supply, on a read that "
+        "flips every bit. The `access` testbench holds the whole macro. The model bench prints the model's own "
+        "access time and that of one transistor read on a critical path of the macro's blocks, and the error "
+        "between the two is held to the row `model_agreement`.", "")
+    lines = []
+    for corner in run.corners:
+        name = corner["name"]
+        lines.append((name, f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C",
+                      number(run.figure("access", name, "access_ns"), "ns"),
+                      number(run.figure("model", name, "model_access_ns"), "ns"),
+                      number(run.figure("model", name, "path_access_ns"), "ns"),
+                      number(run.figure("model", name, "access_error_pct"), "%")))
+    add(table(["corner", "conditions", "access, `access` testbench", "access, model",
+               "access, critical-path read", "model error"], lines), "",
+        image(plots["access_ss.png"], out, "one read at ss_1v62_0c"), "",
+        f"One read at ss_1v62_0c (doc/access_ss.png), made from {plot_source(plots['access_ss.png'], run.folder)}.",
+        "")
+
+    # supplies and modes
+    add("## Supplies and modes", "",
+        "When active, the array and the periphery run on `vdd` through the header. Setting `sleep` moves the array "
+        "to `vret` and collapses the periphery rail `vddp`. Every wordline is then clamped to `vss`, the bitlines "
+        "float and `dout` is driven low. `vdd` stays on in sleep for the `sleep` buffers, the wordline and `dout` "
+        "clamps and the header drive.", "",
+        table(["mode", "`sleep`", "`en`", "array rail", "periphery", "`dout`"], [
+            ("active", "0", "0 or 1", "`vdd`", "on", "last word read"),
+            ("sleep", "1", "0 from the cycle before `sleep` rises", "`vret`", "off", "low"),
+            ("wake", "falls", "ignored until the internal `ready` rises", "`vdd`", "rising",
+             "valid after the first read"),
+        ]), "",
+        "After `sleep` falls, the internal `ready` rises at the first falling edge of `clk` after `vddp` is good, "
+        "so `clk` may be high, low or stopped during the wake. The `vret` source feeds the array alone, and must "
+        "absorb the charge of the array rail once at each entry to sleep. The hold margin at 0.95 V covers the "
+        "lowest retention rail.", "",
+        table(figure_header, figure_lines(rows, [
+            ("wake, `sleep` fall to `vddp` above 95 %", "wake_time"),
+            ("highest wordline during the wake", "wake_wordline"),
+            ("bit errors after a wake with `clk` high", "wake_errors"),
+            ("bit errors after 1 us of sleep", "retention"),
+        ])), "")
+
+    # power
+    add("## Power", "",
+        "Read energy is the supply energy of one read of a word that discharges all 16 read bitlines. Standby "
+        "current is the sum of the `vdd` and `vret` currents in sleep with `vret` at 1.05 V, after the rails have "
+        "settled.", "",
+        table(figure_header, figure_lines(rows, [
+            ("read energy per word", "read_energy"),
+            ("standby current", "standby"),
+            ("standby current, hot (stretch)", "standby_hot"),
+        ])), "")
+
+    # model
+    add("## Model", "",
+        "The Python model weighs the read current of the selected cell against the keeper and the leakage of the "
+        "15 unselected cells, with their mismatch spread, and takes its parameters from the cell benches at the "
+        "same corner. A bit fails when its bitline misses the sense trip before `sae`, or when the leakage "
+        "overcomes the keeper within a cycle. Its figures are estimates.", "",
+        table(["corner", "word-error probability", "standby current"],
+              [(corner["name"], number(run.figure("model", corner["name"], "word_error_probability")),
+                number(run.figure("model", corner["name"], "model_standby_na"), "nA")) for corner in run.corners]),
+        "")
+
+    # hold stability
+    samples = rows["hold_snm"]["samples"] if "hold_snm" in rows else "the"
+    add("## Hold stability", "",
+        "The hold static noise margin is the side of the largest square in the smaller lobe of the butterfly of "
+        "one cell in hold, with both bitlines high and the wordlines low. The row takes the worst of "
+        f"{samples} mismatch samples at each corner.", "",
+        table(figure_header, figure_lines(rows, [
+            ("hold SNM at 0.95 V", "hold_snm"),
+            ("hold SNM at 0.8 V (stretch)", "hold_snm_0v8"),
+        ])), "",
+        image(plots["snm_butterfly.png"], out, "hold butterfly at 0.95 V"), "",
+        "Hold butterflies at 0.95 V of the typical cell and the worst one (doc/snm_butterfly.png), made from "
+        f"{plot_source(plots['snm_butterfly.png'], run.folder)}.", "")
+
+    # area
+    area = column["figures"].get("column.area_um2")
+    wiring = column["figures"].get("column.wiring_fF")
+    source = f"`{shown(column_folder)}`"
+    add("## Area", "",
+        "Only the read column (16 cells, precharge, keeper, sense inverter and write driver) is drawn. The decoder, "
+        "control, io and header are not drawn, so the area of the whole macro is not given. The area of 16 "
+        "columns is an estimate that takes them as abutted.", "",
+        table(["figure", "value", "source"], [
+            ("column, drawn", number(area, "um2"), f"`column.area_um2` of {source}"),
+            ("16 columns (estimate)", number(16 * area, "um2") if area is not None else NOT_MEASURED,
+             "16 times the drawn column"),
+            ("extracted wiring of the column", number(wiring, "fF"), f"`column.wiring_fF` of {source}"),
+        ]), "",
+        f"The column's own sign-off ended in {column['verdict'] or 'no verdict'}, with this row on the extracted "
+        "column:", "",
+        table(["row", "limit", "value", "where", "status"],
+              [(line["Row"], f"{line['Limit']} {line['Unit']}".strip(),
+                f"{line['Worst']} {line['Unit']}".strip() if line["Worst"] else NOT_MEASURED,
+                line["Where"], line["Status"]) for line in column["rows"]]), "",
+        image(plots["column.png"], out, "drawn column"), "",
+        f"The drawn column (doc/column.png), made from {plot_source(plots['column.png'], run.folder)}.", "")
+
+    # every row
+    add("## Sign-off rows", "",
+        "Every row of the run is listed with its worst figure, and the view that its testbench simulates. signoff "
+        "itself calls every transistor row \"on the schematic\", because the periphery of the macro is not drawn.",
+        "",
+        table(["row", "limit", "figure", "where", "view", "status"],
+              [(f"`{row['name']}`" + " (stretch)" * row["stretch"], limit_text(row), row_figure(row), row_where(row),
+                row["view"], row["status"]) for row in rows.values()]), "")
+
+    # estimates and unmet rows
+    add("## Estimates and unmet rows", "",
+        "These figures are estimates:", "",
+        "- the model's access time, word-error probability and standby current,",
+        "- every figure of a whole-macro testbench, as far as it rests on the estimated wire loads of the decoder, "
+        "control, io and header, which are simulated from their schematics,",
+        "- the area of 16 columns, which leaves out the periphery.", "")
+    unmet = [row for row in rows.values() if row["status"] != "met"]
+    if not unmet:
+        add("Every row is met in this run.", "")
+        return "\n".join(text)
+    lines = []
+    for row in unmet:
+        reason = reason_for(reasons, f"{run.name}:spec:{row['name']}")
+        if row["stretch"] and not reason:
+            reason = "a stretch row, which gates nothing"
+        lines.append((f"`{row['name']}`", row["status"], row_figure(row),
+                      reason or "no reason is recorded in signoff/pending"))
+    add("These rows are not met in this run, for the reasons recorded in signoff/pending:", "",
+        table(["row", "status", "figure", "reason"], lines), "")
+    return "\n".join(text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the pukora datasheet from one sign-off run.")
+    parser.add_argument("run", help="the output folder of signoff run signoff/pukora.toml")
+    parser.add_argument("--column", default=ROOT / "build/signoff/column",
+                        help="the output folder of signoff run signoff/column.toml")
+    parser.add_argument("--config", default=ROOT / "signoff/pukora.toml")
+    parser.add_argument("--pending", default=ROOT / "signoff/pending")
+    parser.add_argument("--out", default=ROOT / "doc/datasheet.md")
+    arguments = parser.parse_args(argv)
+    out = Path(arguments.out)
+    try:
+        run = Run(arguments.run, arguments.config)
+        column = read_column(arguments.column)
+        reasons = pending_reasons(arguments.pending)
+        if reasons is None and any(row["status"] != "met" and not row["stretch"] for row in run.rows.values()):
+            raise DatasheetError(f"{shown(arguments.pending)}: missing, and unmet rows need its reasons")
+        plots = {}
+        for name in ("access_ss.png", "snm_butterfly.png", "column.png"):
+            plots[name] = ROOT / "doc" / name
+            if not plots[name].is_file():
+                raise DatasheetError(f"{shown(plots[name])}: missing")
+        text = datasheet(run, column, Path(arguments.column), out, reasons, plots)
+    except DatasheetError as error:
+        sys.exit(f"datasheet: {error}")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text + "\n")
+    print(f"wrote {shown(out)} from {shown(arguments.run)}")
+
+
+if __name__ == "__main__":
+    main()
