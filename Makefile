@@ -59,9 +59,10 @@ column:
 	$(MAGIC) layout/column.tcl
 	signoff run signoff/column.toml
 
-model:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+# block simulations at the corner, then the model: make model CORNER=ss_1v62_0c
+model: build/layout/column.gds
+	$(SIM) model --corner $(CORNER) --out build/model
+	python3 model/pukora_model.py build/model/spec/model/$(CORNER)/parameters.json
 
 # the March C- controller: its Icarus bench, then the stock OpenROAD flow at the slow and fast corners
 bist:

@@ -50,10 +50,11 @@ testbench or run that now covers it. Severity is as the finding was rated
      - The model left out clock to enable, ``sae`` and the output stage, and
        came out 29 % below the block budgets.
      - serious
-     - The model's bench is to simulate ``control`` and ``io`` too and add
-       those delays.
-     - ``model`` at every corner, not built yet (listed in
-       ``signoff/pending``).
+     - The model's ``lumped`` deck simulates ``control``, ``decoder``, ``io``
+       and the header, and the access time adds clock to ``rd_en``, the
+       ``sae`` path and the output latch and driver.
+     - ``model`` at all five corners in run H (``model_agreement``), which
+       prints each term beside the transistor read.
    * - R5
      - With the output latch open for the whole high phase, ``dout`` pulsed on
        every read that repeated a discharging value.
@@ -68,7 +69,10 @@ testbench or run that now covers it. Severity is as the finding was rated
      - moderate
      - The March C- controller launches on the falling edge and its SDC
        states the macro's setup and hold as output delays.
-     - ``bist_flow``, not built yet (listed in ``signoff/pending``).
+     - ``bist_flow`` in run H: setup and hold slack at the slow and fast
+       corners with the macro's setup and hold as output delays, and the
+       Icarus bench, whose macro model makes a capture inside the window
+       unknown and counts it.
    * - R7
      - The access budget did not add up and left out the sense inverter.
      - moderate
@@ -151,15 +155,17 @@ testbench or run that now covers it. Severity is as the finding was rated
      - A slip in a drawn cell goes into both its schematic and
        ``layout/column.tcl``, or into a block still simulated from its
        schematic.
-     - The model's planted fault, not built yet (``signoff/pending``).
+     - The model's planted fault ``tests/faults/control_sae_tap.patch`` is
+       in ``control``, which is simulated from its schematic (run H, check
+       ``faults``).
    * - R15
      - Under a header without mismatch the model's spreads of read current
        and leakage come out zero.
      - serious
      - The model's spread decks switch mismatch on after the header with a
        fixed seed.
-     - A model test that fails on a zero spread, not built yet
-       (``signoff/pending``).
+     - ``tests/test_model.py`` (a zero spread fails the parameter file), and
+       the spreads that ``model`` prints at every corner in run H.
    * - R16
      - Every input changed 0.5 ns after the edge, so the 3 ns setup was never
        simulated.

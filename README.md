@@ -169,6 +169,73 @@ the `macro` runs end and finish last. At run G's 242 CPU-minutes a 2-core
 machine would take about 125 minutes for the same sign-off, over the
 120 minute CI limit.
 
+## Model
+
+`model/pukora_model.py` estimates the access time, the word-error probability
+and the standby current at one corner. Every parameter comes from block
+simulations that `model/bench.py` runs at that corner through the sign-off
+header and netlist (the drawn column from its extraction), and nothing is
+typed in from an earlier run. The same command then simulates one read on a
+critical path of the macro's own blocks and prints the model's error against
+it (`access_error_pct`, row `model_agreement`).
+
+The read bitline discharges from `vdd` to the sense trip through the selected
+cell against the keeper and the 15 unselected stacks, and the output latch
+opens at `sae`:
+
+    t_access = max(t_en + t_wl + t_bl + t_sense, t_sae) + t_out
+    t_bl     = C_RBL (vdd - V_trip) / (I_read - I_keeper - 15 I_leak)
+
+A bit read as a discharge fails when its net current misses the charge
+C_RBL (vdd - V_trip) in the window before `sae`, and a bit held at the
+precharged value fails when 16 leaking stacks (the 15 unselected and the
+selected one) pull its bitline through the trip within a 26.04 ns cycle:
+
+    window  = t_sae - t_en - t_wl - t_sense
+    z_read  = (mean(I_read) - 15 mean(I_leak) - I_keeper - C_RBL (vdd - V_trip) / window)
+              / sqrt(sigma(I_read)^2 + 15 sigma(I_leak)^2)
+    z_hold  = (I_keeper + C_RBL (vdd - V_trip) / 26.04 ns - 16 mean(I_leak)) / (4 sigma(I_leak))
+    p_bit   = Q(z_read) + Q(z_hold)
+    P_word  = 1 - (1 - p_bit)^16
+
+where Q is the upper tail of the standard normal distribution. In sleep the
+array sits on `vret` and the periphery is off:
+
+    I_standby = 256 mean(I_cell) + I_vdd
+
+| symbol | meaning | deck of `model/bench.py` |
+|---|---|---|
+| I_read | read stack current, RWL and q high, 30 cells with mismatch | `cells`, DC sweep of RBL |
+| I_leak | unselected stack current, RWL low and q high, 30 cells with mismatch | `cells` |
+| I_keeper | keeper current into RBL, precharge off | `readpath`, DC sweep of RBL |
+| V_trip | RBL where `sout` passes half supply | `readpath` |
+| C_RBL | RBL capacitance of the extracted column, from its admittance at 0.2 to 1 GHz through a bias tee | `rbl_ac` |
+| t_sense | RBL at the trip to `sout` at half supply, RBL ramped at the mean discharge slope | `sense` |
+| t_en, t_wl, t_sae, t_out | clock to `rd_en`, `rd_en` to RWL, clock to `olat`, `olat` to `dout`, worst of two reads | `lumped`: header, control, decoder and io with the array as gate loads and its extracted wiring, `sout` driven by sources |
+| I_cell | one cell's current from `vret` at 1.05 V, wordlines and bitlines low, 30 cells with mismatch | `cells_sleep` |
+| I_vdd | `vdd` and `vret` current of the header and periphery in sleep, `clk` running | `sleep`, as `standby` without the array |
+
+Currents are taken at mid-swing, (vdd + V_trip) / 2, as the average over the
+discharge. The signoff header runs the kit without mismatch unless a row has
+samples, so the `cells` and `cells_sleep` decks switch it on themselves after
+the header (`.param MC_MM_SWITCH=1`, with the header's fixed seed), and the
+model refuses a parameter file in which any spread is zero. The spreads are
+taken as Gaussian, which the leakage, close to log-normal at ff, is not in its
+far tail.
+
+The transistor read (`rowpair` deck) holds the decoder, control, io and header
+of `cells/pukora.sp` as they stand, column 0 as extracted, and in the other 15
+columns the two rows that are read as cells, with the read path, the other 14
+read stacks of each bitline as one off pair, the extracted bitline and
+wordline wiring and the gate loads of the cells on the other rows. It reads
+word 5 (0x0000), word 10 (0xFFFF) and word 5 again on the `access` bench's
+harness, steps and pacing, and takes its access time as `access` does.
+
+`make model CORNER=ss_1v62_0c` runs the bench at that corner and prints the
+model's three figures from its parameter file. The row `word_errors` holds the
+model's word-error probability to at most 1e-9, so that the 16 words of one
+macro read wrong together in at most 1.6e-8 of dies.
+
 ## Set-up
 
 The project needs the machine's `signoff` sign-off command, ngspice, Magic,
