@@ -234,7 +234,9 @@ harness, steps and pacing, and takes its access time as `access` does.
 `make model CORNER=ss_1v62_0c` runs the bench at that corner and prints the
 model's three figures from its parameter file. The row `word_errors` holds the
 model's word-error probability to at most 1e-9, so that the 16 words of one
-macro read wrong together in at most 1.6e-8 of dies.
+macro read wrong together in at most 1.6e-8 of dies. It is judged at ss, where
+the read current is lowest, and at ff, where the leakage is highest, and the
+bench prints the probability at every corner.
 
 ## Set-up
 

@@ -88,3 +88,37 @@ steps between the fall of `sleep` and the first access.
 The half-step run needed a scratch configuration with a 90 minute limit
 (`build/conv/wake_25.toml`, the deck from `halve_steps`), since it ran past
 the bench's own limit the first time, with six other runs beside it.
+
+## Model bench
+
+`model/bench.py --half-steps` halves the 50 ps steps and 0.1 ns pacing of its
+periphery (`lumped`) and transistor read (`rowpair`) decks, which are those
+of `access`, and the 2 ps step of its sense deck. It ran through a scratch
+configuration that differs from `signoff/pukora.toml` only in that command
+line (`signoff sim`, one corner each), against the plain bench at the same
+corner:
+
+| corner | figure | full step | half step | change |
+|---|---|---|---|---|
+| ss_1v62_0c | `model_access_ns` | 5.0124 | 5.0080 | -0.09 % |
+| | `path_access_ns` | 4.9893 | 4.9844 | -0.10 % |
+| | `t_en_ns` | 0.50928 | 0.50579 | -0.69 % |
+| | `t_wl_ns` | 0.27211 | 0.27178 | -0.12 % |
+| | `t_sense_ns` | 0.18979 | 0.18979 | 0 |
+| | `t_sae_ns` | 4.5080 | 4.5050 | -0.07 % |
+| | `t_out_ns` | 0.50443 | 0.50293 | -0.30 % |
+| | `path_t_rwl_ns` | 0.77419 | 0.77063 | -0.46 % |
+| | `path_t_sout_ns` | 1.4090 | 1.4063 | -0.19 % |
+| ff_1v98_70c | `model_access_ns` | 2.8154 | 2.7948 | -0.73 % |
+| | `path_access_ns` | 2.8020 | 2.7819 | -0.72 % |
+| | `t_en_ns` | 0.27310 | 0.27077 | -0.85 % |
+| | `t_wl_ns` | 0.14199 | 0.13993 | -1.45 % |
+| | `t_sense_ns` | 0.069043 | 0.069049 | +0.01 % |
+| | `t_sae_ns` | 2.5590 | 2.5422 | -0.66 % |
+| | `t_out_ns` | 0.25640 | 0.25260 | -1.48 % |
+| | `path_t_rwl_ns` | 0.41095 | 0.40624 | -1.15 % |
+| | `path_t_sout_ns` | 0.67355 | 0.66819 | -0.80 % |
+
+Every time moves by less than 2 %. `access_error_pct`, the difference of two
+of them, moved from 0.463 to 0.474 % at ss and from 0.481 to 0.464 % at ff.
+The DC, AC and sleep figures do not depend on the step.
