@@ -319,8 +319,8 @@ def timing(table, bench, supply):
 
 # cell benches
 
-def butterfly_snm(forced_q, qb_response, forced_qb, q_response):
-    """Hold SNM in V: the side of the largest square in the smaller lobe of the butterfly.
+def butterfly_square(forced_q, qb_response, forced_qb, q_response):
+    """The largest square in the smaller lobe of the butterfly: (q, qb) of its lower left corner and its side, in V.
 
     Both curves are turned by 45 degrees. At each position u along the
     diagonal the distance between them in v is the diagonal of a square that
@@ -334,14 +334,24 @@ def butterfly_snm(forced_q, qb_response, forced_qb, q_response):
     high = min(curve_a[-1][0], curve_b[-1][0])
     if high <= low:
         raise MeasureError("the two curves do not overlap")
-    lobe_a = lobe_b = 0.0
+    lobes = {1: (0.0, None), -1: (0.0, None)}
     steps = 2000
     for k in range(steps + 1):
         u = low + (high - low) * k / steps
         gap = interpolate(curve_a, u) - interpolate(curve_b, u)
-        lobe_a = max(lobe_a, gap)
-        lobe_b = max(lobe_b, -gap)
-    return min(lobe_a, lobe_b) / root2
+        for sign, (widest, _) in lobes.items():
+            if sign * gap > widest:
+                lobes[sign] = (sign * gap, u)
+    gap, u = min(lobes.values(), key=lambda lobe: lobe[0])
+    if u is None:
+        return 0.0, 0.0, 0.0
+    v = min(interpolate(curve_a, u), interpolate(curve_b, u))
+    return (v - u) / root2, (v + u) / root2, gap / root2
+
+
+def butterfly_snm(forced_q, qb_response, forced_qb, q_response):
+    """Hold SNM in V: the side of the largest square in the smaller lobe of the butterfly."""
+    return butterfly_square(forced_q, qb_response, forced_qb, q_response)[2]
 
 
 def interpolate(points, u):

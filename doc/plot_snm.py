@@ -22,6 +22,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from datasheet import shown  # noqa: E402
 
 ROW = "hold_snm"
 TYPICAL = "tt_1v80_27c vdd=0.95 sample 1"
@@ -63,43 +64,12 @@ def curves(folder):
     return forced_q, qb_response, forced_qb, q_response
 
 
-def margin_square(forced_q, qb_response, forced_qb, q_response, steps=2000):
-    """(q, qb, side) of the square of the hold margin: its lower left corner and its side, in V.
-
-    The walk is that of measure.butterfly_snm, kept here for the position it
-    leaves out. The square's diagonal lies along q = qb between the two curves.
-    """
-    root2 = math.sqrt(2.0)
-    curve_a = sorted(((y - x) / root2, (x + y) / root2) for x, y in zip(forced_q, qb_response))
-    curve_b = sorted(((y - x) / root2, (x + y) / root2) for x, y in zip(q_response, forced_qb))
-    low = max(curve_a[0][0], curve_b[0][0])
-    high = min(curve_a[-1][0], curve_b[-1][0])
-    if high <= low:
-        raise MeasureError("the two curves do not overlap")
-    best = {1: (0.0, None), -1: (0.0, None)}
-    for k in range(steps + 1):
-        u = low + (high - low) * k / steps
-        gap = measure.interpolate(curve_a, u) - measure.interpolate(curve_b, u)
-        for sign in best:
-            if sign * gap > best[sign][0]:
-                best[sign] = (sign * gap, u)
-    gap, u = min(best.values(), key=lambda pair: pair[0])
-    if u is None:
+def margin_square(forced_q, qb_response, forced_qb, q_response):
+    """(q, qb, side) of the square of the hold margin: its lower left corner and its side, in V."""
+    q, qb, side = measure.butterfly_square(forced_q, qb_response, forced_qb, q_response)
+    if side <= 0:
         raise MeasureError("one lobe of the butterfly is empty")
-    v = min(measure.interpolate(curve_a, u), measure.interpolate(curve_b, u))
-    side = gap / root2
-    snm = measure.butterfly_snm(forced_q, qb_response, forced_qb, q_response)
-    if not math.isclose(side, snm, rel_tol=1e-6, abs_tol=1e-9):
-        raise MeasureError(f"the square's side {side:.4g} V is not the margin {snm:.4g} V")
-    return (v - u) / root2, (v + u) / root2, side
-
-
-def shown(path):
-    path = Path(path).resolve()
-    try:
-        return str(path.relative_to(ROOT))
-    except ValueError:
-        return str(path)
+    return q, qb, side
 
 
 def plot(run, out):
