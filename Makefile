@@ -69,7 +69,8 @@ bist:
 	python3 benches/bist.py
 	python3 flow/bist_flow.py
 
-# from the spec folder of a signoff run: make datasheet RUN=build/signoff/pukora
+# from the spec folders of the two signoff runs: make datasheet RUN=build/signoff/pukora
 RUN ?= build/signoff/pukora
+COLUMN_RUN ?= build/signoff/column
 datasheet:
-	python3 doc/datasheet.py $(RUN)
+	python3 doc/datasheet.py $(RUN) --column $(COLUMN_RUN)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Hold butterflies at 0.95 V: python3 doc/plot_snm.py build/runG made doc/snm_butterfly.png.
+"""Hold butterflies at 0.95 V: python3 doc/plot_snm.py build/runH made doc/snm_butterfly.png.
 
 The argument is a sign-off run folder. The plot holds the typical sample and
 the sample with the lowest hold_snm in the run's spec/values.csv, with the

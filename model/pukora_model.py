@@ -156,7 +156,7 @@ def summary(p):
         f"pukora model at {p['corner']} (Python model, parameters from the block simulations of this corner):",
         f"  access time             {f['model_access_ns']:.3f} ns",
         f"  word-error probability  {f['word_error_probability']:.3g}"
-        f" (read margin {f['read_margin_sigma']:.1f} sigma, hold margin {f['hold_margin_sigma']:.1f} sigma)",
+        f" (read margin {f['read_margin_sigma']:.3g} sigma, hold margin {f['hold_margin_sigma']:.3g} sigma)",
         f"  standby current         {f['model_standby_na']:.3g} nA at vret = {STANDBY_VRET} V",
     ])
 

@@ -60,114 +60,133 @@ the first falling edge of `clk` after the periphery rail is good.
 
 ## Results
 
-Run E is `bash .ci/run` (which runs `make test`) with an empty `HOME` on a
-clean clone of commit 60c2564, with a copy of the shared folder beside it, on
-this 8-core machine. It drew and extracted the column, passed the 171 unit
-tests and the deck regeneration check, ended `signoff run
-signoff/column.toml` in SIGNOFF PASS and `signoff run signoff/pukora.toml -j 6`
-in SIGNOFF OPEN, with only the model and the March C- controller's rows
-failing, all of them listed in `signoff/pending`. The column is simulated from
-its extraction (capacitance only) in every testbench that holds it. The
-decoder, header, control and io are simulated from their schematics with
-estimated wire loads, and `snm` and `write` hold the schematic bit cell.
-Runs B (commit 3ed4aee) and C (commit 6ca7e1d), on the 96-cycle `macro` deck
-and the `access` deck without step pacing, ended the same way with the same
-figures, but for the access time (4.98 ns). Run F, the same command on a
-clean clone of commit cbdaf31 (which only moves `wake` ahead of `access` in
-`signoff/pukora.toml` and edits notes), printed the same table as run E.
+Run H is `bash .ci/run` (which runs `make test`) with an empty `HOME` on a
+clean clone of commit d31adfd, with a copy of the shared folder beside it, on
+this 8-core machine. It drew and extracted the column, passed the 304 unit
+tests and the deck regeneration check, and ended `signoff run
+signoff/column.toml` and `signoff run signoff/pukora.toml -j 6` both in
+SIGNOFF PASS, with every row met and all four planted faults caught. The
+column is simulated from its extraction (capacitance only) in every testbench
+that holds it. The decoder, header, control and io are simulated from their
+schematics with estimated wire loads, and `snm` and `write` hold the
+schematic bit cell. Runs E, F and G (commits 60c2564, cbdaf31 and 30bedf5)
+ran the same transistor decks before the model and the controller were built,
+and printed the same figures for every row they share with run H.
+`doc/datasheet.md` is generated from run H by `make datasheet RUN=build/runH
+COLUMN_RUN=build/runH_column`, two copies of its `build/signoff/pukora` and
+`build/signoff/column`.
 
 | row | limit | result | where | view | run |
 |---|---|---|---|---|---|
-| `function_typical`, bit errors of the whole macro | 0 | 0 | tt_1v80_27c | extracted column | E |
-| `array_pattern`, bit errors of the whole macro, with every other cycle at the 3 ns setup and 0.5 ns hold | 0 | 0 at all five corners | every corner | extracted column | E |
-| `access_time`, clock to `dout` | at most 8 ns | 4.99 ns | ss_1v62_0c | extracted column | E |
-| `rbl_margin`, RBL above the trip for 26 ns | at least 150 mV | 963 mV | ff_1v98_70c | extracted column | E |
-| `column_rbl_margin`, the same in the column's own configuration | at least 150 mV | 962 mV | ff_1v98_70c | extracted column | E |
-| `hold_snm` at 0.95 V, worst of 30 samples | at least 120 mV | 205.5 mV | fs_1v98_70c, sample 13 | schematic | E |
-| `write_time`, worst of 30 samples | at most 5 ns | 0.270 ns | ss_1v62_0c, sample 11 | schematic | E |
-| `standby`, `vdd` plus `vret` current in sleep | at most 80 nA | 9.33 nA | tt_1v80_27c, vret 1.05 V | extracted column | E |
-| `read_energy`, all 16 bitlines discharging | at most 4 pJ | 3.29 pJ | tt_1v80_27c | extracted column | E |
-| `model_agreement` | at most 15 % | not built | | | |
-| `bist_*` (five rows) | | not built | | | |
-| `standby_hot` (stretch) | at most 1000 nA | 900 nA | ff_1v98_70c, vret 1.05 V | extracted column | E |
-| `hold_snm_0v8` (stretch) | at least 80 mV | 114.9 mV | fs_1v98_70c, sample 13 | schematic | E |
-| `wl_off_margin` | at least 0.3 ns | 0.413 ns | ff_1v98_70c, worst of five corners | extracted column | E |
-| `sense_margin` | at least 0 ns | 1.69 ns | ff_1v98_70c, worst of five corners | extracted column | E |
-| `dout_edges`, `dout` edges per bit and read | at most 1 | 1 | ss_1v62_0c | extracted column | E |
-| `read_discharge`, RWL to the sense trip, worst of 30 samples | at most 1.5 ns | 0.417 ns | ss_1v62_0c, sample 6 | extracted column | E |
-| `read_droop`, RBL above the trip for 26 ns with 15 leaking cells, worst of 30 samples | at least 150 mV | 888 mV | ff_1v98_70c, sample 12 | extracted column | E |
-| `retention`, errors after entering sleep from a read, 1 us of sleep and a wake | 0 | 0 | tt, ss and ff | extracted column | E |
-| `wake_errors`, errors after a wake with `clk` high | 0 | 0 | tt, ss and ff | extracted column | E |
-| `wake_wordline`, highest wordline in the wake | at most 0.2 V | 0.116 V | ss_1v62_0c, worst of three | extracted column | E |
-| `wake_time`, `sleep` fall to `vddp` at 95 % | at most 100 ns | 1.16 ns | ss_1v62_0c, worst of three | extracted column | E |
+| `function_typical`, bit errors of the whole macro | 0 | 0 | tt_1v80_27c | extracted column | H |
+| `array_pattern`, bit errors of the whole macro, with every other cycle at the 3 ns setup and 0.5 ns hold | 0 | 0 at all five corners | every corner | extracted column | H |
+| `access_time`, clock to `dout` | at most 8 ns | 4.99 ns | ss_1v62_0c | extracted column | H |
+| `rbl_margin`, RBL above the trip for 26 ns | at least 150 mV | 963 mV | ff_1v98_70c | extracted column | H |
+| `column_rbl_margin`, the same in the column's own configuration | at least 150 mV | 962 mV | ff_1v98_70c | extracted column | H |
+| `hold_snm` at 0.95 V, worst of 30 samples | at least 120 mV | 205.5 mV | fs_1v98_70c, sample 13 | schematic | H |
+| `write_time`, worst of 30 samples | at most 5 ns | 0.270 ns | ss_1v62_0c, sample 11 | schematic | H |
+| `standby`, `vdd` plus `vret` current in sleep | at most 80 nA | 9.33 nA | tt_1v80_27c, vret 1.05 V | extracted column | H |
+| `read_energy`, all 16 bitlines discharging | at most 4 pJ | 3.29 pJ | tt_1v80_27c | extracted column | H |
+| `model_agreement`, model against the critical-path read | at most 15 % | 0.57 % | sf_1v62_0c, worst of five corners | model | H |
+| `bist_bench`, failures of the March C- bench | 0 | 0 | | logic | H |
+| `bist_reset`, unknown outputs after reset | 0 | 0 | | logic | H |
+| `bist_routing`, detailed routing violations | 0 | 0 | | logic | H |
+| `bist_setup_slack`, slow and fast corners, 5 % derate | at least 0 ns | 5.70 ns | slow corner | logic | H |
+| `bist_hold_slack`, slow and fast corners, 5 % derate | at least 0 ns | 0.225 ns | fast corner | logic | H |
+| `standby_hot` (stretch) | at most 1000 nA | 900 nA | ff_1v98_70c, vret 1.05 V | extracted column | H |
+| `hold_snm_0v8` (stretch) | at least 80 mV | 114.9 mV | fs_1v98_70c, sample 13 | schematic | H |
+| `wl_off_margin` | at least 0.3 ns | 0.413 ns | ff_1v98_70c, worst of five corners | extracted column | H |
+| `sense_margin` | at least 0 ns | 1.69 ns | ff_1v98_70c, worst of five corners | extracted column | H |
+| `dout_edges`, `dout` edges per bit and read | at most 1 | 1 | ss_1v62_0c | extracted column | H |
+| `retention`, errors after entering sleep from a read, 1 us of sleep and a wake | 0 | 0 | tt, ss and ff | extracted column | H |
+| `wake_errors`, errors after a wake with `clk` high | 0 | 0 | tt, ss and ff | extracted column | H |
+| `wake_wordline`, highest wordline in the wake | at most 0.2 V | 0.116 V | ss_1v62_0c, worst of three | extracted column | H |
+| `wake_time`, `sleep` fall to `vddp` at 95 % | at most 100 ns | 1.16 ns | ss_1v62_0c, worst of three | extracted column | H |
+| `read_discharge`, RWL to the sense trip, worst of 30 samples | at most 1.5 ns | 0.417 ns | ss_1v62_0c, sample 6 | extracted column | H |
+| `read_droop`, RBL above the trip for 26 ns with 15 leaking cells, worst of 30 samples | at least 150 mV | 888 mV | ff_1v98_70c, sample 12 | extracted column | H |
+| `word_errors`, the model's word-error probability | at most 1e-9 | 2.7e-13 | ss_1v62_0c, worst of ss and ff | model | H |
 
 signoff's status lines call every row "met on the schematic", because the
 periphery of the macro has no layout. Its notes list the blocks simulated
 from their netlists (the kit cells, header, control, io and decoder), and the
 column is the extracted one.
 
-At ss the read splits as follows (run E, `access` at ss, times after the clock
+At ss the read splits as follows (run H, `access` at ss, times after the clock
 pin crosses half supply): `rd_en` 0.51 ns, RWL 0.77 ns, RBL at the trip
 1.17 ns, `sout` 1.41 ns, `sae` 4.35 ns and `dout` 4.99 ns. `sae` is placed
 for the slowest bitline of a mismatched array, so the `sae` chain, not the
 bitline, sets the access time. The sense trip is 0.79 V at ss, 0.90 V at tt
 and 1.01 V at ff. The waveforms of that read are in `doc/access_ss.png` (made
-by `python3 doc/plot_access.py` from the `access` data of run E at ss).
+by `python3 doc/plot_access.py` from the `access` data of run E at ss, on the
+deck that runs G and H ran, whose crossings at ss they printed the same to six
+digits).
 
 ![one read at ss](doc/access_ss.png)
 
-The planted faults are caught: `tests/faults/cell_pullup_gate.patch` turns
-`hold_snm` into a failing row, and `tests/faults/cell_q_mcon.patch` fails the
-column's LVS (run E, check `faults` of each configuration).
+The four planted faults are caught in run H (check `faults` of each
+configuration):
+
+| fault | slip | caught by |
+|---|---|---|
+| `tests/faults/cell_pullup_gate.patch` | the gate of the bit cell's q-side pull-up on q | `hold_snm` |
+| `tests/faults/cell_q_mcon.patch` | the contact from q to the other inverter's gates left out of the drawn column | the column's LVS |
+| `tests/faults/control_sae_tap.patch` | the `sae` gate's second input on the clock, not the end of the delay chain | `word_errors` (probability 1 at ss and ff) |
+| `tests/faults/march_element_direction.patch` | March C- element 3 counting up | `bist_bench` |
 
 ### Sign-off cost
 
-Run F took 51 minutes of wall time (3,063 s) and 251 CPU-minutes (15,076 s
-of user and system time), and run E, on the same decks, 55 minutes and
-274 CPU-minutes, against the 40 minutes and 200 CPU-minutes the sign-off must
-stay within. Both are unmet. Run G, the same command on commit 30bedf5 (the
-same decks, with this README), took 48 minutes (2,889 s) and 242 CPU-minutes
-(14,519 s) with the same table, and stands as the best measured figure (run
-C: 58 minutes and 282 CPU-minutes; run B: 75 minutes and 346). Runs E, F and
-G simulate the same decks, and differ in the load of the machine. In run F
-the whole-macro runs took 219 of the 246 run-minutes, each run on a core of
-its own, six side by side:
+Run H took 64 minutes of wall time (3,859 s) and 305 CPU-minutes (18,307 s of
+user and system time), against the 40 minutes and 200 CPU-minutes the whole
+sign-off must stay within. Both are unmet, and `signoff/pending` lists them.
+On a 2-core machine the same sign-off would take about 155 minutes, over the
+120 minute CI limit. Run H is the first whole sign-off with the model and the
+controller's flow; runs E, F and G, without them, took 55, 51 and 48 minutes
+and 274, 251 and 242 CPU-minutes (run C: 58 minutes and 282 CPU-minutes; run
+B: 75 minutes and 346). The run-minutes of each bench in run H, each run on a
+core of its own, six side by side:
 
-| bench | runs | run-minutes in run F |
+| bench | runs | run-minutes in run H |
 |---|---|---|
-| `macro` | 5 | 97.7 |
-| `wake` | 3 | 58.3 |
-| `access` | 5 | 47.9 |
-| `read` | 60 | 16.2 |
-| `standby` | 2 | 10.8 |
-| `snm` | 300 | 7.8 |
-| `energy` | 1 | 4.4 |
-| `write` | 30 | 3.0 |
-| `rbl_hold` | 1 | 0.3 |
+| `macro` | 5 | 95.4 |
+| `wake` | 3 | 58.8 |
+| `access` | 5 | 56.4 |
+| `model` | 5 | 28.9 |
+| `read` | 60 | 14.0 |
+| `standby` | 2 | 13.6 |
+| `snm` | 300 | 8.4 |
+| `energy` | 1 | 5.4 |
+| `bist_flow` | 1 | 3.7 |
+| `write` | 30 | 2.5 |
+| `rbl_hold` | 1 | 0.4 |
+| `bist` | 1 | under 0.1 |
 
-Each whole-macro run spends about 1.5 minutes reading the netlist and
-2.5 minutes on its operating point before the first time point (about
-64 CPU-minutes for 16 runs), and the transient costs 15 to 20 CPU-seconds a
-cycle of 3,258 devices, three quarters of it in device evaluation, which no
-solver option reaches. Every lever that keeps every check was measured on one
-bench at one corner and taken: KLU (the same time points and waveforms three
-times faster), 16 whole-macro runs in place of 20, 2 ns steps and
-`reltol=3e-3` for `macro` (41 % less transient time at ss), `macro`'s
-starting words read from `.ic` in place of a third written pattern (80 cycles
-in place of 96, 17 % fewer time points), every whole-macro operating point
-straight to gmin stepping (the failed direct solutions had cost 4 minutes
-each in 5 of the 16 runs of run C), and a `standby` deck of its own on
-2 ns steps. Three levers were measured and not taken, because each moved a
-check: `reltol=1e-2` in `macro` read three wrong bits at sf, and 2 ns steps
-with a paced wake or `reltol=3e-3` in `wake` moved `wl_wake_max_v` by 2.1 %
-and by two thirds (`doc/notes/sign-off-cost.md`). What is left is 16 runs of
-the whole macro at about 4 minutes each before the first time point, and the
-80 cycles of `macro` at five corners and the 2 us of `wake` on 0.5 ns steps at three.
-signoff starts the five `macro` runs and `access` at ss first, whatever the
-order of the benches in the configuration, so the `wake` runs start only as
-the `macro` runs end and finish last. At run G's 242 CPU-minutes a 2-core
-machine would take about 125 minutes for the same sign-off, over the
-120 minute CI limit.
+The planted faults took 339 s more at the end, most of it `model` at ss and ff
+for the `sae` fault. Each whole-macro run spends about 1.5 minutes reading the
+netlist and 2.5 minutes on its operating point before the first time point
+(about 64 CPU-minutes for 16 runs), and the transient costs 15 to 20
+CPU-seconds a cycle of 3,258 devices, three quarters of it in device
+evaluation, which no solver option reaches. Every lever that keeps every check
+was measured on one bench at one corner and taken: KLU (the same time points
+and waveforms three times faster), 16 whole-macro runs in place of 20, 2 ns
+steps and `reltol=3e-3` for `macro` (41 % less transient time at ss),
+`macro`'s starting words read from `.ic` in place of a third written pattern
+(80 cycles in place of 96, 17 % fewer time points), every whole-macro
+operating point straight to gmin stepping (the failed direct solutions had
+cost 4 minutes each in 5 of the 16 runs of run C), a `standby` deck of its
+own on 2 ns steps, and a model bench whose transistor read is a critical path
+of about 1,500 devices rather than a sixth whole-macro run (5.4 minutes at ss
+against 10.4 minutes for its first cut, `doc/notes/model-bench-cost.md`).
+Three levers were measured and not taken, because each moved a check:
+`reltol=1e-2` in `macro` read three wrong bits at sf, and 2 ns steps with a
+paced wake or `reltol=3e-3` in `wake` moved `wl_wake_max_v` by 2.1 % and by two
+thirds (`doc/notes/sign-off-cost.md`). What is left is 16 runs of the whole
+macro at about 4 minutes each before the first time point, and the 80 cycles
+of `macro` at five corners and the 2 us of `wake` on 0.5 ns steps at three.
+In runs E to H the five `macro` runs and `access` at ss started first, which
+is the order of the locked rows that need them, whatever the order of the
+benches in the configuration, and in run H the three `wake` runs, whose rows
+come after the locked ones, started 31 to 39 minutes into the run and ended
+last.
 
 ## Model
 
@@ -238,12 +257,68 @@ macro read wrong together in at most 1.6e-8 of dies. It is judged at ss, where
 the read current is lowest, and at ff, where the leakage is highest, and the
 bench prints the probability at every corner.
 
+## March C- controller
+
+`rtl/march_cminus.sv` tests the macro in place with March C-: w0, up (r0, w1),
+up (r1, w0), down (r0, w1), down (r1, w0), r0, over the 16 words, first with a
+solid background (0x0000 and its inverse) and then with a checkerboard
+(0x5555 and 0xAAAA on alternate words, so that neighbouring cells differ along
+a word and along a column). It stops at the first mismatch and reports it.
+
+| port | direction | function |
+|---|---|---|
+| `clk` | input | the macro's clock |
+| `rst_n` | input | asynchronous reset, active low |
+| `start` | input | a rising level starts one test |
+| `mem_en`, `mem_we`, `mem_addr[3:0]`, `mem_din[15:0]` | output | to the macro's `en`, `we`, `addr`, `din` |
+| `mem_dout[15:0]` | input | from the macro's `dout` |
+| `busy` | output | a test is running |
+| `done` | output | the test has ended |
+| `pass` | output | with `done`: every read matched |
+| `fail_addr[3:0]` | output | with `done` and not `pass`: the first failing address |
+
+It launches every signal toward the macro on the falling edge of `clk` and
+compares `dout` at the rising edge after the one that captured the read, so
+the macro's 3 ns setup and 0.5 ns hold are met with half a period to spare. A
+good memory takes 320 operations and `done` rises 322 cycles after `start`.
+
+`rtl/pukora.sv` is the macro's behavioural model. A capture with an input
+changing inside the setup and hold window stores an unknown and is counted,
+`dout` is unknown from 1 to 8 ns after a read's edge and then holds the word
+through write and idle cycles, `dout` is low in sleep, and `en` is ignored
+after a wake until `ready` rises at the first falling edge of `clk` once the
+rail is good.
+
+`benches/bist_tb.sv`, run by `benches/bist.py` in Icarus (`bist` bench), resets
+the controller and counts every output that is unknown from reset on
+(`unknown_outputs`). It then runs the controller on a good memory, with a
+pulse and with a level on `start`, and on nine memories with a planted fault,
+each of which must be reported at its exact first failing address:
+stuck-at at words 0 and 15, transitions at words 7 and 8, couplings at words
+12, 2 and 4, a coupling inside word 10 that only the checkerboard finds, and
+a cell at word 6 disturbed by both column neighbours. Every wrong verdict or
+address, a run that does not end within its cycle count, and every capture
+that the macro model flags counts in `failures`.
+
+`flow/bist_flow.py` (`bist_flow` bench) runs the stock OpenROAD flow scripts
+under `FLOW_HOME` on `sky130_fd_sc_hd` at 38.4 MHz with both the slow
+(ss, 100 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) library, and then times
+the routed design at each corner on its own, with parasitics extracted by the
+kit's rules and a 5 % early and late derate on cells and nets. Its SDC
+(`flow/march_cminus.sdc`) states the macro's setup and hold as output delays
+on the `mem_*` outputs (3 ns and -0.5 ns) and `dout` at 1 to 8 ns as input
+delays. The script prints the detailed router's violation count and the worst
+setup and hold slack of the two corners.
+
 ## Set-up
 
 The project needs the machine's `signoff` sign-off command, ngspice, Magic,
-netgen, KLayout and the SKY130 PDK under `PDK_ROOT`. Only a run of
-`signoff run` that ends in SIGNOFF PASS is signed off. Every figure still
-unmet, and every part not built yet, is listed in `signoff/pending`.
+netgen, KLayout, Icarus Verilog, Yosys (with its built-in `read_slang`),
+OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, and the SKY130 PDK
+under `PDK_ROOT`. Python 3 runs the measurements, the model and the
+generators, with pytest for the unit tests and matplotlib for the plots. Only
+a run of `signoff run` that ends in SIGNOFF PASS is signed off. Every figure
+still unmet is listed in `signoff/pending`.
 
 On a fresh machine:
 
@@ -258,6 +333,9 @@ On a fresh machine:
 | `make sim BENCH=b CORNER=c` | one testbench at one corner |
 | `make test` | what CI runs (`.ci/run` installs the packages first) |
 | `make decks` | regenerates the whole-macro decks and their harness from `benches/stimulus.py` |
+| `make model CORNER=c` | the `model` bench at one corner, then the model's access time, word-error probability and standby current from its parameter file |
+| `make bist` | the March C- controller's Icarus bench (pass or the first failing address on a good memory, `failures`, `unknown_outputs`), then its OpenROAD flow |
+| `make datasheet RUN=dir COLUMN_RUN=dir` | `doc/datasheet.md` from the sign-off run in `RUN` (default `build/signoff/pukora`) and the column's run in `COLUMN_RUN` (default `build/signoff/column`) |
 
 A corner name that is not one of the sign-off corners stops `make` with the list
 of known ones. `make test` runs `signoff run` with `-j` set to the smaller of
@@ -274,22 +352,26 @@ supply charge meters) and are generated with it by `benches/stimulus.py`,
 which also holds the cycle sequences that `benches/measure.py` checks against.
 Inputs change 0.5 ns after the rising edge, except in the late cycles of
 `macro`. Every figure is printed by `benches/measure.py` or
-`benches/readport.py` from the data the deck writes. Every transient runs on
+`benches/readport.py` from the data the deck writes, or by the command
+benches `model/bench.py`, `benches/bist.py` and `flow/bist_flow.py`. Every transient runs on
 KLU.
 
-| bench | holds | what it does | figures | corners | one run in run E |
+| bench | holds | what it does | figures | corners | one run in run H |
 |---|---|---|---|---|---|
-| `macro` | whole macro, a different word in every row set by `.ic` | reads all 16 starting words, writes checkerboard, reads it, writes the inverse and reads it (80 cycles), every other cycle at the 3 ns setup and 0.5 ns hold, `dout` sampled 0.3 ns before the next edge; a read or a write that lands on the wrong row shows as an error | `bit_errors` | all five | 21 min |
-| `access` | whole macro, array set by `.ic` | writes 0x0000 to word 5 and 0xFFFF to word 10 over their inverses, then four reads alternating the two, on 50 ps steps, paced at 0.1 ns through the first nanosecond after each clock edge | `access_ns`, `dout_edges_max`, `wl_off_margin_ns`, `sense_margin_ns`, `sense_trip_v`, the path crossings `t_rd_en_ns` to `t_sout_ns` | all five | 12 min |
-| `energy` | whole macro, array set by `.ic` | four reads of word 10, supply charge over the last three | `read_energy_pj` | tt | 6 min |
+| `macro` | whole macro, a different word in every row set by `.ic` | reads all 16 starting words, writes checkerboard, reads it, writes the inverse and reads it (80 cycles), every other cycle at the 3 ns setup and 0.5 ns hold, `dout` sampled 0.3 ns before the next edge; a read or a write that lands on the wrong row shows as an error | `bit_errors` | all five | 18 min |
+| `access` | whole macro, array set by `.ic` | writes 0x0000 to word 5 and 0xFFFF to word 10 over their inverses, then four reads alternating the two, on 50 ps steps, paced at 0.1 ns through the first nanosecond after each clock edge | `access_ns`, `dout_edges_max`, `wl_off_margin_ns`, `sense_margin_ns`, `sense_trip_v`, the path crossings `t_rd_en_ns` to `t_sout_ns` | all five | 10 min |
+| `energy` | whole macro, array set by `.ic` | four reads of word 10, supply charge over the last three | `read_energy_pj` | tt | 5 min |
 | `standby` | whole macro asleep, array set by `.ic` | 1 us of sleep with `clk` running, supply charge over the whole clock periods in the last 200 ns | `standby_na` | tt and ff at `vret` 1.05 V | 6 min |
-| `wake` | whole macro, `vddp` from 0 | `sleep` falls with `clk` held high for 55 ns, the `en` and `we` latches set and every input asserted, all 16 words are read, then sleep is entered from an idle cycle for 1 us with `clk` running, and all 16 words are read again | `wake_errors`, `wake_ns`, `wl_wake_max_v`, `retention_errors` | tt, ss, ff | 20 min |
-| `snm` | bit cell | butterfly of one instance in hold, q and qb forced in turn through 1 mohm | `hold_snm_mv` | all five, 30 samples, at 0.95 V and 0.8 V | 1 to 3 s a sample |
-| `write` | bit cell, 15 loading cells, write driver, WWL driver | writes a 1, then a 0, against the stored value | `write_ns` | ss, 30 samples | 6 to 8 s a sample |
-| `rbl_hold` | column, decoder-sized RWL driver loaded by the other 15 columns | cell 0 holds 0, the other 15 hold 1, RWL high for 26 ns, then a DC sweep of the same sense inverter | `rbl_margin_mv` | ff | 27 s (ff) |
-| `read` | column, as `rbl_hold` | one cell discharges RBL to its own sense trip, then 15 leaking cells hold RBL for 26 ns against the keeper, then the trip sweep | `read_discharge_ns`, `read_droop_margin_mv` | ss and ff, 30 samples | 10 to 24 s a sample |
+| `wake` | whole macro, `vddp` from 0 | `sleep` falls with `clk` held high for 55 ns, the `en` and `we` latches set and every input asserted, all 16 words are read, then sleep is entered from an idle cycle for 1 us with `clk` running, and all 16 words are read again | `wake_errors`, `wake_ns`, `wl_wake_max_v`, `retention_errors` | tt, ss, ff | 19 min |
+| `snm` | bit cell | butterfly of one instance in hold, q and qb forced in turn through 1 mohm | `hold_snm_mv` | all five, 30 samples, at 0.95 V and 0.8 V | 1 to 2 s a sample |
+| `write` | bit cell, 15 loading cells, write driver, WWL driver | writes a 1, then a 0, against the stored value | `write_ns` | ss, 30 samples | 4 to 7 s a sample |
+| `rbl_hold` | column, decoder-sized RWL driver loaded by the other 15 columns | cell 0 holds 0, the other 15 hold 1, RWL high for 26 ns, then a DC sweep of the same sense inverter | `rbl_margin_mv` | ff | 24 s |
+| `read` | column, as `rbl_hold` | one cell discharges RBL to its own sense trip, then 15 leaking cells hold RBL for 26 ns against the keeper, then the trip sweep | `read_discharge_ns`, `read_droop_margin_mv` | ss and ff, 30 samples | 10 to 21 s a sample |
+| `model` | command: cell, read path, column and sense decks, the periphery with the array as loads, its sleep leakage, then the critical-path read (see Model) | block simulations at the corner, the model, one transistor read | `access_error_pct`, `model_access_ns`, `path_access_ns`, `word_error_probability`, `model_standby_na`, every parameter and term | all five | 5.4 min |
+| `bist` | command: Icarus | the self-checking March C- bench around the macro's model | `failures`, `unknown_outputs` | none | 0.5 s |
+| `bist_flow` | command: OpenROAD flow scripts, two threads | the stock flow on the controller, then timing of the routed design at the slow and fast corners | `route_violations`, `setup_slack_ns`, `hold_slack_ns` | none (both libraries in one run) | 3.7 min |
 
-The times are those of the run at ss, or at the bench's only corner, in run E,
+The times are those of the run at ss, or at the bench's only corner, in run H,
 each run on a core of its own with five more beside it.
 
 The supply charge of `energy` and `standby` is read from a meter in the
@@ -320,7 +402,10 @@ ff had moved by 2.0 % and 2.45 %. `energy` (0.5 ns) and `standby` (2 ns) move by
 steps halved (sample 7 at ss and ff). `macro` reads logic levels only, 0.3 ns
 before each edge, and runs on 2 ns steps with `reltol=3e-3`; `reltol=1e-2`
 read three wrong bits at sf (`doc/notes/macro-reltol.md`). `snm` is a DC
-sweep, and `write` and `rbl_hold` were not rerun with halved steps.
+sweep, and `write` and `rbl_hold` were not rerun with halved steps. The
+`model` bench's timing decks (`model/bench.py --half-steps`) moved every time
+they print by at most 0.69 % at ss and 1.48 % at ff (`t_out_ns`), and the
+model's error against the transistor read by 0.02 percentage points.
 
 ## Layout
 

@@ -40,3 +40,13 @@ commit cbdaf31, on a quieter machine) took 51 minutes and 251 CPU-minutes,
 and run G (on commit 30bedf5) 48 minutes and 242 CPU-minutes, the best
 measured figure. Moving `wake` ahead of `access` in the
 configuration did not change the order in which signoff started the runs.
+
+Run H (the same on commit d31adfd) is the first with the `model`, `bist` and
+`bist_flow` benches and the fault on `word_errors`. It took 64 minutes and
+305 CPU-minutes: `model` added 28.9 run-minutes at five corners (5.3 to 6.7
+minutes each), `bist_flow` 3.7, and the planted faults 339 s of wall time at
+the end, most of it `model` at ss and ff for the `sae` fault. The transistor
+decks took what they took in run G. The three `wake` runs started 31 to 39
+minutes into the run, after every run that a locked row needs, and ended
+last, so the wall time grew by more than the added work spread over six
+cores.
