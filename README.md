@@ -69,9 +69,12 @@ SIGNOFF PASS, with every row met and all four planted faults caught. The
 column is simulated from its extraction (capacitance only) in every testbench
 that holds it. The decoder, header, control and io are simulated from their
 schematics with estimated wire loads, and `snm` and `write` hold the
-schematic bit cell. Runs E, F and G (commits 60c2564, cbdaf31 and 30bedf5)
-ran the same transistor decks before the model and the controller were built,
-and printed the same figures for every row they share with run H.
+schematic bit cell. Run I, the same command on commit 06d339d (which moves
+the wake rows ahead of the other project rows and adds this README and the
+datasheet), ended the same way and printed every value of run H again. Runs E,
+F and G (commits 60c2564, cbdaf31 and 30bedf5) ran the same transistor decks
+before the model and the controller were built, and printed the same figures
+for every row they share with run H.
 `doc/datasheet.md` is generated from run H by `make datasheet RUN=build/runH
 COLUMN_RUN=build/runH_column`, two copies of its `build/signoff/pukora` and
 `build/signoff/column`.
@@ -135,33 +138,35 @@ configuration):
 
 ### Sign-off cost
 
-Run H took 64 minutes of wall time (3,859 s) and 305 CPU-minutes (18,307 s of
-user and system time), against the 40 minutes and 200 CPU-minutes the whole
-sign-off must stay within. Both are unmet, and `signoff/pending` lists them.
-On a 2-core machine the same sign-off would take about 155 minutes, over the
-120 minute CI limit. Run H is the first whole sign-off with the model and the
-controller's flow; runs E, F and G, without them, took 55, 51 and 48 minutes
-and 274, 251 and 242 CPU-minutes (run C: 58 minutes and 282 CPU-minutes; run
-B: 75 minutes and 346). The run-minutes of each bench in run H, each run on a
-core of its own, six side by side:
+Run I took 52 minutes of wall time (3,098 s) and 285 CPU-minutes (17,125 s of
+user and system time), and run H, on the same decks, 64 minutes and
+305 CPU-minutes (18,307 s), against the 40 minutes and 200 CPU-minutes the
+whole sign-off must stay within. Both are unmet, and `signoff/pending` lists
+them with run I as the best measured figure. On a 2-core machine the same
+sign-off would take about 143 minutes, over the 120 minute CI limit. Runs H and
+I are the first whole sign-offs with the model and the controller's flow; runs
+E, F and G, without them, took 55, 51 and 48 minutes and 274, 251 and 242
+CPU-minutes (run C: 58 minutes and 282 CPU-minutes; run B: 75 minutes and
+346). The run-minutes of each bench, each run on a core of its own, six side
+by side:
 
-| bench | runs | run-minutes in run H |
-|---|---|---|
-| `macro` | 5 | 95.4 |
-| `wake` | 3 | 58.8 |
-| `access` | 5 | 56.4 |
-| `model` | 5 | 28.9 |
-| `read` | 60 | 14.0 |
-| `standby` | 2 | 13.6 |
-| `snm` | 300 | 8.4 |
-| `energy` | 1 | 5.4 |
-| `bist_flow` | 1 | 3.7 |
-| `write` | 30 | 2.5 |
-| `rbl_hold` | 1 | 0.4 |
-| `bist` | 1 | under 0.1 |
+| bench | runs | run-minutes in run H | in run I |
+|---|---|---|---|
+| `macro` | 5 | 95.4 | 95.8 |
+| `wake` | 3 | 58.8 | 55.3 |
+| `access` | 5 | 56.4 | 48.3 |
+| `model` | 5 | 28.9 | 25.1 |
+| `read` | 60 | 14.0 | 15.4 |
+| `standby` | 2 | 13.6 | 11.1 |
+| `snm` | 300 | 8.4 | 7.4 |
+| `energy` | 1 | 5.4 | 5.1 |
+| `bist_flow` | 1 | 3.7 | 2.8 |
+| `write` | 30 | 2.5 | 2.6 |
+| `rbl_hold` | 1 | 0.4 | 0.3 |
+| `bist` | 1 | under 0.1 | under 0.1 |
 
-The planted faults took 339 s more at the end, most of it `model` at ss and ff
-for the `sae` fault. Each whole-macro run spends about 1.5 minutes reading the
+The planted faults took 339 s (run H) and 312 s (run I) more at the end, most
+of it `model` at ss and ff for the `sae` fault. Each whole-macro run spends about 1.5 minutes reading the
 netlist and 2.5 minutes on its operating point before the first time point
 (about 64 CPU-minutes for 16 runs), and the transient costs 15 to 20
 CPU-seconds a cycle of 3,258 devices, three quarters of it in device
@@ -182,11 +187,13 @@ paced wake or `reltol=3e-3` in `wake` moved `wl_wake_max_v` by 2.1 % and by two
 thirds (`doc/notes/sign-off-cost.md`). What is left is 16 runs of the whole
 macro at about 4 minutes each before the first time point, and the 80 cycles
 of `macro` at five corners and the 2 us of `wake` on 0.5 ns steps at three.
-In runs E to H the five `macro` runs and `access` at ss started first, which
+In runs E to I the five `macro` runs and `access` at ss started first, which
 is the order of the locked rows that need them, whatever the order of the
-benches in the configuration, and in run H the three `wake` runs, whose rows
-come after the locked ones, started 31 to 39 minutes into the run and ended
-last.
+benches in the configuration. In run H the three `wake` runs, whose rows then
+came last, started 31 to 39 minutes into the run and ended last. With the wake
+rows first among the project's own rows they started 27 minutes into run I
+and ended 45 minutes into it, and the whole run took 52 minutes against
+run H's 64.
 
 ## Model
 
@@ -249,6 +256,22 @@ read stacks of each bitline as one off pair, the extracted bitline and
 wordline wiring and the gate loads of the cells on the other rows. It reads
 word 5 (0x0000), word 10 (0xFFFF) and word 5 again on the `access` bench's
 harness, steps and pacing, and takes its access time as `access` does.
+
+In run H the model and the transistor read agree within 0.6 % at every
+corner, and the critical-path read agrees with the whole-macro `access`
+bench within 0.06 %:
+
+| corner | model access | critical-path read | `access` bench | `access_error_pct` | read margin | word-error probability | model standby |
+|---|---|---|---|---|---|---|---|
+| tt_1v80_27c | 3.520 ns | 3.505 ns | 3.505 ns | 0.43 % | 10.0 sigma | 8.7e-23 | 9.53 nA |
+| ss_1v62_0c | 5.012 ns | 4.989 ns | 4.990 ns | 0.46 % | 7.6 sigma | 2.7e-13 | 0.92 nA |
+| ff_1v98_70c | 2.815 ns | 2.802 ns | 2.802 ns | 0.48 % | 12.7 sigma | 8.8e-36 | 910 nA |
+| sf_1v62_0c | 4.675 ns | 4.648 ns | 4.651 ns | 0.57 % | 10.1 sigma | 6.6e-23 | 1.01 nA |
+| fs_1v98_70c | 3.115 ns | 3.105 ns | 3.104 ns | 0.34 % | 10.1 sigma | 5.0e-23 | 816 nA |
+
+The model's standby of 9.53 nA at tt and 910 nA at ff stands beside 9.33 nA
+and 900 nA from the whole-macro `standby` bench. At ss the read margin is set
+by the keeper more than by the `sae` window (`doc/notes/model-fault-candidate.md`).
 
 `make model CORNER=ss_1v62_0c` runs the bench at that corner and prints the
 model's three figures from its parameter file. The row `word_errors` holds the

@@ -50,3 +50,9 @@ decks took what they took in run G. The three `wake` runs started 31 to 39
 minutes into the run, after every run that a locked row needs, and ended
 last, so the wall time grew by more than the added work spread over six
 cores.
+
+Run I (commit 06d339d) moved the four wake rows ahead of the other project
+rows in `signoff/pukora.toml`. The wake runs then started 27 minutes into the
+run, after the runs of the locked rows, and the run took 52 minutes and
+285 CPU-minutes with the same values as run H. The CPU time fell with the
+machine's load (no other work ran beside it), not with the decks.
