@@ -198,11 +198,16 @@ def wake_bench():
                  groups={"wake": range(0, WORDS), "retention": range(slots, slots + WORDS)})
 
 
+def edge_pacing(bench, grid_scale=1.0):
+    """The access pacing windows around every rising edge of the bench, the grid scaled by grid_scale."""
+    before, after, grid = ACCESS_PACING_NS
+    return [(bench.edge(k) + before, bench.edge(k) + after, grid * grid_scale) for k in range(len(bench.cycles))]
+
+
 def access_bench():
     bench = Bench("access", access_cycles(), access_array(), RUN_START_NS,
                   stop_ns=RUN_START_NS + 6 * PERIOD_NS + 1, max_step_ns=ACCESS_MAX_STEP_NS)
-    before, after, grid = ACCESS_PACING_NS
-    bench.paced = [(bench.edge(k) + before, bench.edge(k) + after, grid) for k in range(len(bench.cycles))]
+    bench.paced = edge_pacing(bench)
     return bench
 
 
@@ -329,13 +334,17 @@ def column_drawn():
     return any(cell.get("name") == "column" and cell.get("layout") for cell in cells)
 
 
-def cell_node(bit, word, node, drawn=None):
-    """A storage node of a cell, named as the netlist of the run names it.
+def column_cell_node(column, word, node, drawn):
+    """A storage node of a cell of the column instance named column, as the netlist of the run names it.
 
     The extracted column is flat, so its cells' nodes are xcellW_q there.
     """
+    return f"{column}.xcell{word}{'_' if drawn else '.'}{node}"
+
+
+def cell_node(bit, word, node, drawn=None):
     drawn = column_drawn() if drawn is None else drawn
-    return f"xdut.xcol{bit}.xcell{word}{'_' if drawn else '.'}{node}"
+    return column_cell_node(f"xdut.xcol{bit}", word, node, drawn)
 
 
 def cell_ic(array, supply):

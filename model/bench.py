@@ -125,10 +125,6 @@ def sleep_cells_deck():
     return "\n".join(lines + control("dc vstep 0 1 1", f"wrdata cells_sleep.txt {probes}")) + "\n"
 
 
-def cell_node(instance, word, node):
-    return f"{instance}.xcell{word}{'_' if stimulus.column_drawn() else '.'}{node}"
-
-
 def rbl_ac_deck(v_mid):
     low = " ".join(["lo"] * 32)
     lines = head("read bitline capacitance of the drawn column") + [
@@ -144,9 +140,11 @@ def rbl_ac_deck(v_mid):
         "iprobe 0 x1.rbl dc 0 ac 1",
         "* the selected cell holds 1, the other 15 hold 0, as in the slowest read",
     ]
+    drawn = stimulus.column_drawn()
     for word in range(stimulus.WORDS):
         q, qb = ("{vdd}", "0") if word == 0 else ("0", "{vdd}")
-        lines.append(f".nodeset v({cell_node('x1', word, 'q')})={q} v({cell_node('x1', word, 'qb')})={qb}")
+        lines.append(f".nodeset v({stimulus.column_cell_node('x1', word, 'q', drawn)})={q}"
+                     f" v({stimulus.column_cell_node('x1', word, 'qb', drawn)})={qb}")
     low_f, high_f = AC_FREQUENCIES_HZ[0], AC_FREQUENCIES_HZ[-1]
     return "\n".join(lines + control(
         f"ac lin {len(AC_FREQUENCIES_HZ)} {low_f:g} {high_f:g}",
@@ -179,9 +177,7 @@ def read_bench(step_scale):
     bench = stimulus.Bench("path", READ_CYCLES, stimulus.ACCESS_ARRAY, stimulus.RUN_START_NS,
                            stop_ns=stimulus.RUN_START_NS + len(READ_CYCLES) * stimulus.PERIOD_NS + 1,
                            max_step_ns=stimulus.ACCESS_MAX_STEP_NS * step_scale)
-    before, after, grid = stimulus.ACCESS_PACING_NS
-    bench.paced = [(bench.edge(k) + before, bench.edge(k) + after, grid * step_scale)
-                   for k in range(len(bench.cycles))]
+    bench.paced = stimulus.edge_pacing(bench, step_scale)
     return bench
 
 
@@ -233,7 +229,8 @@ def top_level(kind, wire, bench):
                   f"xg_pre pre_b vss gateload w={0.84 * stimulus.BITS:.2f}",
                   f"xg_wen wen vss gateload w={4.2 * stimulus.BITS:.2f}",
                   "* sense outputs"]
-        lines += [f"vsout{bit} sout{bit} vss {stimulus.pwl(sense_points(bench))}" for bit in range(stimulus.BITS)]
+        sout = stimulus.pwl(sense_points(bench))
+        lines += [f"vsout{bit} sout{bit} vss {sout}" for bit in range(stimulus.BITS)]
     return lines + [".ends"]
 
 
@@ -273,13 +270,17 @@ def timing_deck(kind, bench, wire, ports, saves):
                   "xtrip trip_rbl vdd trip_sout vdd vss readpath",
                   "ctrip trip_sout vss 3f",
                   "", "* array contents: the drawn column whole, the two rows read in the others"]
+        drawn = stimulus.column_drawn()
         for row, word in enumerate(bench.array):
             for bit in range(stimulus.BITS):
-                if bit and row not in (stimulus.ZERO_WORD, stimulus.ONES_WORD):
+                if bit and row not in SELECTED_ROWS:
                     continue
                 q, qb = ("{vdd}", "0") if (word >> bit) & 1 else ("0", "{vdd}")
-                node = cell_node("xdut.xcol0", row, "") if bit == 0 else f"xdut.xcol{bit}.xcell{row}."
-                lines.append(f".ic v({node}q)={q} v({node}qb)={qb}")
+                # only column 0 is drawn, the rowpair columns are schematic
+                flat = drawn if bit == 0 else False
+                node_q = stimulus.column_cell_node(f"xdut.xcol{bit}", row, "q", flat)
+                node_qb = stimulus.column_cell_node(f"xdut.xcol{bit}", row, "qb", flat)
+                lines.append(f".ic v({node_q})={q} v({node_qb})={qb}")
     lines += ["", *stimulus.latch_ic(bench, "{vdd}"), ".nodeset v(xdut.vddp)={vdd} v(xdut.vdda)={vdd}"]
     step = f"{bench.max_step_ns:g}n"
     return "\n".join(lines + control(f"save {saves}", f"tran {step} {bench.stop_ns:.2f}n 0 {step}",
@@ -316,10 +317,6 @@ def run(folder, name, text):
     return text
 
 
-def interpolate(xs, ys, x):
-    return measure.value_at(xs, ys, x)
-
-
 def readpath_parameters(table, vdd):
     """Trip (sout at half supply) and the keeper's current at mid-swing, from the rbl sweep."""
     sweep = measure.scale(table)
@@ -329,7 +326,7 @@ def readpath_parameters(table, vdd):
         raise BenchError(f"the sense output passes half supply {len(passing)} times in the sweep")
     v_trip = passing[0]
     v_mid = (vdd + v_trip) / 2
-    keeper = interpolate(sweep, measure.column(table, "i(vrbl)"), v_mid) * 1e6
+    keeper = measure.value_at(sweep, measure.column(table, "i(vrbl)"), v_mid) * 1e6
     if keeper <= 0:
         raise BenchError(f"the keeper sources {keeper:.3g} uA at mid-swing; it must source current")
     return v_trip, v_mid, keeper
@@ -337,7 +334,7 @@ def readpath_parameters(table, vdd):
 
 def cell_currents(table, prefix, at_v):
     sweep = measure.scale(table)
-    return [interpolate(sweep, measure.column(table, f"i({prefix}{i})"), at_v) * 1e6 for i in range(SAMPLES)]
+    return [measure.value_at(sweep, measure.column(table, f"i({prefix}{i})"), at_v) * 1e6 for i in range(SAMPLES)]
 
 
 def sleep_currents(table):

@@ -42,33 +42,21 @@ module pukora #(
     $display("%s: %s at %0.3f ns", path, what, $realtime);
   endtask
 
-  // input changes, in the order {en, we, addr, din}
+  // input changes, indexed as {en, we, addr, din}
+  localparam int EN = 3, WE = 2, ADDR = 1, DIN = 0;
   realtime rise = -1.0e9;
-  realtime en_changed = -1.0e9;
-  realtime we_changed = -1.0e9;
-  realtime addr_changed = -1.0e9;
-  realtime din_changed = -1.0e9;
+  realtime changed [4] = '{-1.0e9, -1.0e9, -1.0e9, -1.0e9};
   logic [3:0] late = 4'b0000;
 
-  always @(en) begin
-    late[3] = late[3] | too_close($realtime - rise, HOLD_NS);
-    en_changed = $realtime;
-  end
+  task automatic moved(input int input_index);
+    late[input_index] = late[input_index] | too_close($realtime - rise, HOLD_NS);
+    changed[input_index] = $realtime;
+  endtask
 
-  always @(we) begin
-    late[2] = late[2] | too_close($realtime - rise, HOLD_NS);
-    we_changed = $realtime;
-  end
-
-  always @(addr) begin
-    late[1] = late[1] | too_close($realtime - rise, HOLD_NS);
-    addr_changed = $realtime;
-  end
-
-  always @(din) begin
-    late[0] = late[0] | too_close($realtime - rise, HOLD_NS);
-    din_changed = $realtime;
-  end
+  always @(en) moved(EN);
+  always @(we) moved(WE);
+  always @(addr) moved(ADDR);
+  always @(din) moved(DIN);
 
   // wake
   always @(sleep)
@@ -101,8 +89,8 @@ module pukora #(
   always @(posedge clk) begin
     rise = $realtime;
     late = 4'b0000;
-    early = {too_close(rise - en_changed, SETUP_NS), too_close(rise - we_changed, SETUP_NS),
-             too_close(rise - addr_changed, SETUP_NS), too_close(rise - din_changed, SETUP_NS)};
+    for (int index = 0; index < 4; index++)
+      early[index] = too_close(rise - changed[index], SETUP_NS);
     awake = sleep === 1'b0 && ready;
     capture_en = en;
     capture_we = we;
