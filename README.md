@@ -71,7 +71,9 @@ that holds it. The decoder, header, control and io are simulated from their
 schematics with estimated wire loads, and `snm` and `write` hold the
 schematic bit cell. Run I, the same command on commit 06d339d (which moves
 the wake rows ahead of the other project rows and adds this README and the
-datasheet), ended the same way and printed every value of run H again. Runs E,
+datasheet), ended the same way and printed every value of run H again, and
+so did run J on commit 87d2a99 (which shares code between the model bench and
+the stimulus generator and leaves every deck as it was). Runs E,
 F and G (commits 60c2564, cbdaf31 and 30bedf5) ran the same transistor decks
 before the model and the controller were built, and printed the same figures
 for every row they share with run H.
@@ -138,12 +140,13 @@ configuration):
 
 ### Sign-off cost
 
-Run I took 52 minutes of wall time (3,098 s) and 285 CPU-minutes (17,125 s of
-user and system time), and run H, on the same decks, 64 minutes and
-305 CPU-minutes (18,307 s), against the 40 minutes and 200 CPU-minutes the
-whole sign-off must stay within. Both are unmet, and `signoff/pending` lists
-them with run I as the best measured figure. On a 2-core machine the same
-sign-off would take about 143 minutes, over the 120 minute CI limit. Runs H and
+Run J took 50 minutes of wall time (3,008 s) and 279 CPU-minutes (16,732 s of
+user and system time), run I, on the same decks, 52 minutes and
+285 CPU-minutes (17,125 s), and run H 64 minutes and 305 CPU-minutes
+(18,307 s), against the 40 minutes and 200 CPU-minutes the whole sign-off must
+stay within. Both are unmet, and `signoff/pending` lists them with run J as
+the best measured figure. On a 2-core machine the same sign-off would take
+about 140 minutes, over the 120 minute CI limit. Runs H and
 I are the first whole sign-offs with the model and the controller's flow; runs
 E, F and G, without them, took 55, 51 and 48 minutes and 274, 251 and 242
 CPU-minutes (run C: 58 minutes and 282 CPU-minutes; run B: 75 minutes and

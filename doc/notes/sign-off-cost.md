@@ -56,3 +56,6 @@ rows in `signoff/pukora.toml`. The wake runs then started 27 minutes into the
 run, after the runs of the locked rows, and the run took 52 minutes and
 285 CPU-minutes with the same values as run H. The CPU time fell with the
 machine's load (no other work ran beside it), not with the decks.
+
+Run J (commit 87d2a99, the same decks) took 50 minutes and 279 CPU-minutes
+with the same values, the best measured figure.
