@@ -5,7 +5,6 @@
 * clock gate on the always-on rail
 * clk meets this gate first, so a clock left running in sleep moves no other node
 xcg sleep clk clkb_g vdd vss nor2 wn=0.42 wp=1.68
-xcgi clkb_g clk_g vdd vss inv wn=0.42 wp=0.84
 xck clkb_g clki vddp vss inv wn=1.0 wp=2.0
 
 * vddp good: strong pull-up and long pull-down put the trip near 0.75 vdd
@@ -14,13 +13,21 @@ xvg vgb vg vdd vss inv wn=0.42 wp=0.84
 xslb sleep sleepb vdd vss inv wn=0.42 wp=0.84
 xrst sleepb vg rst vdd vss nand2 wn=0.42 wp=0.42
 
-* ready flop, takes vg at the falling edge of clk and clears on rst
-xm1 vg clk_g clkb_g mb vdd vss tinv
+* ready flop clock, held low in sleep
+* the master stays shut through the sleep and the wake, whatever clk does, so it can take vg
+* only in a high phase of clk after sleep has fallen; a clock gated high would leave it open
+* to a vg still up after a short sleep, and ready would rise without an edge of clk
+xrci clk clkn vdd vss inv wn=0.42 wp=0.84
+xrc sleep clkn rck vdd vss nor2 wn=0.42 wp=1.68
+xrcb rck rckb vdd vss inv wn=0.42 wp=0.84
+
+* ready flop, takes vg at the falling edge of clk; rst clears master and slave
+xm1 vg rck rckb mb vdd vss tinv
 xm2 rst mb m vdd vss nor2 wn=0.42 wp=0.84
-xm3 m clkb_g clk_g mb vdd vss tinv wn=0.42 wp=0.42
-xs1 m clkb_g clk_g sb vdd vss tinv
+xm3 m rckb rck mb vdd vss tinv wn=0.42 wp=0.42
+xs1 m rckb rck sb vdd vss tinv
 xs2 rst sb rdy vdd vss nor2 wn=0.42 wp=0.84
-xs3 rdy clk_g clkb_g sb vdd vss tinv wn=0.42 wp=0.42
+xs3 rdy rck rckb sb vdd vss tinv wn=0.42 wp=0.42
 xrb1 rdy rdyb vdd vss inv wn=0.42 wp=0.84
 xrb2 rdyb ready vdd vss inv wn=0.84 wp=1.68
 
