@@ -232,7 +232,7 @@ module bist_tb;
     if (probe.violations != 2)
       fail($sformatf("model: %0d violations flagged, expected 2", probe.violations));
 
-    // sleep and wake: the write before ready is ignored and the contents are kept
+    // sleep, then a wake with clk high: the first falling edge sets ready, so the write after it lands
     @(negedge clk);
     probe_en = 1'b0;
     @(posedge clk);
@@ -245,12 +245,31 @@ module bist_tb;
     @(negedge clk);
     probe_we = 1'b0;
     @(posedge clk);
-    #(9.0) expect_dout("read after the wake", 16'h1234);
+    #(9.0) expect_dout("read after a wake with clk high", 16'hffff);
+
+    // a wake with clk low: a write before the first falling edge leaves its word unknown and is flagged
+    @(negedge clk);
+    probe_en = 1'b0;
+    @(posedge clk);
+    #(5.0) probe_sleep = 1'b1;
+    repeat (4) @(posedge clk);
+    @(negedge clk);
+    #(2.0) probe_sleep = 1'b0;
+    $display("model check: the next violation is planted");
+    {probe_en, probe_we, probe_addr, probe_din} = {2'b11, 4'd6, 16'h0000};
+    @(negedge clk);
+    probe_we = 1'b0;
+    @(posedge clk);
+    #(9.0) expect_dout("read of the word written before ready", 16'hxxxx);
+    @(negedge clk);
+    probe_addr = 4'd5;
+    @(posedge clk);
+    #(9.0) expect_dout("read of a word kept through the sleep", 16'hffff);
     @(negedge clk);
     probe_en = 1'b0;
 
-    if (probe.violations != 2)
-      fail($sformatf("model: %0d violations flagged, expected 2", probe.violations));
+    if (probe.violations != 3)
+      fail($sformatf("model: %0d violations flagged, expected 3", probe.violations));
   endtask
 
   initial begin

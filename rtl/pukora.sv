@@ -5,8 +5,8 @@ module pukora #(
   parameter real HOLD_NS = 0.5,
   parameter real DOUT_MIN_NS = 1.0,
   parameter real DOUT_MAX_NS = 8.0,
-  // sleep fall to vddp good
-  parameter real RAIL_NS = 5.0
+  // sleep fall to vddp good: the circuit takes 1.16 ns at ss and less elsewhere
+  parameter real RAIL_NS = 1.2
 ) (
   input  logic        clk,
   input  logic        en,
@@ -71,12 +71,14 @@ module pukora #(
         violation("en not 0 in the cycle before sleep rose");
     end
 
+  // a falling edge before the rail is surely good may or may not set the circuit's ready
   always @(negedge clk)
-    if (sleep === 1'b0 && $realtime >= rail_good)
-      ready = 1'b1;
+    if (sleep === 1'b0 && ready !== 1'b1)
+      ready = $realtime >= rail_good ? 1'b1 : 1'bx;
 
   // capture
   logic        awake;
+  logic        early_access;
   logic        capture_en;
   logic        capture_we;
   logic [3:0]  capture_addr;
@@ -91,7 +93,8 @@ module pukora #(
     late = 4'b0000;
     for (int index = 0; index < 4; index++)
       early[index] = too_close(rise - changed[index], SETUP_NS);
-    awake = sleep === 1'b0 && ready;
+    awake = sleep === 1'b0 && ready === 1'b1;
+    early_access = sleep === 1'b0 && ready !== 1'b1 && en !== 1'b0;
     capture_en = en;
     capture_we = we;
     capture_addr = addr;
@@ -102,7 +105,12 @@ module pukora #(
 
     // the latches close at the rise, so an input that moves before the hold ends is captured unknown
     #(HOLD_NS);
-    if (awake) begin
+    // the macro ignores an access before ready, but no controller may count on it
+    if (early_access) begin
+      violation("access before ready");
+      capture_en = 1'bx;
+      access();
+    end else if (awake) begin
       used = {1'b1, capture_en !== 1'b0, capture_en !== 1'b0, capture_en !== 1'b0 && capture_we !== 1'b0};
       unknown = {$isunknown(capture_en), $isunknown(capture_we), $isunknown(capture_addr),
                  $isunknown(capture_din)};
