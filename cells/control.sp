@@ -17,9 +17,9 @@ xrst sleepb vg rst vdd vss nand2 wn=0.42 wp=0.42
 * the master stays shut through the sleep and the wake, whatever clk does, so it can take vg
 * only in a high phase of clk after sleep has fallen; a clock gated high would leave it open
 * to a vg still up after a short sleep, and ready would rise without an edge of clk
-xrci clk clkn vdd vss inv wn=0.42 wp=0.84
-xrc sleep clkn rck vdd vss nor2 wn=0.42 wp=1.68
-xrcb rck rckb vdd vss inv wn=0.42 wp=0.84
+* clk sits at the output, so a clock running in sleep moves no node that vdd must charge
+xrc sleepb clk rckb vdd vss nand2 wn=0.42 wp=0.42
+xrci rckb rck vdd vss inv wn=0.42 wp=0.42
 
 * ready flop, takes vg at the falling edge of clk; rst clears master and slave
 xm1 vg rck rckb mb vdd vss tinv
