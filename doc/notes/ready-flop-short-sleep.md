@@ -53,7 +53,7 @@ running clock then charged that inverter's output every cycle in sleep, and
 with its full drop across it, against 8 nA at 0.42 um and 4 pA at l = 0.5 um.
 The gate kept is a NAND of `sleepb` and `clk` with `clk` at the output side,
 so a running clock moves no node that `vdd` must charge and `rck` cannot
-pulse at a wake with `clk` low (its highest level there was 1 mV or less at
+pulse at a wake with `clk` low (its highest level there was 2 mV or less at
 every corner), and its inverter has a 0.42 um pull-up. With `control` and
 `header` alone in sleep at ff, 70 C, the new flop draws 8 nA more from `vdd`
 than the first release's.
