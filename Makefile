@@ -25,8 +25,10 @@ typical: decks build/layout/column.gds
 	$(SIM) energy --corner $(CORNER)
 
 # the cell benches take their 30 samples and their supplies from the rows
+OTHER_CORNERS := $(subst $(space),$(comma),$(filter-out $(TYPICAL),$(CORNERS)))
 corners: decks build/layout/column.gds
-	$(SIM) macro --corner $(subst $(space),$(comma),$(filter-out $(TYPICAL),$(CORNERS)))
+	$(SIM) macro --corner $(OTHER_CORNERS)
+	$(SIM) access energy --corner $(OTHER_CORNERS)
 	$(SIM) snm write
 
 # one bench at one corner: make sim BENCH=write CORNER=ss_1v62_0c
