@@ -8,9 +8,14 @@ xcg sleep clk clkb_g vdd vss nor2 wn=0.42 wp=1.68
 xck clkb_g clki vddp vss inv wn=1.0 wp=2.0
 
 * vddp good: strong pull-up and long pull-down put the trip near 0.75 vdd
-xvs vddp vgb vdd vss inv wn=0.42 wp=1.68 l=0.5
-xvg vgb vg vdd vss inv wn=0.42 wp=0.84
+* sleepb opens the pull-down only when awake, so vddp floating up to its leakage balance in
+* a long sleep draws no current through the detector; the wide series device keeps the trip
 xslb sleep sleepb vdd vss inv wn=0.42 wp=0.84
+xvs_p vgb vddp vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xvs_s vgb sleepb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xvs_n vgb vddp vs_x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.06 pd=1.42 ps=0.71
+xvs_e vs_x sleepb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.24 as=0.49 pd=1.97 ps=3.94
+xvg vgb vg vdd vss inv wn=0.42 wp=0.84
 xrst sleepb vg rst vdd vss nand2 wn=0.42 wp=0.42
 
 * ready flop clock, held low in sleep
@@ -45,26 +50,19 @@ xrend renb rd_en vddp vss inv wn=1.26 wp=2.52
 xwrn wq clki wrnb vddp vss nand2
 xwrd wrnb wr_en vddp vss inv wn=1.26 wp=2.52
 
-* clkd: a copy of the enable and wordline path, loaded alike, then five margin stages of about fanout 8
-xd1 vddp clki d1 vddp vss nand2
-xd2 d1 d2 vddp vss inv wn=1.26 wp=2.52
-xd2l d2 vss gateload w=27
-xd3 vddp d2 d3 vddp vss nand2
-xd4 d3 d4 vddp vss inv wn=1.0 wp=2.0
-xd4l d4 vss gateload w=13.4
-cw_d2 d2 vss 8f
-cw_d4 d4 vss 13f
-xd5 d4 d5 vddp vss inv wn=0.42 wp=0.84
-xd5l d5 vss gateload w=6
-xd6 d5 d6 vddp vss inv wn=0.42 wp=0.84
-xd6l d6 vss gateload w=6
-xd7 d6 d7 vddp vss inv wn=0.42 wp=0.84
-xd7l d7 vss gateload w=6
-xd8 d7 d8 vddp vss inv wn=0.42 wp=0.84
-xd8l d8 vss gateload w=6
-xd9 d8 d9 vddp vss inv wn=0.42 wp=0.84
-xd9l d9 vss gateload w=6
-xd10 d9 clkd vddp vss inv wn=0.42 wp=0.84
+* clkd: a half-scale copy of the enable and wordline path, each driver and load halved so the
+* delay tracks at half the switched charge, then one long-channel margin stage
+xd1 vddp clki d1 vddp vss nand2 wn=0.42 wp=0.42
+xd2 d1 d2 vddp vss inv wn=0.63 wp=1.26
+xd2l d2 vss gateload w=13.5
+xd3 vddp d2 d3 vddp vss nand2 wn=0.42 wp=0.42
+xd4 d3 d4 vddp vss inv wn=0.5 wp=1.0
+xd4l d4 vss gateload w=6.7
+cw_d2 d2 vss 4f
+cw_d4 d4 vss 6.5f
+* margin: as slow as the five fanout-8 stages it replaced, on a sixth of their gate area
+xd5 d4 d5 vddp vss inv wn=0.42 wp=0.84 l=1.5
+xd10 d5 clkd vddp vss inv wn=0.42 wp=0.84
 
 * precharge runs only while clk and clkd are both low
 xlo clkd clki latn vddp vss nor2 wn=0.84 wp=3.36
@@ -75,13 +73,10 @@ xpre latn pre_b vddp vss inv wn=1.0 wp=2.0
 * inside the 0.5 ns input hold at ss
 xlat sleep clkd clk lat_open vdd vss nor3 wn=1.5 wp=3.0
 
-* sae: clk through long-channel stages, about 4 ns at ss
-xs_1 clki e1 vddp vss inv wn=0.42 wp=0.84 l=1
-xs_2 e1 e2 vddp vss inv wn=0.42 wp=0.84 l=1
-xs_3 e2 e3 vddp vss inv wn=0.42 wp=0.84 l=1
-xs_4 e3 e4 vddp vss inv wn=0.42 wp=0.84 l=1
-xs_5 e4 e5 vddp vss inv wn=0.42 wp=0.84 l=1
-xs_6 e5 e6 vddp vss inv wn=0.42 wp=0.84 l=1
+* sae: clk through two long-channel stages, about 4 ns at ss; fewer, longer stages give the
+* delay of the first release's six l = 1 stages on a third of the switched gate area
+xs_1 clki e1 vddp vss inv wn=0.42 wp=0.42 l=2.5
+xs_2 e1 e6 vddp vss inv wn=0.42 wp=0.42 l=2.5
 xsaen clki e6 saeb vddp vss nand2
 xsae saeb sae vddp vss inv wn=0.42 wp=0.84
 
