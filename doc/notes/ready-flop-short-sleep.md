@@ -28,14 +28,14 @@ has fallen. `ready` then rises at the next falling edge of `clk`, whatever
 `clk` and `vddp` were at the wake. `clki`, which times the access, keeps its
 own gate.
 
-The control block alone (`control` and `header`, 30 pF on `vddp`) was run at
-all five corners in four cases: `sleep` falling at 5 ns with `clk` low or with
-`clk` high until 60 ns, each with `vddp` starting at `vdd` or at 0. With the
-first release's flop, the case with `clk` low and `vddp` up set `ready` at
-5.8 ns at ss. With the new flop `ready` rose 0.2 to 0.6 ns after the first
-falling edge of `clk` in all twenty runs (43.3 to 43.7 ns with `clk` low at
-the wake and its first fall at 43.1 ns, 60.3 to 60.7 ns with `clk` high until
-60 ns).
+The control block alone (`control` and `header`, 30 pF on `vddp`, the
+sign-off's device models) was run at all five corners in four cases: `sleep`
+falling at 5 ns with `clk` low until 30 ns or with `clk` high until 60 ns,
+each with `vddp` starting at `vdd` or at 0. With the first release's flop,
+the case with `clk` low and `vddp` up set `ready` at 5.4 to 5.7 ns at every
+corner. With the new flop `ready` rose 0.2 to 0.5 ns after the first falling
+edge of `clk` in all twenty runs (43.3 to 43.6 ns with `clk` low at the wake,
+60.3 to 60.5 ns with `clk` high until 60 ns).
 
 The whole-macro case above was run again on the new flop at ss_1v62_0c
 (`signoff sim` of a copy of that deck, build/exp/r20, not committed). `vddp`
@@ -43,17 +43,11 @@ drained to 0.82 V before the wake, `ready` crossed half supply at 43.9 ns,
 after the falling edge of `clk` at 43.0 ns, the write at 30 ns was ignored,
 and the 16 reads returned every stored word, word 3 included (0xE2C3).
 
-## Two gates that did not stay
+## A gate that did not stay
 
 The first version inverted `clk` on the always-on rail before gating it. A
 running clock then charged that inverter's output every cycle in sleep, and
-`standby` at tt read 186 nA. A second version gated the inverted `clk_b` with
-`sleep` delayed by three inverters, against a pulse at the wake, and added
-131 nA at ff, 70 C: a 0.84 um `pfet_01v8` at l = 0.15 um leaks 131 nA there
-with its full drop across it, against 8 nA at 0.42 um and 4 pA at l = 0.5 um.
-The gate kept is a NAND of `sleepb` and `clk` with `clk` at the output side,
-so a running clock moves no node that `vdd` must charge and `rck` cannot
-pulse at a wake with `clk` low (its highest level there was 2 mV or less at
-every corner), and its inverter has a 0.42 um pull-up. With `control` and
-`header` alone in sleep at ff, 70 C, the new flop draws 8 nA more from `vdd`
-than the first release's.
+`standby` at tt read 186 nA. The gate kept is a NAND of `sleepb` and `clk`
+with `clk` at the output side, so a running clock moves no node that `vdd`
+must charge, and `rck` cannot pulse at a wake with `clk` low: its highest
+level there was 2 mV or less at every corner on the sign-off's device models.
