@@ -37,10 +37,10 @@ corner. With the new flop `ready` rose 0.2 to 0.5 ns after the first falling
 edge of `clk` in all twenty runs (43.3 to 43.6 ns with `clk` low at the wake,
 60.3 to 60.5 ns with `clk` high until 60 ns).
 
-The whole-macro case above was run again on the new flop at ss_1v62_0c
-(`signoff sim` of a copy of that deck, build/exp/r20, not committed). `vddp`
-drained to 0.82 V before the wake, `ready` crossed half supply at 43.9 ns,
-after the falling edge of `clk` at 43.0 ns, the write at 30 ns was ignored,
+The whole-macro case above was run again on the `control` of commit 0367e7a
+at ss_1v62_0c (`signoff sim` of a copy of that deck, not committed). `vddp`
+drained to 0.82 V before the wake, `ready` crossed half supply at 43.8 ns,
+after the falling edge of `clk` at 43.1 ns, the write at 30 ns was ignored,
 and the 16 reads returned every stored word, word 3 included (0xE2C3).
 
 ## A gate that did not stay
