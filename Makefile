@@ -14,9 +14,10 @@ ifeq ($(filter $(CORNER),$(CORNERS)),)
 $(error unknown corner '$(CORNER)'; the corners are: $(CORNERS))
 endif
 
-.PHONY: decks typical corners sim test unit column model bist datasheet
+.PHONY: decks typical corners sim test unit column model bist datasheet access-whole
 
-decks:
+# the critical path takes the drawn column's wiring from its extraction
+decks: build/extracted/column.spice
 	python3 benches/stimulus.py
 
 typical: decks build/layout/column.gds
@@ -32,6 +33,10 @@ corners: decks build/layout/column.gds
 # one bench at one corner: make sim BENCH=write CORNER=ss_1v62_0c
 sim: decks build/layout/column.gds
 	$(SIM) $(BENCH) --corner $(CORNER)
+
+# the whole-macro access deck beside the critical path, outside CI: make access-whole CORNER=ss_1v62_0c
+access-whole: decks build/layout/column.gds
+	$(SIM) access_whole --corner $(CORNER) --out build/access_whole/$(CORNER)
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

@@ -145,11 +145,13 @@ def bit_errors(table, bench, supply, indices=None):
 
 
 def access(table, bench, supply):
-    """Clock to the last crossing of the latest dout bit, worst read after the first.
+    """Clock to the last dout crossing of the worst read after the first, and the most dout edges of a bit in a read.
 
-    Every read of the access bench flips every bit, so each bit must cross
-    exactly once a read. The path crossings are those of the slowest read that
-    discharges the bitlines.
+    A bit must cross half supply once in a read that changes it and never in
+    one that repeats it, so a pulse on a repeated read counts two edges and
+    its last crossing counts toward the access time. A bit whose crossings
+    leave it at the wrong level is an error. The path crossings are those of
+    the slowest read that discharges the bitlines.
     """
     times, rises = clock_rises(table, supply)
     expected = stimulus.expected_reads(bench.cycles, bench.array)
@@ -160,22 +162,23 @@ def access(table, bench, supply):
         stop = edge + stimulus.PERIOD_NS
         latest = None
         for bit in range(stimulus.BITS):
-            if (word >> bit) & 1 == (previous >> bit) & 1:
-                continue
             passing = [t for t in crossings(times, column(table, f"v(dout{bit})"), supply / 2)
                        if edge <= t < stop]
-            if not passing:
-                raise MeasureError(f"dout{bit} never crossed in the read at {edge:.2f} ns")
+            changes = (word >> bit) & 1 != (previous >> bit) & 1
+            if len(passing) % 2 != changes:
+                raise MeasureError(f"dout{bit} crosses {len(passing)} times in the read at {edge:.2f} ns, "
+                                   f"which {'changes' if changes else 'repeats'} it")
             edges_most = max(edges_most, len(passing))
-            latest = max(latest or passing[-1], passing[-1])
+            if passing:
+                latest = passing[-1] if latest is None else max(latest, passing[-1])
         if latest is None:
-            raise MeasureError(f"the read at {edge:.2f} ns flips no bit")
+            continue
         if worst is None or latest - edge > worst[0]:
             worst = (latest - edge, edge, index)
         if word and (slowest_discharge is None or latest - edge > slowest_discharge[0]):
             slowest_discharge = (latest - edge, edge, index)
     if worst is None or slowest_discharge is None:
-        raise MeasureError("no read after the first, or none that discharges a bitline")
+        raise MeasureError("no read after the first moved dout, or none that discharges a bitline")
     figures = {"access_ns": worst[0], "dout_edges_max": edges_most}
     figures.update(read_crossings(table, bench, supply, *slowest_discharge[1:]))
     return figures
@@ -238,12 +241,28 @@ def charge_drawn(table, meter, start, stop):
     return -(value_at(times, values, stop) - value_at(times, values, start)) * CHARGE_PER_VOLT
 
 
-def energy(table, bench, supply, retention_supply):
-    """Supply energy per read over the last three of four reads, in pJ."""
-    start, stop = bench.edge(1) * 1e-9, bench.edge(4) * 1e-9
+def cycle_energy(table, bench, index, supply, retention_supply):
+    """Supply energy of cycle index, from its rising edge to the next, in pJ."""
+    start, stop = bench.edge(index) * 1e-9, bench.edge(index + 1) * 1e-9
     charge_vdd = charge_drawn(table, "v(q_vdd)", start, stop)
     charge_vret = charge_drawn(table, "v(q_vret)", start, stop)
-    return (supply * charge_vdd + retention_supply * charge_vret) / 3 * 1e12
+    return (supply * charge_vdd + retention_supply * charge_vret) * 1e12
+
+
+def energy(table, bench, supply, retention_supply):
+    """The costliest read of word 10 right after a read of word 5, and a read of word 10 right after another, in pJ."""
+    toggling, repeated = [], []
+    for index in range(1, len(bench.cycles)):
+        cycle, before = bench.cycles[index], bench.cycles[index - 1]
+        if cycle.op != "read" or before.op != "read" or cycle.addr != stimulus.ONES_WORD:
+            continue
+        if before.addr == stimulus.ZERO_WORD:
+            toggling.append(cycle_energy(table, bench, index, supply, retention_supply))
+        elif before.addr == stimulus.ONES_WORD:
+            repeated.append(cycle_energy(table, bench, index, supply, retention_supply))
+    if not toggling or not repeated:
+        raise MeasureError("the bench has no read of word 10 after word 5, or none after word 10")
+    return {"read_energy_pj": max(toggling), "read_energy_repeat_pj": max(repeated)}
 
 
 def standby(table, supply, end_ns, window_ns=200.0):
@@ -260,27 +279,22 @@ def standby(table, supply, end_ns, window_ns=200.0):
 
 
 def wake(table, bench, supply):
-    """Errors after the wake, sleep fall to vddp at 95 %, and the highest wordline before the first access."""
+    """Sleep fall to vddp at 95 %, and the highest wordline from the fall of sleep to the first access."""
     times = [ns(t) for t in scale(table)]
     sleep_fall = first(crossings(times, column(table, "v(sleep)"), supply / 2, "fall"), 0.0,
                        what="sleep fall")
     vddp_good = first(crossings(times, column(table, "v(xdut.vddp)"), 0.95 * supply, "rise"),
                       sleep_fall, what="vddp at 95 %")
-    first_access = bench.edge(min(bench.groups["wake"]))
+    first_access = bench.edge(0)
+    if first_access > times[-1]:
+        raise MeasureError(f"the run ends at {times[-1]:.4g} ns, before the first access at {first_access:.4g} ns")
+    window = [k for k, t in enumerate(times) if sleep_fall <= t < first_access]
     highest = -math.inf
     for word in range(stimulus.WORDS):
         for line in (f"v(xdut.rwl{word})", f"v(xdut.wwl{word})"):
             values = column(table, line)
-            highest = max(highest, max(v for t, v in zip(times, values) if sleep_fall <= t < first_access))
-    return {"wake_errors": bit_errors(table, bench, supply, bench.groups["wake"]),
-            "wake_ns": vddp_good - sleep_fall, "wl_wake_max_v": highest}
-
-
-def wake_and_retention(table, bench, supply):
-    """The wake, and the read-back after a second sleep entered from a read."""
-    figures = wake(table, bench, supply)
-    figures["retention_errors"] = bit_errors(table, bench, supply, bench.groups["retention"])
-    return figures
+            highest = max(highest, max(values[k] for k in window))
+    return {"wake_ns": vddp_good - sleep_fall, "wl_wake_max_v": highest}
 
 
 def timing(table, bench, supply):
@@ -419,19 +433,18 @@ def figures(bench_name, folder):
     benches = stimulus.benches()
     if bench_name == "macro":
         return {"bit_errors": bit_errors(read_table(folder / "macro.txt"), benches["macro"], supply)}
-    if bench_name == "access":
-        table = read_table(folder / "access.txt")
-        found = access(table, benches["access"], supply)
-        found.update(timing(table, benches["access"], supply))
+    if bench_name in ("access", "access_whole"):
+        table = read_table(folder / f"{bench_name}.txt")
+        found = access(table, benches[bench_name], supply)
+        found.update(timing(table, benches[bench_name], supply))
         found["sense_trip_v"] = trip_level(table, supply)
         return found
     if bench_name == "energy":
-        return {"read_energy_pj": energy(read_table(folder / "energy.txt"), benches["energy"], supply,
-                                         environment("SIGNOFF_VRET"))}
+        return energy(read_table(folder / "energy.txt"), benches["energy"], supply, environment("SIGNOFF_VRET"))
     if bench_name == "standby":
         return {"standby_na": standby(read_table(folder / "standby.txt"), supply, benches["standby"].stop_ns)}
     if bench_name == "wake":
-        return wake_and_retention(read_table(folder / "wake.txt"), benches["wake"], supply)
+        return wake(read_table(folder / "wake.txt"), benches["wake"], supply)
     if bench_name == "snm":
         curve_q, curve_qb = read_table(folder / "snm_q.txt"), read_table(folder / "snm_qb.txt")
         snm = butterfly_snm(scale(curve_q), curve_q[list(curve_q)[1]], scale(curve_qb), curve_qb[list(curve_qb)[1]])

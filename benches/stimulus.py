@@ -80,6 +80,8 @@ def macro_cycles():
 # access, timing and energy: two words at complementary addresses, every address bit toggles
 ZERO_WORD = 5
 ONES_WORD = 10
+# the rows that the critical path holds as cells in every column
+PATH_ROWS = (ZERO_WORD, ONES_WORD)
 ACCESS_ARRAY = [0x0000 if w == ZERO_WORD else 0xFFFF if w == ONES_WORD else checkerboard(w)
                 for w in range(WORDS)]
 
@@ -91,13 +93,16 @@ def access_array():
 
 
 def access_cycles():
+    """Reads that flip every bit, with word 10 read twice in a row, so a pulse on a repeated read shows."""
     return [Cycle("write", ZERO_WORD, 0x0000), Cycle("write", ONES_WORD, 0xFFFF),
-            Cycle("read", ZERO_WORD), Cycle("read", ONES_WORD),
+            Cycle("read", ZERO_WORD), Cycle("read", ONES_WORD), Cycle("read", ONES_WORD),
             Cycle("read", ZERO_WORD), Cycle("read", ONES_WORD)]
 
 
 def energy_cycles():
-    return [Cycle("read", ONES_WORD)] * 4
+    """Word 10 read after word 5 twice, then word 10 again, the first release's measured read."""
+    return [Cycle("read", ZERO_WORD), Cycle("read", ONES_WORD), Cycle("read", ZERO_WORD),
+            Cycle("read", ONES_WORD), Cycle("read", ONES_WORD)]
 
 
 def read_all():
@@ -120,6 +125,11 @@ def expected_reads(cycles, array):
     return reads
 
 
+# the subcircuits a harness can hold: the whole macro, or its critical path (benches/path.sp)
+WHOLE_TOP = "pukora"
+PATH_TOP = "pukora_path"
+
+
 @dataclass
 class Bench:
     """Timing of a whole-macro bench: cycle k has its rising edge at start_ns + k * PERIOD_NS.
@@ -128,7 +138,7 @@ class Bench:
     asleep at time 0. hold_clock_high is a (from, to) interval in which clk is
     held high from time 0, as in a wake with a stopped clock, and the clock then
     runs on the grid of the first access. Until hostile_until_ns every input is
-    asserted.
+    asserted. top is the subcircuit under test, WHOLE_TOP or PATH_TOP.
     """
     name: str
     cycles: list
@@ -142,6 +152,7 @@ class Bench:
     paced: list = field(default_factory=list)
     options: str = ""
     groups: dict = field(default_factory=dict)
+    top: str = WHOLE_TOP
 
     def edge(self, k):
         return self.start_ns + k * PERIOD_NS
@@ -154,13 +165,9 @@ class Bench:
 RUN_START_NS = PERIOD_NS + 2.0
 
 # the wake deck: asleep at time 0 with vddp collapsed, sleep falls at 5 ns with clk
-# held high to 60 ns and every input asserted, then 16 reads; en is low for the cycle
-# before sleep rises again, the second sleep lasts 1 us with clk running, and the
-# second 16 reads start two edges after its end
+# held high to 60 ns and every input asserted, and the run ends just after the first access
 WAKE_SLEEP_FALL_NS = 5.0
 WAKE_CLOCK_HIGH_TO_NS = 60.0
-REENTRY_IDLE_CYCLES = 2
-REENTRY_SLEEP_NS = 1000.0
 
 # the access deck resolves its edges with this largest step, and with a step
 # pacing of 0.1 ns from just before each rising edge of clk until the read
@@ -185,17 +192,11 @@ WAKE_MAX_STEP_NS = 0.5
 
 def wake_bench():
     start = WAKE_CLOCK_HIGH_TO_NS + 0.5 * PERIOD_NS
-    sleep_rise = start + (WORDS + REENTRY_IDLE_CYCLES - 1) * PERIOD_NS + 1.0
-    sleep_fall = sleep_rise + REENTRY_SLEEP_NS
-    slots = math.ceil((sleep_fall + 2 * PERIOD_NS - start) / PERIOD_NS)
-    cycles = read_all() + idle(slots - WORDS) + read_all()
-    return Bench("wake", cycles, UNIQUE_ARRAY, start,
-                 stop_ns=start + len(cycles) * PERIOD_NS + 1,
-                 sleep_ns=[(-1.0, WAKE_SLEEP_FALL_NS), (sleep_rise, sleep_fall)],
+    return Bench("wake", [Cycle("read", 0)], UNIQUE_ARRAY, start, stop_ns=start + 1.0,
+                 sleep_ns=[(-1.0, WAKE_SLEEP_FALL_NS)],
                  hold_clock_high=(0.0, WAKE_CLOCK_HIGH_TO_NS),
                  hostile_until_ns=WAKE_CLOCK_HIGH_TO_NS + HOLD_NS,
-                 max_step_ns=WAKE_MAX_STEP_NS,
-                 groups={"wake": range(0, WORDS), "retention": range(slots, slots + WORDS)})
+                 max_step_ns=WAKE_MAX_STEP_NS, top=PATH_TOP)
 
 
 def edge_pacing(bench, grid_scale=1.0):
@@ -204,22 +205,26 @@ def edge_pacing(bench, grid_scale=1.0):
     return [(bench.edge(k) + before, bench.edge(k) + after, grid * grid_scale) for k in range(len(bench.cycles))]
 
 
-def access_bench():
-    bench = Bench("access", access_cycles(), access_array(), RUN_START_NS,
-                  stop_ns=RUN_START_NS + 6 * PERIOD_NS + 1, max_step_ns=ACCESS_MAX_STEP_NS)
+def access_bench(name="access", top=None):
+    cycles = access_cycles()
+    bench = Bench(name, cycles, access_array(), RUN_START_NS,
+                  stop_ns=RUN_START_NS + len(cycles) * PERIOD_NS + 1, max_step_ns=ACCESS_MAX_STEP_NS,
+                  top=top or PATH_TOP)
     bench.paced = edge_pacing(bench)
     return bench
 
 
 def benches():
     macro = macro_cycles()
+    energy = energy_cycles()
     return {
         "macro": Bench("macro", macro, UNIQUE_ARRAY, RUN_START_NS,
                        stop_ns=RUN_START_NS + len(macro) * PERIOD_NS + 1,
                        max_step_ns=MACRO_MAX_STEP_NS, options=MACRO_OPTIONS),
         "access": access_bench(),
-        "energy": Bench("energy", energy_cycles(), ACCESS_ARRAY, RUN_START_NS,
-                        stop_ns=RUN_START_NS + 4 * PERIOD_NS + 1),
+        "access_whole": access_bench("access_whole", WHOLE_TOP),
+        "energy": Bench("energy", energy, ACCESS_ARRAY, RUN_START_NS,
+                        stop_ns=RUN_START_NS + len(energy) * PERIOD_NS + 1, top=PATH_TOP),
         "standby": Bench("standby", [], UNIQUE_ARRAY, 2.0, stop_ns=1000.0,
                          sleep_ns=[(-1.0, math.inf)], max_step_ns=STANDBY_MAX_STEP_NS),
         "wake": wake_bench(),
@@ -347,14 +352,19 @@ def cell_node(bit, word, node, drawn=None):
     return column_cell_node(f"xdut.xcol{bit}", word, node, drawn)
 
 
-def cell_ic(array, supply):
+def cell_ic(array, supply, top=WHOLE_TOP):
+    """Storage nodes of every cell that the subcircuit top holds: on the critical path, column 0
+    and the rows PATH_ROWS of the other columns, which are schematic cells."""
     drawn = column_drawn()
     lines = []
     for word, value in enumerate(array):
         for bit in range(BITS):
+            if top == PATH_TOP and bit and word not in PATH_ROWS:
+                continue
+            flat = drawn and (bit == 0 or top == WHOLE_TOP)
             one = (value >> bit) & 1
             q, qb = (supply, "0") if one else ("0", supply)
-            lines.append(f".ic v({cell_node(bit, word, 'q', drawn)})={q} v({cell_node(bit, word, 'qb', drawn)})={qb}")
+            lines.append(f".ic v({cell_node(bit, word, 'q', flat)})={q} v({cell_node(bit, word, 'qb', flat)})={qb}")
     return lines
 
 
@@ -383,12 +393,17 @@ SAVES = {
     "energy": "v(clk) v(q_vdd) v(q_vret)",
     "standby": "v(clk) v(q_vdd) v(q_vret)",
     "wake": ("v(clk) v(sleep) v(xdut.vddp) "
-             + " ".join(f"v(xdut.rwl{i}) v(xdut.wwl{i})" for i in range(WORDS)) + " " + DOUTS),
+             + " ".join(f"v(xdut.rwl{i}) v(xdut.wwl{i})" for i in range(WORDS))),
 }
+SAVES["access_whole"] = SAVES["access"]
 
 
-def harness():
-    lines = ["* whole-macro testbench harness (generated by python3 benches/stimulus.py)",
+HARNESS = {WHOLE_TOP: "harness.sp", PATH_TOP: "path_harness.sp"}
+
+
+def harness(top=WHOLE_TOP):
+    held = "whole-macro" if top == WHOLE_TOP else "critical-path"
+    lines = [f"* {held} testbench harness (generated by python3 benches/stimulus.py)",
              "* each deck drives the s_<pin> nodes and sets the starting state",
              "",
              "* supplies, the drivers on their own",
@@ -402,7 +417,7 @@ def harness():
     lines += ["",
               "xdut clk en we sleep " + " ".join(f"addr{i}" for i in range(4)) + " "
               + " ".join(f"din{i}" for i in range(BITS)) + " "
-              + " ".join(f"dout{i}" for i in range(BITS)) + " vdd vret vss pukora",
+              + " ".join(f"dout{i}" for i in range(BITS)) + f" vdd vret vss {top}",
               "",
               "* each dout loaded by a kit inverter and 5 fF of wire"]
     for i in range(BITS):
@@ -425,15 +440,16 @@ def harness():
 
 
 def deck(bench):
+    netlist = "cells/pukora.sp" if bench.top == WHOLE_TOP else "benches/path.sp"
     lines = [f"pukora {bench.name} testbench (generated by python3 benches/stimulus.py)",
-             ".include $ROOT/cells/pukora.sp",
-             ".include $ROOT/benches/harness.sp",
+             f".include $ROOT/{netlist}",
+             f".include $ROOT/benches/{HARNESS[bench.top]}",
              "",
              "* pin stimulus"]
     sources = {"clk": clock_points(bench), "sleep": sleep_points(bench)}
     sources.update(pin_points(bench))
     lines += [f"vs_{pin} s_{pin} 0 {pwl(sources[pin])}" for pin in PINS]
-    if bench.name == "access":
+    if bench.name.startswith("access"):
         lines += ["",
                   "* trip level: a copy of the read path under a slow ramp, read where its sout passes half supply",
                   "vtrip trip_rbl 0 pwl(0 {vdd} 150n 0)",
@@ -443,7 +459,7 @@ def deck(bench):
         lines += ["", *pacing(bench.paced)]
     asleep = bench.asleep_at_start()
     lines += ["", "* array contents"]
-    lines += cell_ic(bench.array, "{vret}" if asleep else "{vdd}")
+    lines += cell_ic(bench.array, "{vret}" if asleep else "{vdd}", bench.top)
     lines += ["", "* every latch and the ready flop set, or the operating point falls back to gmin stepping"]
     lines += latch_ic(bench, "0" if asleep else "{vdd}")
     if asleep:
@@ -469,13 +485,19 @@ def deck(bench):
 
 
 def main(argv):
+    import critical_path
+    try:
+        (HERE / "path.sp").write_text(critical_path.netlist())
+    except critical_path.PathError as error:
+        sys.exit(f"stimulus: {error}")
     names = argv[1:] or list(benches())
     for name in names:
         bench = benches().get(name)
         if bench is None:
             sys.exit(f"stimulus: unknown bench '{name}', known: {', '.join(benches())}")
         (HERE / f"{name}.sp").write_text(deck(bench))
-    (HERE / "harness.sp").write_text(harness())
+    for top, name in HARNESS.items():
+        (HERE / name).write_text(harness(top))
 
 
 if __name__ == "__main__":

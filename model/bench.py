@@ -36,13 +36,6 @@ class BenchError(Exception):
 
 # netlist
 
-def column_ports(netlist):
-    match = re.search(r"^\.subckt\s+column\s+(.*)$", netlist, re.MULTILINE | re.IGNORECASE)
-    if not match:
-        raise BenchError("the netlist of the run has no column")
-    return match.group(1).split()
-
-
 def spice_number(word):
     match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk])?", word.lower())
     if not match:
@@ -166,7 +159,7 @@ def sense_deck(vdd, ramp_ns, step_ns):
                 "wrdata sense.txt v(rbl) v(sout)")) + "\n"
 
 
-# the periphery and the critical path share pukora's own top level
+# periphery timing: pukora's own top level with the array as loads
 
 # each read after the first flips every bit
 READ_CYCLES = [stimulus.Cycle("read", stimulus.ZERO_WORD), stimulus.Cycle("read", stimulus.ONES_WORD),
@@ -176,22 +169,18 @@ READ_CYCLES = [stimulus.Cycle("read", stimulus.ZERO_WORD), stimulus.Cycle("read"
 def read_bench(step_scale):
     bench = stimulus.Bench("path", READ_CYCLES, stimulus.ACCESS_ARRAY, stimulus.RUN_START_NS,
                            stop_ns=stimulus.RUN_START_NS + len(READ_CYCLES) * stimulus.PERIOD_NS + 1,
-                           max_step_ns=stimulus.ACCESS_MAX_STEP_NS * step_scale)
+                           max_step_ns=stimulus.ACCESS_MAX_STEP_NS * step_scale, top=stimulus.PATH_TOP)
     bench.paced = stimulus.edge_pacing(bench, step_scale)
     return bench
 
 
-SELECTED_ROWS = (stimulus.ZERO_WORD, stimulus.ONES_WORD)
-
-
-def array_loads(columns, wire, rows_as_cells):
+def array_loads(columns, wire):
     """The cells of columns on every wordline, as one gate load and one wire each."""
     lines = [f"* the cells of {columns} columns on the wordlines, with their wiring from the drawn column"]
     for row in range(stimulus.WORDS):
-        if row not in rows_as_cells:
-            lines += [f"xg_rwl{row} rwl{row} vss gateload w={0.42 * columns:.2f}",
-                      f"xg_wwl{row} wwl{row} vss gateload w={0.84 * columns:.2f}"]
-        lines += [f"cw_rwl{row} rwl{row} vss {wire['rwl'] * columns:.3f}f",
+        lines += [f"xg_rwl{row} rwl{row} vss gateload w={0.42 * columns:.2f}",
+                  f"xg_wwl{row} wwl{row} vss gateload w={0.84 * columns:.2f}",
+                  f"cw_rwl{row} rwl{row} vss {wire['rwl'] * columns:.3f}f",
                   f"cw_wwl{row} wwl{row} vss {wire['wwl'] * columns:.3f}f"]
     return lines
 
@@ -205,50 +194,23 @@ def sense_points(bench):
     return points
 
 
-def top_level(kind, wire, bench):
-    """cells/pukora.sp with its columns replaced.
-
-    'rowpair' keeps column 0 drawn and gives the other 15 the two rows read as
-    cells; 'lumped' leaves the periphery with gate loads and a source on each sout.
-    """
+def lumped_top(wire, bench):
+    """cells/pukora.sp without its columns: gate loads on the array's lines and a source on each sout."""
     lines = []
     for line in (ROOT / "cells" / "pukora.sp").read_text().splitlines():
-        match = re.match(r"^xcol(\d+)\s", line)
-        if match and kind == "lumped":
+        if re.match(r"^xcol\d+\s", line):
             continue
-        if match and int(match.group(1)) > 0:
-            line = re.sub(r"\scolumn\s*$", " rowpair", line)
         if line.startswith(".ends"):
             break
         lines.append(line)
-    if kind == "rowpair":
-        lines += array_loads(stimulus.BITS - 1, wire, SELECTED_ROWS)
-    else:
-        lines += array_loads(stimulus.BITS, wire, ())
-        lines += ["* precharge gates and write driver enables",
-                  f"xg_pre pre_b vss gateload w={0.84 * stimulus.BITS:.2f}",
-                  f"xg_wen wen vss gateload w={4.2 * stimulus.BITS:.2f}",
-                  "* sense outputs"]
-        sout = stimulus.pwl(sense_points(bench))
-        lines += [f"vsout{bit} sout{bit} vss {sout}" for bit in range(stimulus.BITS)]
+    lines += array_loads(stimulus.BITS, wire)
+    lines += ["* precharge gates and write driver enables",
+              f"xg_pre pre_b vss gateload w={0.84 * stimulus.BITS:.2f}",
+              f"xg_wen wen vss gateload w={4.2 * stimulus.BITS:.2f}",
+              "* sense outputs"]
+    sout = stimulus.pwl(sense_points(bench))
+    lines += [f"vsout{bit} sout{bit} vss {sout}" for bit in range(stimulus.BITS)]
     return lines + [".ends"]
-
-
-def rowpair(ports, wire):
-    lines = [f".subckt rowpair {' '.join(ports)}",
-             "* the two rows that the reads select, as cells, their write bitlines held high as in a read"]
-    lines += [f"xcell{row} wwl{row} rwl{row} vddp vddp rbl vdda vss bitcell" for row in SELECTED_ROWS]
-    lines += ["* the other 14 read stacks, off and holding 0",
-              "xoff_ax rbl vss off_rn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=14 ad=0.06 as=0.05 pd=0.7 ps=0.66",
-              "xoff_pd off_rn vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=14 ad=0.05 as=0.06 pd=0.66 ps=0.7",
-              "* bitline wiring, from the drawn column's extraction",
-              f"cw_rbl rbl vss {wire['rbl']:.3f}f",
-              "xread rbl pre_b sout vddp vss readpath",
-              "* write driver inputs",
-              "xg_d d vss gateload w=3.36",
-              "xg_wen wen vss gateload w=4.2",
-              ".ends"]
-    return lines
 
 
 def pin_sources(bench):
@@ -257,41 +219,34 @@ def pin_sources(bench):
     return [f"vs_{pin} s_{pin} 0 {stimulus.pwl(sources[pin])}" for pin in stimulus.PINS]
 
 
-def timing_deck(kind, bench, wire, ports, saves):
-    lines = head(f"{'critical path read' if kind == 'rowpair' else 'periphery timing'}", cells=True)
-    lines += top_level(kind, wire, bench)
-    if kind == "rowpair":
-        lines += rowpair(ports, wire)
-    lines += [f".include {ROOT}/benches/harness.sp", "", "* pin stimulus"] + pin_sources(bench)
+def timing_deck(kind, bench, wire, saves):
+    """'lumped' is the periphery with the array as loads; 'path' is one read on benches/path.sp,
+    the critical path that the access, energy and wake benches hold."""
+    lines = head("critical path read" if kind == "path" else "periphery timing", cells=True)
+    if kind == "path":
+        lines += [f".include {ROOT}/benches/path.sp", f".include {ROOT}/benches/{stimulus.HARNESS[bench.top]}"]
+    else:
+        lines += lumped_top(wire, bench) + [f".include {ROOT}/benches/harness.sp"]
+    lines += ["", "* pin stimulus"] + pin_sources(bench)
     lines += ["", *stimulus.pacing(bench.paced)]
-    if kind == "rowpair":
+    if kind == "path":
         lines += ["", "* trip level, as in the access bench",
                   "vtrip trip_rbl 0 pwl(0 {vdd} 150n 0)",
                   "xtrip trip_rbl vdd trip_sout vdd vss readpath",
                   "ctrip trip_sout vss 3f",
-                  "", "* array contents: the drawn column whole, the two rows read in the others"]
-        drawn = stimulus.column_drawn()
-        for row, word in enumerate(bench.array):
-            for bit in range(stimulus.BITS):
-                if bit and row not in SELECTED_ROWS:
-                    continue
-                q, qb = ("{vdd}", "0") if (word >> bit) & 1 else ("0", "{vdd}")
-                # only column 0 is drawn, the rowpair columns are schematic
-                flat = drawn if bit == 0 else False
-                node_q = stimulus.column_cell_node(f"xdut.xcol{bit}", row, "q", flat)
-                node_qb = stimulus.column_cell_node(f"xdut.xcol{bit}", row, "qb", flat)
-                lines.append(f".ic v({node_q})={q} v({node_qb})={qb}")
+                  "", "* array contents"]
+        lines += stimulus.cell_ic(bench.array, "{vdd}", bench.top)
     lines += ["", *stimulus.latch_ic(bench, "{vdd}"), ".nodeset v(xdut.vddp)={vdd} v(xdut.vdda)={vdd}"]
     step = f"{bench.max_step_ns:g}n"
     return "\n".join(lines + control(f"save {saves}", f"tran {step} {bench.stop_ns:.2f}n 0 {step}",
                                      f"wrdata {kind}.txt {saves}")) + "\n"
 
 
-def sleep_deck(wire, ports):
+def sleep_deck(wire):
     bench = stimulus.Bench("sleep", [], stimulus.ACCESS_ARRAY, 2.0, stop_ns=SLEEP_RUN_NS,
                            sleep_ns=[(-1.0, math.inf)], max_step_ns=stimulus.STANDBY_MAX_STEP_NS)
     lines = head("periphery and header leakage from vdd in sleep", cells=True)
-    lines += top_level("lumped", wire, bench)
+    lines += lumped_top(wire, bench)
     lines += [f".include {ROOT}/benches/harness.sp", "", "* pin stimulus"] + pin_sources(bench)
     lines += ["", "* the standby row's retention rail", f".param vret={pukora_model.STANDBY_VRET}"]
     lines += ["", *stimulus.latch_ic(bench, "0"), ".ic v(xdut.vddp)=0",
@@ -391,7 +346,6 @@ def main(argv):
     vdd = float(os.environ["SIGNOFF_VDD"])
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
     try:
-        ports = column_ports(netlist)
         wire = {"rbl": wire_capacitance_ff(netlist, ["rbl"]),
                 "rwl": wire_capacitance_ff(netlist, [f"rwl{k}" for k in range(stimulus.WORDS)]),
                 "wwl": wire_capacitance_ff(netlist, [f"wwl{k}" for k in range(stimulus.WORDS)])}
@@ -417,9 +371,9 @@ def main(argv):
         bench = read_bench(step_scale)
         saves = "v(clk) v(xdut.rd_en) " + " ".join(f"v(xdut.rwl{c.addr})" for c in READ_CYCLES[:2]) \
             + " v(xdut.olat) v(dout0)"
-        run(folder, "lumped", timing_deck("lumped", bench, wire, ports, saves))
+        run(folder, "lumped", timing_deck("lumped", bench, wire, saves))
         delays = periphery_delays(measure.read_table(folder / "lumped.txt"), bench, vdd)
-        run(folder, "sleep", sleep_deck(wire, ports))
+        run(folder, "sleep", sleep_deck(wire))
         sleep_table = measure.read_table(folder / "sleep.txt")
         i_vdd_sleep = measure.standby(sleep_table, vdd, SLEEP_RUN_NS - 10.0)
 
@@ -431,8 +385,8 @@ def main(argv):
         model = pukora_model.load(folder / "parameters.json")
 
         # one transistor read on the critical path
-        run(folder, "rowpair", timing_deck("rowpair", bench, wire, ports, stimulus.SAVES["access"]))
-        path = measure.access(measure.read_table(folder / "rowpair.txt"), bench, vdd)
+        run(folder, "path", timing_deck("path", bench, wire, stimulus.SAVES["access"]))
+        path = measure.access(measure.read_table(folder / "path.txt"), bench, vdd)
     except (BenchError, measure.MeasureError, pukora_model.ParameterError) as error:
         sys.exit(f"model bench: {error}")
 

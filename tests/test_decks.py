@@ -77,7 +77,18 @@ class Netlist:
         return child is not None and self.inner_net(child, rest)
 
 
+def included(deck):
+    """The project files that a deck includes, in order."""
+    files = []
+    for line in deck.split("\n"):
+        match = re.match(r"(?i)\.include\s+\$ROOT/(\S+)", line)
+        if match:
+            files.append(ROOT / match.group(1))
+    return files
+
+
 def deck_netlist(name):
+    """The cells of the run, then every file the deck includes, the harness as the deck's own top level."""
     netlist = Netlist()
     if not EXTRACTED_COLUMN.is_file():
         pytest.fail(f"{EXTRACTED_COLUMN.relative_to(ROOT)} is missing: make build/extracted/column.spice")
@@ -85,7 +96,14 @@ def deck_netlist(name):
         netlist.read(EXTRACTED_COLUMN.read_text())
     for cell in SCHEMATICS:
         netlist.read((ROOT / "cells" / f"{cell}.sp").read_text())
-    top = (ROOT / "benches" / "harness.sp").read_text() + (ROOT / "benches" / f"{name}.sp").read_text()
+    deck = (ROOT / "benches" / f"{name}.sp").read_text()
+    top = ""
+    for path in included(deck):
+        if path.name.endswith("harness.sp"):
+            top += path.read_text()
+        else:
+            netlist.read(path.read_text())
+    top += deck
     netlist.read(".subckt deck\n" + "\n".join(line for line in top.split("\n")
                                                if not line.lower().startswith((".include", ".control")))
                  + "\n.ends\n")
@@ -123,13 +141,33 @@ def test_cell_nodes_follow_the_column_view():
     assert stimulus.cell_node(3, 14, "q", drawn=False) == "xdut.xcol3.xcell14.q"
 
 
-def test_lookup_finds_a_wrong_node():
-    netlist = deck_netlist("access")
+def test_decks_hold_the_subcircuit_they_name():
+    for name, bench in stimulus.benches().items():
+        files = [path.relative_to(ROOT).as_posix() for path in included((ROOT / "benches" / f"{name}.sp").read_text())]
+        netlist = deck_netlist(name)
+        assert netlist.subcircuits["deck"]["instances"]["xdut"] == bench.top, name
+        if bench.top == stimulus.PATH_TOP:
+            assert files == ["benches/path.sp", "benches/path_harness.sp"], name
+        else:
+            assert files == ["cells/pukora.sp", "benches/harness.sp"], name
+
+
+@pytest.mark.parametrize("name", ["access_whole", "access"])
+def test_lookup_finds_a_wrong_node(name):
+    netlist = deck_netlist(name)
     assert netlist.inner_net("deck", "xdut.xcol3.rbl")
     assert netlist.inner_net("deck", "xdut.xio.xla2.s")
     # a port is not a node of its own, and the schematic path is gone once the column is drawn
     assert not netlist.inner_net("deck", "xdut.xcol3.sout")
     drawn = stimulus.column_drawn()
-    assert netlist.inner_net("deck", "xdut.xcol3.xcell14_q") == drawn
-    assert netlist.inner_net("deck", "xdut.xcol3.xcell14.q") != drawn
-    assert not netlist.inner_net("deck", "xdut.xcol3.xcell16_q")
+    assert netlist.inner_net("deck", "xdut.xcol0.xcell14_q") == drawn
+    assert netlist.inner_net("deck", "xdut.xcol0.xcell14.q") != drawn
+    assert not netlist.inner_net("deck", "xdut.xcol0.xcell16_q")
+
+
+def test_critical_path_holds_two_rows_as_cells():
+    netlist = deck_netlist("access")
+    for row in range(stimulus.WORDS):
+        held = row in stimulus.PATH_ROWS
+        assert netlist.inner_net("deck", f"xdut.xcol3.xcell{row}.q") == held, row
+        assert not netlist.inner_net("deck", f"xdut.xcol3.xcell{row}_q"), row

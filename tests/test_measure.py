@@ -106,12 +106,14 @@ WORDLINE_OFF_NS = 9.0
 
 
 def access_table(dout_delays, bounce=None, stuck=None, wl_margins=None, rbl_ends=None,
-                 supply=SLOW_SUPPLY, vddp=None):
+                 supply=SLOW_SUPPLY, vddp=None, pulse=None):
     """Every signal of the access deck.
 
     dout_delays are per read; wl_margins per cycle (clkd fall after the
     wordline is off); rbl_ends per read cycle index, the time after the edge at
-    which the slowest RBL passes the trip (bit 9 is slowest by 0.3 ns).
+    which the slowest RBL passes the trip (bit 9 is slowest by 0.3 ns). pulse
+    is (read, bit, leave, back): that bit leaves its level and comes back at
+    those times after the edge, or only leaves it when back is None.
     """
     bench = stimulus.benches()["access"]
     high = supply if vddp is None else vddp
@@ -154,6 +156,11 @@ def access_table(dout_delays, bounce=None, stuck=None, wl_margins=None, rbl_ends
                 old = supply - new
                 dout[bit] += [(settle - 2.0, new), (settle - 1.5, old)]
                 settle += 0.4
+            if pulse and pulse[:2] == (number, bit):
+                dout[bit].append((edge + pulse[2], supply - new))
+                if pulse[3] is None:
+                    continue
+                settle = edge + pulse[3]
             dout[bit].append((settle, new))
 
     signals = {"v(clk)": clock(bench, supply), "v(xdut.vddp)": [(0.0, high)],
@@ -175,31 +182,26 @@ def access_path(number):
             "t_rbl_trip_ns": 2.3 + late, "t_sout_ns": 2.7 + late}
 
 
-# wake deck: a wake with clk held high, 16 reads, a second sleep of 1 us, 16 reads
+# wake deck: asleep with vddp at 0, sleep falls with clk held high, the run ends at the first access
 
 SLEEP_FALL_NS = stimulus.WAKE_SLEEP_FALL_NS
+GLITCHES = ((30.0, "wwl3", 0.15), (40.0, "rwl7", 0.12))
 
 
-def wake_table(upsets=(), end_ns=None, vddp_top=SUPPLY):
+def wake_table(glitches=GLITCHES, end_ns=None, vddp_top=SUPPLY, sleep_falls=True):
     bench = stimulus.benches()["wake"]
+    first_access = clock_edge(bench, 0)
     signals = {"v(clk)": clock(bench, SUPPLY),
-               "v(sleep)": steps([(SLEEP_FALL_NS, 0.0)] + [(t, SUPPLY * level) for t, level in
-                                                         stimulus.sleep_points(bench)[2:]], SUPPLY),
+               "v(sleep)": steps([(SLEEP_FALL_NS, 0.0)] if sleep_falls else [], SUPPLY),
                "v(xdut.vddp)": [(0.0, 0.0), (10.0, 0.0), (50.0, vddp_top)]}
     for word in range(WORDS):
         signals[f"v(xdut.rwl{word})"] = [(0.0, 0.0)]
         signals[f"v(xdut.wwl{word})"] = [(0.0, 0.0)]
-    # full swing before the fall of sleep and after the first access, both outside the window
-    signals["v(xdut.rwl0)"] = [(0.0, 0.0), (1.5, 0.0), (2.0, SUPPLY), (2.5, 0.0)]
-    signals["v(xdut.wwl3)"] = [(0.0, 0.0), (29.5, 0.0), (30.0, 0.15), (30.5, 0.0)]
-    signals["v(xdut.rwl7)"] = [(0.0, 0.0), (39.5, 0.0), (40.0, 0.12), (40.5, 0.0)]
-    for index, cycle in enumerate(bench.cycles):
-        if cycle.op != "read":
-            continue
-        edge = clock_edge(bench, index)
-        signals[f"v(xdut.rwl{cycle.addr})"] += [(edge + 0.85, 0.0), (edge + 0.95, SUPPLY),
-                                                 (edge + 12.0, SUPPLY), (edge + 12.1, 0.0)]
-    signals.update(dout_signals(bench, SUPPLY, upsets))
+    # full swing before the fall of sleep and at the first access, both outside the window
+    signals["v(xdut.rwl0)"] = [(0.0, 0.0), (1.5, 0.0), (2.0, SUPPLY), (2.5, 0.0),
+                               (first_access + 0.3, 0.0), (first_access + 0.6, SUPPLY)]
+    for time, line, peak in glitches:
+        signals[f"v(xdut.{line})"] = [(0.0, 0.0), (time - 0.5, 0.0), (time, peak), (time + 0.5, 0.0)]
     return table(signals, bench.stop_ns if end_ns is None else end_ns)
 
 
@@ -237,16 +239,22 @@ def charge_meter(current, end_ns):
     return points
 
 
-def energy_table(read_current, retention_current):
+def energy_table(read_currents, retention_current):
+    """Each cycle of the energy deck drawing its own steady current from vdd, edge to edge."""
     bench = stimulus.benches()["energy"]
-    start, stop = bench.edge(1), bench.edge(4)
-    # ramps and spikes outside the three measured reads must not count
-    vdd = [(0.0, 0.0), (bench.edge(0) + 1.0, 0.0), (bench.edge(0) + 1.5, -5e-3),
-           (bench.edge(0) + 2.0, 0.0), (start - 0.2, 0.0), (start, -read_current),
-           (stop, -read_current), (stop + 0.2, 0.0), (stop + 0.4, -5e-3), (stop + 0.6, 0.0)]
+    vdd = [(0.0, 0.0)]
+    for k, current in enumerate(read_currents):
+        vdd += [(bench.edge(k), -current), (bench.edge(k + 1), -current)]
+    # a spike after the last measured cycle must not count
+    last = bench.edge(len(read_currents))
+    vdd += [(last, 0.0), (last + 0.2, 0.0), (last + 0.4, -5e-3), (last + 0.6, 0.0)]
     signals = {"v(clk)": clock(bench, SUPPLY), "v(q_vdd)": charge_meter(vdd, bench.stop_ns),
                "v(q_vret)": charge_meter([(0.0, -retention_current)], bench.stop_ns)}
     return table(signals, bench.stop_ns)
+
+
+def read_energy(read_current, retention_current, retention_supply=1.0):
+    return (SUPPLY * read_current + retention_supply * retention_current) * PERIOD * 1e-9 * 1e12
 
 
 # cell benches
@@ -416,31 +424,35 @@ def test_bit_errors_missing_edge_or_column():
         measure.bit_errors(partial, bench, SUPPLY)
 
 
-@pytest.mark.parametrize("group, upset, counted", [
-    ("wake", 3, 1), ("wake", 20, 0), ("retention", 20, 1), ("retention", 3, 0)])
-def test_bit_errors_by_group(group, upset, counted):
-    bench = stimulus.benches()["wake"]
-    columns = wake_table([(upset, 5, SUPPLY / 2)])
-    assert measure.bit_errors(columns, bench, SUPPLY, bench.groups[group]) == counted
+@pytest.mark.parametrize("indices, upset, counted", [
+    (range(0, WORDS), 3, 1), (range(0, WORDS), 20, 0), (range(2 * WORDS, 3 * WORDS), 20, 1),
+    (range(2 * WORDS, 3 * WORDS), 3, 0)])
+def test_bit_errors_by_group(indices, upset, counted):
+    bench = stimulus.benches()["macro"]
+    columns = readback_table("macro", [(upset, 5, SUPPLY / 2)])
+    assert measure.bit_errors(columns, bench, SUPPLY, indices) == counted
 
 
 def test_bit_errors_group_without_reads():
-    bench = stimulus.benches()["wake"]
+    bench = stimulus.benches()["macro"]
     with pytest.raises(MeasureError):
-        measure.bit_errors(wake_table(), bench, SUPPLY, range(WORDS, WORDS + 2))
+        measure.bit_errors(readback_table("macro"), bench, SUPPLY, range(WORDS, WORDS + 2))
 
 
-def test_wake_run_ending_at_deck_stop():
-    bench = stimulus.benches()["wake"]
-    columns = wake_table(end_ns=bench.stop_ns)
-    assert measure.bit_errors(columns, bench, SUPPLY, bench.groups["retention"]) == 0
+def test_bit_errors_run_ending_at_deck_stop():
+    bench = stimulus.benches()["macro"]
+    columns = readback_table("macro", end_ns=bench.stop_ns)
+    assert measure.bit_errors(columns, bench, SUPPLY, range(4 * WORDS, 5 * WORDS)) == 0
 
 
-# access
+# access: reads of words 5, 10, 10 again, 5 and 10; the repeated read moves no bit
+
+REPEATED = 2
+
 
 @pytest.mark.parametrize("dout_delays, worst", [
-    ([7.5, 5.9, 5.4, 5.6], 1),
-    ([7.5, 5.6, 5.4, 5.9], 3),
+    ([7.5, 5.9, 0.0, 5.4, 5.6], 1),
+    ([7.5, 5.6, 0.0, 5.4, 5.9], 4),
 ], ids=["worst first", "worst last"])
 def test_access_worst_read(dout_delays, worst):
     bench = stimulus.benches()["access"]
@@ -451,26 +463,77 @@ def test_access_worst_read(dout_delays, worst):
         assert figures[name] == pytest.approx(value, abs=1e-6), name
 
 
+def test_access_sequence_repeats_word_10():
+    bench = stimulus.benches()["access"]
+    reads = stimulus.expected_reads(bench.cycles, bench.array)
+    assert [word for _, word in reads] == [0x0000, 0xFFFF, 0xFFFF, 0x0000, 0xFFFF]
+    assert reads[REPEATED][0] == reads[REPEATED - 1][0] + 1
+
+
 def test_access_takes_the_last_crossing():
     bench = stimulus.benches()["access"]
-    dout_delays = [7.5, 5.4, 5.3, 5.5]
-    figures = measure.access(access_table(dout_delays, bounce=3), bench, SLOW_SUPPLY)
+    figures = measure.access(access_table([7.5, 5.4, 0.0, 5.3, 5.5], bounce=4), bench, SLOW_SUPPLY)
     assert figures["access_ns"] == pytest.approx(5.5 + 0.4, abs=1e-6)
     assert figures["dout_edges_max"] == 3
-    assert figures["t_sout_ns"] == pytest.approx(access_path(3)["t_sout_ns"], abs=1e-6)
+    assert figures["t_sout_ns"] == pytest.approx(access_path(4)["t_sout_ns"], abs=1e-6)
 
 
-def test_access_bit_that_never_moves():
+@pytest.mark.parametrize("bit", [0, 15])
+def test_access_pulse_on_a_repeated_read_counts_two(bit):
     bench = stimulus.benches()["access"]
-    columns = access_table([7.5, 5.4, 5.3, 5.5], stuck=(3, 12))
+    # dout drops as the output latch opens and comes back at sout, as with sae tapped from the clock
+    columns = access_table([7.5, 5.4, 0.0, 5.3, 5.5], pulse=(REPEATED, bit, 0.3, 1.41))
+    figures = measure.access(columns, bench, SLOW_SUPPLY)
+    assert figures["dout_edges_max"] == 2
+    assert figures["access_ns"] == pytest.approx(5.5 + 0.25, abs=1e-6)
+
+
+def test_access_late_pulse_sets_the_access_time():
+    bench = stimulus.benches()["access"]
+    columns = access_table([7.5, 5.4, 0.0, 5.3, 5.5], pulse=(REPEATED, 4, 0.3, 6.5))
+    figures = measure.access(columns, bench, SLOW_SUPPLY)
+    assert figures["access_ns"] == pytest.approx(6.5, abs=1e-6)
+    assert figures["dout_edges_max"] == 2
+    for name, value in access_path(REPEATED).items():
+        assert figures[name] == pytest.approx(value, abs=1e-6), name
+
+
+def test_access_repeated_bit_left_at_the_wrong_level():
+    bench = stimulus.benches()["access"]
+    columns = access_table([7.5, 5.4, 0.0, 5.3, 5.5], pulse=(REPEATED, 4, 0.3, None))
+    with pytest.raises(MeasureError):
+        measure.access(columns, bench, SLOW_SUPPLY)
+
+
+@pytest.mark.parametrize("read", [1, 3, 4])
+def test_access_bit_that_never_moves(read):
+    bench = stimulus.benches()["access"]
+    columns = access_table([7.5, 5.4, 0.0, 5.3, 5.5], stuck=(read, 12))
     with pytest.raises(MeasureError):
         measure.access(columns, bench, SLOW_SUPPLY)
 
 
 def test_access_worst_read_without_discharge():
     bench = stimulus.benches()["access"]
-    figures = measure.access(access_table([7.5, 5.4, 5.9, 5.5]), bench, SLOW_SUPPLY)
+    figures = measure.access(access_table([7.5, 5.4, 0.0, 5.9, 5.5]), bench, SLOW_SUPPLY)
     assert figures["access_ns"] == pytest.approx(5.9 + 0.25, abs=1e-6)
+    # the path crossings come from the slowest read that discharges
+    assert figures["t_rwl_ns"] == pytest.approx(access_path(4)["t_rwl_ns"], abs=1e-6)
+
+
+def test_access_missing_dout():
+    bench = stimulus.benches()["access"]
+    columns = access_table([7.5, 5.4, 0.0, 5.3, 5.5])
+    del columns["v(dout7)"]
+    with pytest.raises(MeasureError):
+        measure.access(columns, bench, SLOW_SUPPLY)
+
+
+def test_access_whole_deck_reads_the_same_sequence():
+    benches = stimulus.benches()
+    assert benches["access_whole"].cycles == benches["access"].cycles
+    assert benches["access_whole"].top == stimulus.WHOLE_TOP
+    assert benches["access"].top == stimulus.PATH_TOP
 
 
 def test_access_writes_flip_the_array():
@@ -500,19 +563,62 @@ def test_trip_level_needs_one_rise(sout):
 
 # energy, standby
 
-def test_energy_per_read():
+def test_energy_sequence():
     bench = stimulus.benches()["energy"]
-    columns = energy_table(read_current=60e-6, retention_current=2e-6)
-    # (1.8 V x 60 uA + 1.0 V x 2 uA) x 26.04 ns
-    assert measure.energy(columns, bench, SUPPLY, 1.0) == pytest.approx(2.8644, rel=1e-9)
+    assert [(c.op, c.addr) for c in bench.cycles] == [("read", 5), ("read", 10), ("read", 5), ("read", 10),
+                                                       ("read", 10)]
+    assert bench.array[stimulus.ZERO_WORD] == 0x0000 and bench.array[stimulus.ONES_WORD] == 0xFFFF
+    # every address bit toggles between the two words
+    assert stimulus.ZERO_WORD ^ stimulus.ONES_WORD == 0xF
+    assert bench.top == stimulus.PATH_TOP
+
+
+@pytest.mark.parametrize("currents", [[5e-3, 60e-6, 30e-6, 70e-6, 50e-6], [5e-3, 70e-6, 30e-6, 60e-6, 50e-6]],
+                         ids=["worst last", "worst first"])
+def test_energy_worst_read_and_repeated_read(currents):
+    bench = stimulus.benches()["energy"]
+    figures = measure.energy(energy_table(currents, 2e-6), bench, SUPPLY, 1.0)
+    # (1.8 V x 70 uA + 1.0 V x 2 uA) x 26.04 ns; the first cycle and the word-5 reads do not count
+    assert figures["read_energy_pj"] == pytest.approx(read_energy(70e-6, 2e-6), rel=1e-9)
+    assert figures["read_energy_pj"] == pytest.approx(3.33312, rel=1e-9)
+    assert figures["read_energy_repeat_pj"] == pytest.approx(read_energy(50e-6, 2e-6), rel=1e-9)
+
+
+def test_energy_repeated_read_costs_more():
+    bench = stimulus.benches()["energy"]
+    figures = measure.energy(energy_table([0.0, 40e-6, 90e-6, 45e-6, 80e-6], 0.0), bench, SUPPLY, 1.0)
+    assert figures["read_energy_pj"] == pytest.approx(read_energy(45e-6, 0.0), rel=1e-9)
+    assert figures["read_energy_repeat_pj"] == pytest.approx(read_energy(80e-6, 0.0), rel=1e-9)
 
 
 def test_energy_missing_current():
     bench = stimulus.benches()["energy"]
-    columns = energy_table(60e-6, 2e-6)
+    columns = energy_table([0.0, 60e-6, 30e-6, 70e-6, 50e-6], 2e-6)
     del columns["v(q_vret)"]
     with pytest.raises(MeasureError):
         measure.energy(columns, bench, SUPPLY, 1.0)
+
+
+def test_energy_run_cut_short():
+    bench = stimulus.benches()["energy"]
+    columns = energy_table([0.0, 60e-6, 30e-6, 70e-6, 50e-6], 2e-6)
+    cut = sum(t < bench.edge(4) * 1e-9 for t in columns["time"])
+    columns = {name: values[:cut] for name, values in columns.items()}
+    with pytest.raises(MeasureError):
+        measure.energy(columns, bench, SUPPLY, 1.0)
+
+
+@pytest.mark.parametrize("words", [(5, 10, 5, 10), (5, 10, 10, 10), (10, 10, 5, 5)],
+                         ids=["no repeated read", "no read after word 5", "word 5 last"])
+def test_energy_sequence_without_both_reads(words):
+    bench = stimulus.benches()["energy"]
+    reads = [stimulus.Cycle("read", word) for word in words]
+    if words == (5, 10, 10, 10):
+        reads = [stimulus.Cycle("read", 10)] + reads[1:]
+    short = stimulus.Bench("energy", reads, bench.array, bench.start_ns, bench.stop_ns)
+    columns = energy_table([0.0, 60e-6, 30e-6, 70e-6, 50e-6], 2e-6)
+    with pytest.raises(MeasureError):
+        measure.energy(columns, short, SUPPLY, 1.0)
 
 
 def test_standby_over_whole_periods():
@@ -542,20 +648,28 @@ def test_standby_window_after_the_run():
 
 def test_wake():
     figures = measure.wake(wake_table(), stimulus.benches()["wake"], SUPPLY)
-    assert figures["wake_errors"] == 0
+    assert set(figures) == {"wake_ns", "wl_wake_max_v"}
     assert figures["wake_ns"] == pytest.approx(10.0 + 0.95 * 40.0 - 5.0, abs=1e-6)
     assert figures["wl_wake_max_v"] == pytest.approx(0.15, abs=1e-9)
 
 
-def test_wake_counts_errors():
-    upsets = [(0, 4, 0.0 if expected_bit(stimulus.UNIQUE_ARRAY[0], 4) else SUPPLY)]
-    figures = measure.wake(wake_table(upsets), stimulus.benches()["wake"], SUPPLY)
-    assert figures["wake_errors"] == 1
+@pytest.mark.parametrize("glitches", [((30.0, "wwl3", 0.15), (40.0, "rwl7", 0.12)),
+                                      ((30.0, "wwl3", 0.12), (40.0, "rwl7", 0.15)),
+                                      ((6.0, "rwl15", 0.15), (70.0, "wwl0", 0.12))],
+                         ids=["write wordline first", "read wordline last", "window ends"])
+def test_wake_highest_wordline(glitches):
+    figures = measure.wake(wake_table(glitches), stimulus.benches()["wake"], SUPPLY)
+    assert figures["wl_wake_max_v"] == pytest.approx(0.15, abs=1e-9)
 
 
 def test_wake_vddp_short_of_good():
     with pytest.raises(MeasureError):
         measure.wake(wake_table(vddp_top=0.9 * SUPPLY), stimulus.benches()["wake"], SUPPLY)
+
+
+def test_wake_without_sleep_fall():
+    with pytest.raises(MeasureError):
+        measure.wake(wake_table(sleep_falls=False), stimulus.benches()["wake"], SUPPLY)
 
 
 def test_wake_missing_wordline():
@@ -565,35 +679,32 @@ def test_wake_missing_wordline():
         measure.wake(columns, stimulus.benches()["wake"], SUPPLY)
 
 
-def test_wake_and_retention():
-    upsets = [(17, 2, SUPPLY / 2), (30, 9, SUPPLY / 2)]
-    figures = measure.wake_and_retention(wake_table(upsets), stimulus.benches()["wake"], SUPPLY)
-    assert figures["retention_errors"] == 2
-    assert figures["wake_errors"] == 0
+def test_wake_run_ending_before_the_first_access():
+    bench = stimulus.benches()["wake"]
+    with pytest.raises(MeasureError):
+        measure.wake(wake_table(end_ns=bench.edge(0) - 1.0), bench, SUPPLY)
 
 
 def test_wake_deck_timeline():
     bench = stimulus.benches()["wake"]
-    wake, retention = bench.groups["wake"], bench.groups["retention"]
-    assert [bench.cycles[k].op for k in wake] == ["read"] * WORDS
-    assert [bench.cycles[k].op for k in retention] == ["read"] * WORDS
-    (_, first_fall), (rise, fall) = bench.sleep_ns
-    # en low from the cycle before sleep rises, 1 us of sleep, reads two edges after the wake
-    assert all(bench.cycles[k].op == "idle" for k in range(max(wake) + 1, min(retention)))
-    assert bench.edge(max(wake) + 1) < rise - PERIOD
-    assert fall - rise == pytest.approx(1000.0)
-    assert bench.edge(min(retention)) >= fall + 2 * PERIOD
-    assert first_fall < bench.hold_clock_high[1] < bench.edge(0)
+    (rise, fall), = bench.sleep_ns
+    assert rise < 0 and fall == SLEEP_FALL_NS
+    assert fall < bench.hold_clock_high[1] < bench.edge(0) < bench.stop_ns <= bench.edge(0) + 2.0
+    # every input asserted through the wake, the en and we latches set
+    assert bench.hostile_until_ns > bench.hold_clock_high[1]
+    points = stimulus.pin_points(bench)
+    assert points["en"][0] == (0.0, 1) and points["we"][0] == (0.0, 1)
+    assert bench.top == stimulus.PATH_TOP
 
 
 # timing margins of the access deck
 
 @pytest.mark.parametrize("wl_margins, rbl_ends, sense", [
-    ([0.5, 0.9, 0.8, 1.0, 0.7, 0.95], {3: 2.3, 5: 1.9}, 3.7 - 2 * (2.3 - 0.91)),
-    ([0.95, 0.9, 0.8, 1.0, 0.7, 0.5], {3: 1.9, 5: 2.3}, 3.7 - 2 * (2.3 - 0.93)),
+    ([0.5, 0.9, 0.8, 1.0, 0.85, 0.7, 0.95], {3: 2.3, 6: 1.9}, 3.7 - 2 * (2.3 - 0.91)),
+    ([0.95, 0.9, 0.8, 1.0, 0.85, 0.7, 0.5], {3: 1.9, 6: 2.3}, 3.7 - 2 * (2.3 - 0.94)),
 ], ids=["worst first", "worst last"])
 def test_timing_worst_cycle(wl_margins, rbl_ends, sense):
-    columns = access_table([7.5, 5.4, 5.3, 5.5], wl_margins=wl_margins, rbl_ends=rbl_ends, supply=SUPPLY)
+    columns = access_table([7.5, 5.4, 0.0, 5.3, 5.5], wl_margins=wl_margins, rbl_ends=rbl_ends, supply=SUPPLY)
     figures = measure.timing(columns, stimulus.benches()["access"], SUPPLY)
     assert figures["wl_off_margin_ns"] == pytest.approx(0.5, abs=1e-6)
     # sae less the wordline rise and twice its distance to the slowest trip
@@ -601,8 +712,8 @@ def test_timing_worst_cycle(wl_margins, rbl_ends, sense):
 
 
 def test_timing_negative_margins():
-    wl_margins = [0.5, 0.9, -0.2, 1.0, 0.7, 0.95]
-    columns = access_table([7.5, 5.4, 5.3, 5.5], wl_margins=wl_margins, rbl_ends={3: 3.0, 5: 1.9},
+    wl_margins = [0.5, 0.9, -0.2, 1.0, 0.85, 0.7, 0.95]
+    columns = access_table([7.5, 5.4, 0.0, 5.3, 5.5], wl_margins=wl_margins, rbl_ends={3: 3.0, 6: 1.9},
                            supply=SUPPLY)
     figures = measure.timing(columns, stimulus.benches()["access"], SUPPLY)
     assert figures["wl_off_margin_ns"] == pytest.approx(-0.2, abs=1e-6)
@@ -610,21 +721,21 @@ def test_timing_negative_margins():
 
 
 def test_timing_without_discharge():
-    columns = access_table([7.5, 5.4, 5.3, 5.5], rbl_ends={}, supply=SUPPLY)
+    columns = access_table([7.5, 5.4, 0.0, 5.3, 5.5], rbl_ends={}, supply=SUPPLY)
     with pytest.raises(MeasureError):
         measure.timing(columns, stimulus.benches()["access"], SUPPLY)
 
 
 def test_timing_missing_clkd():
-    columns = access_table([7.5, 5.4, 5.3, 5.5], supply=SUPPLY)
+    columns = access_table([7.5, 5.4, 0.0, 5.3, 5.5], supply=SUPPLY)
     columns["v(xdut.xctl.clkd)"] = [SUPPLY] * len(columns["time"])
     with pytest.raises(MeasureError):
         measure.timing(columns, stimulus.benches()["access"], SUPPLY)
 
 
 def test_timing_wordline_off_at_vddp():
-    wl_margins = [0.5, 0.9, 0.8, 1.0, 0.7, 0.95]
-    columns = access_table([7.5, 5.4, 5.3, 5.5], wl_margins=wl_margins, supply=SUPPLY, vddp=1.5)
+    wl_margins = [0.5, 0.9, 0.8, 1.0, 0.85, 0.7, 0.95]
+    columns = access_table([7.5, 5.4, 0.0, 5.3, 5.5], wl_margins=wl_margins, supply=SUPPLY, vddp=1.5)
     figures = measure.timing(columns, stimulus.benches()["access"], SUPPLY)
     assert figures["wl_off_margin_ns"] == pytest.approx(0.5, abs=1e-6)
 
@@ -742,14 +853,17 @@ def write_files(folder, tables):
 # bench: supply, data files, figures
 FIGURE_CASES = {
     "macro": (SUPPLY, lambda: {"macro.txt": readback_table("macro")}, {"bit_errors": 0}),
-    "access": (SLOW_SUPPLY, lambda: {"access.txt": access_table([7.5, 5.6, 5.4, 5.9])},
-               {"access_ns": 6.15, "dout_edges_max": 1, **access_path(3),
+    "access": (SLOW_SUPPLY, lambda: {"access.txt": access_table([7.5, 5.6, 0.0, 5.4, 5.9])},
+               {"access_ns": 6.15, "dout_edges_max": 1, **access_path(4),
                 "wl_off_margin_ns": 0.9, "sense_margin_ns": 0.9, "sense_trip_v": TRIP}),
-    "energy": (SUPPLY, lambda: {"energy.txt": energy_table(60e-6, 2e-6)}, {"read_energy_pj": 2.8644}),
+    "access_whole": (SLOW_SUPPLY, lambda: {"access_whole.txt": access_table([7.5, 5.9, 0.0, 5.4, 5.6])},
+                     {"access_ns": 6.15, "dout_edges_max": 1, **access_path(1),
+                      "wl_off_margin_ns": 0.9, "sense_margin_ns": 0.9, "sense_trip_v": TRIP}),
+    "energy": (SUPPLY, lambda: {"energy.txt": energy_table([0.0, 60e-6, 30e-6, 70e-6, 50e-6], 2e-6)},
+               {"read_energy_pj": 3.33312, "read_energy_repeat_pj": 2.39568}),
     "standby": (SUPPLY, lambda: {"standby.txt": standby_table()},
                 {"standby_na": 50.0 + STANDBY_SPIKE_C / (PERIOD * 1e-9) * 1e9}),
-    "wake": (SUPPLY, lambda: {"wake.txt": wake_table([(20, 2, SUPPLY / 2)])},
-             {"wake_errors": 0, "wake_ns": 43.0, "wl_wake_max_v": 0.15, "retention_errors": 1}),
+    "wake": (SUPPLY, lambda: {"wake.txt": wake_table()}, {"wake_ns": 43.0, "wl_wake_max_v": 0.15}),
     "snm": (0.95, snm_tables, {"hold_snm_mv": 475.0}),
     "write": (SLOW_SUPPLY, lambda: {"write.txt": write_table((1.2, 2.0))}, {"write_ns": 2.0}),
     "rbl_hold": (1.98, lambda: {"rbl_hold.txt": hold_table([(8.0, 1.2)]), "rbl_trip.txt": trip_sweep()},
@@ -771,7 +885,7 @@ def test_figures_from_files(tmp_path, monkeypatch, bench):
 
 
 def test_figures_energy_needs_retention_supply(tmp_path, monkeypatch):
-    write_files(tmp_path, {"energy.txt": energy_table(60e-6, 2e-6)})
+    write_files(tmp_path, {"energy.txt": energy_table([0.0, 60e-6, 30e-6, 70e-6, 50e-6], 2e-6)})
     monkeypatch.setenv("SIGNOFF_VDD", str(SUPPLY))
     monkeypatch.delenv("SIGNOFF_VRET", raising=False)
     with pytest.raises(MeasureError):
