@@ -250,18 +250,26 @@ def cycle_energy(table, bench, index, supply, retention_supply):
 
 
 def energy(table, bench, supply, retention_supply):
-    """The costliest read of word 10 right after a read of word 5, and a read of word 10 right after another, in pJ."""
+    """The costliest read of word 10 right after a read of word 5, and the costliest read of word 10
+    between two others, in pJ.
+
+    A cycle's inputs change 0.5 ns after its own rising edge, so a read of
+    word 10 counts as repeated only when the next cycle reads word 10 as well.
+    """
+    def reads_ones(index):
+        return 0 <= index < len(bench.cycles) and bench.cycles[index] == stimulus.Cycle("read", stimulus.ONES_WORD)
+
     toggling, repeated = [], []
     for index in range(1, len(bench.cycles)):
-        cycle, before = bench.cycles[index], bench.cycles[index - 1]
-        if cycle.op != "read" or before.op != "read" or cycle.addr != stimulus.ONES_WORD:
+        before = bench.cycles[index - 1]
+        if not reads_ones(index) or before.op != "read":
             continue
         if before.addr == stimulus.ZERO_WORD:
             toggling.append(cycle_energy(table, bench, index, supply, retention_supply))
-        elif before.addr == stimulus.ONES_WORD:
+        elif reads_ones(index - 1) and reads_ones(index + 1):
             repeated.append(cycle_energy(table, bench, index, supply, retention_supply))
     if not toggling or not repeated:
-        raise MeasureError("the bench has no read of word 10 after word 5, or none after word 10")
+        raise MeasureError("the bench has no read of word 10 after word 5, or none between two others")
     return {"read_energy_pj": max(toggling), "read_energy_repeat_pj": max(repeated)}
 
 

@@ -100,9 +100,14 @@ def access_cycles():
 
 
 def energy_cycles():
-    """Word 10 read after word 5 twice, then word 10 again, the first release's measured read."""
+    """Word 10 read after word 5 twice, then word 10 twice more.
+
+    The read before the last is the first release's measured read, word 10
+    after word 10 with the pins held through its cycle; the pins fall after
+    the last read.
+    """
     return [Cycle("read", ZERO_WORD), Cycle("read", ONES_WORD), Cycle("read", ZERO_WORD),
-            Cycle("read", ONES_WORD), Cycle("read", ONES_WORD)]
+            Cycle("read", ONES_WORD), Cycle("read", ONES_WORD), Cycle("read", ONES_WORD)]
 
 
 def read_all():

@@ -566,19 +566,22 @@ def test_trip_level_needs_one_rise(sout):
 def test_energy_sequence():
     bench = stimulus.benches()["energy"]
     assert [(c.op, c.addr) for c in bench.cycles] == [("read", 5), ("read", 10), ("read", 5), ("read", 10),
-                                                       ("read", 10)]
+                                                       ("read", 10), ("read", 10)]
     assert bench.array[stimulus.ZERO_WORD] == 0x0000 and bench.array[stimulus.ONES_WORD] == 0xFFFF
     # every address bit toggles between the two words
     assert stimulus.ZERO_WORD ^ stimulus.ONES_WORD == 0xF
     assert bench.top == stimulus.PATH_TOP
 
 
-@pytest.mark.parametrize("currents", [[5e-3, 60e-6, 30e-6, 70e-6, 50e-6], [5e-3, 70e-6, 30e-6, 60e-6, 50e-6]],
+CURRENTS = [5e-3, 60e-6, 30e-6, 70e-6, 50e-6, 90e-6]
+
+
+@pytest.mark.parametrize("currents", [CURRENTS, [5e-3, 70e-6, 30e-6, 60e-6, 50e-6, 90e-6]],
                          ids=["worst last", "worst first"])
 def test_energy_worst_read_and_repeated_read(currents):
     bench = stimulus.benches()["energy"]
     figures = measure.energy(energy_table(currents, 2e-6), bench, SUPPLY, 1.0)
-    # (1.8 V x 70 uA + 1.0 V x 2 uA) x 26.04 ns; the first cycle and the word-5 reads do not count
+    # (1.8 V x 70 uA + 1.0 V x 2 uA) x 26.04 ns; the first cycle, the word-5 reads and the last read do not count
     assert figures["read_energy_pj"] == pytest.approx(read_energy(70e-6, 2e-6), rel=1e-9)
     assert figures["read_energy_pj"] == pytest.approx(3.33312, rel=1e-9)
     assert figures["read_energy_repeat_pj"] == pytest.approx(read_energy(50e-6, 2e-6), rel=1e-9)
@@ -586,14 +589,14 @@ def test_energy_worst_read_and_repeated_read(currents):
 
 def test_energy_repeated_read_costs_more():
     bench = stimulus.benches()["energy"]
-    figures = measure.energy(energy_table([0.0, 40e-6, 90e-6, 45e-6, 80e-6], 0.0), bench, SUPPLY, 1.0)
+    figures = measure.energy(energy_table([0.0, 40e-6, 90e-6, 45e-6, 80e-6, 0.0], 0.0), bench, SUPPLY, 1.0)
     assert figures["read_energy_pj"] == pytest.approx(read_energy(45e-6, 0.0), rel=1e-9)
     assert figures["read_energy_repeat_pj"] == pytest.approx(read_energy(80e-6, 0.0), rel=1e-9)
 
 
 def test_energy_missing_current():
     bench = stimulus.benches()["energy"]
-    columns = energy_table([0.0, 60e-6, 30e-6, 70e-6, 50e-6], 2e-6)
+    columns = energy_table(CURRENTS, 2e-6)
     del columns["v(q_vret)"]
     with pytest.raises(MeasureError):
         measure.energy(columns, bench, SUPPLY, 1.0)
@@ -601,22 +604,22 @@ def test_energy_missing_current():
 
 def test_energy_run_cut_short():
     bench = stimulus.benches()["energy"]
-    columns = energy_table([0.0, 60e-6, 30e-6, 70e-6, 50e-6], 2e-6)
-    cut = sum(t < bench.edge(4) * 1e-9 for t in columns["time"])
+    columns = energy_table(CURRENTS, 2e-6)
+    cut = sum(t < bench.edge(5) * 1e-9 for t in columns["time"])
     columns = {name: values[:cut] for name, values in columns.items()}
     with pytest.raises(MeasureError):
         measure.energy(columns, bench, SUPPLY, 1.0)
 
 
-@pytest.mark.parametrize("words", [(5, 10, 5, 10), (5, 10, 10, 10), (10, 10, 5, 5)],
-                         ids=["no repeated read", "no read after word 5", "word 5 last"])
+@pytest.mark.parametrize("words", [(5, 10, 5, 10, 10), (10, 10, 10, 5, 10, 5), (5, 10, 10, 5, 10, 10)],
+                         ids=["repeated read last", "no read after word 5", "no read between two"])
 def test_energy_sequence_without_both_reads(words):
     bench = stimulus.benches()["energy"]
     reads = [stimulus.Cycle("read", word) for word in words]
-    if words == (5, 10, 10, 10):
-        reads = [stimulus.Cycle("read", 10)] + reads[1:]
     short = stimulus.Bench("energy", reads, bench.array, bench.start_ns, bench.stop_ns)
-    columns = energy_table([0.0, 60e-6, 30e-6, 70e-6, 50e-6], 2e-6)
+    if words == (10, 10, 10, 5, 10, 5):
+        short.cycles[4] = stimulus.Cycle("idle")
+    columns = energy_table(CURRENTS, 2e-6)
     with pytest.raises(MeasureError):
         measure.energy(columns, short, SUPPLY, 1.0)
 
@@ -859,7 +862,7 @@ FIGURE_CASES = {
     "access_whole": (SLOW_SUPPLY, lambda: {"access_whole.txt": access_table([7.5, 5.9, 0.0, 5.4, 5.6])},
                      {"access_ns": 6.15, "dout_edges_max": 1, **access_path(1),
                       "wl_off_margin_ns": 0.9, "sense_margin_ns": 0.9, "sense_trip_v": TRIP}),
-    "energy": (SUPPLY, lambda: {"energy.txt": energy_table([0.0, 60e-6, 30e-6, 70e-6, 50e-6], 2e-6)},
+    "energy": (SUPPLY, lambda: {"energy.txt": energy_table(CURRENTS, 2e-6)},
                {"read_energy_pj": 3.33312, "read_energy_repeat_pj": 2.39568}),
     "standby": (SUPPLY, lambda: {"standby.txt": standby_table()},
                 {"standby_na": 50.0 + STANDBY_SPIKE_C / (PERIOD * 1e-9) * 1e9}),
@@ -885,7 +888,7 @@ def test_figures_from_files(tmp_path, monkeypatch, bench):
 
 
 def test_figures_energy_needs_retention_supply(tmp_path, monkeypatch):
-    write_files(tmp_path, {"energy.txt": energy_table([0.0, 60e-6, 30e-6, 70e-6, 50e-6], 2e-6)})
+    write_files(tmp_path, {"energy.txt": energy_table(CURRENTS, 2e-6)})
     monkeypatch.setenv("SIGNOFF_VDD", str(SUPPLY))
     monkeypatch.delenv("SIGNOFF_VRET", raising=False)
     with pytest.raises(MeasureError):
