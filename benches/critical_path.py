@@ -2,8 +2,10 @@
 
 pukora_path is cells/pukora.sp with columns 1 to 15 replaced by path_column:
 the cells of the rows that the decks read, the read path and the write
-driver, with the rest of the column as loads whose sizes come from the cells'
-own netlists and from the drawn column's extraction. Column 0 stays the drawn
+driver, and of the other rows only the read and write transistors, which load
+both the bitlines and the wordlines. Their sizes come from the cells' own
+netlists and their bitline junctions and the wiring from the drawn column's
+extraction. Column 0 stays the drawn
 column. Every figure is read from those files, and a missing file, cell or
 device stops the generator.
 """
@@ -17,7 +19,8 @@ import stimulus
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
 EXTRACTED_COLUMN = ROOT / "build" / "extracted" / "column.spice"
-PATH_COLUMN = "path_column"
+# columns 1 to 15 by the parity of their bit, which sets the checkerboard their other rows hold
+PATH_COLUMNS = {0: "path_column_even", 1: "path_column_odd"}
 BITLINES = ("rbl", "wbl", "wblb")
 OTHER_COLUMNS = stimulus.BITS - 1
 NUMBER = re.compile(r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?")
@@ -177,15 +180,33 @@ def extracted_junctions(devices, net, kind):
     return area, perimeter
 
 
-def wiring(elements, kept):
-    """The extraction's capacitors in fF by net pair, every net outside kept moved to vss."""
+def group_node(node, one):
+    """The shared node of the other rows holding one (1 or 0) for a storage node of the cell (q, qb or rn)."""
+    return f"{node}_{'one' if one else 'zero'}"
+
+
+def stored_node(net, parity):
+    """The node that a path column puts a storage net of the drawn column on, or None.
+
+    The other rows holding the same bit share one latch, so their q, qb and
+    read stack node are that latch's.
+    """
+    match = re.fullmatch(r"xcell(\d+)_(q|qb|rn)", net)
+    if not match or int(match.group(1)) in stimulus.PATH_ROWS:
+        return None
+    return group_node(match.group(2), stored_bit(int(match.group(1)), parity))
+
+
+def wiring(elements, kept, parity):
+    """The extraction's capacitors in fF by net pair; the other rows' storage nets on the nodes
+    their stored bits give them, and every other net outside kept on vss."""
     pairs = {}
     for words in elements:
         if not words[0].lower().startswith("c"):
             continue
         if len(words) < 4:
             raise PathError(f"capacitor without a value: {' '.join(words)}")
-        first, second = (net if net in kept else "vss" for net in words[1:3])
+        first, second = (net if net in kept else stored_node(net, parity) or "vss" for net in words[1:3])
         if first == second:
             continue
         pair = tuple(sorted((first, second)))
@@ -220,26 +241,24 @@ def sized(model, given, keys=("w", "l")):
 
 
 def load_device(name, nodes, model, given, multiplier, drain_junction=None):
-    """A kit device line with the cell's size, m copies, and the drain's junction replaced if given."""
+    """A kit device line with the cell's size, m copies if more than one, and the drain's junction replaced if given."""
     for key in ("w", "l", "ad", "as", "pd", "ps"):
         if key not in given:
             raise PathError(f"bitcell: {model} has no {key}")
     ad, pd = (f"{drain_junction[0]:.5g}", f"{drain_junction[1]:.5g}") if drain_junction else (given["ad"], given["pd"])
-    return (f"{name} {' '.join(nodes)} {model} w={given['w']} l={given['l']} m={multiplier} "
+    copies = f" m={multiplier}" if multiplier > 1 else ""
+    return (f"{name} {' '.join(nodes)} {model} w={given['w']} l={given['l']}{copies} "
             f"ad={ad} as={given['as']} pd={pd} ps={given['ps']}")
 
 
-def stored_ones(rows):
-    """How many of rows hold a 1 in each of columns 1 to 15 of the access array; the same in every column."""
-    counts = {sum((stimulus.ACCESS_ARRAY[row] >> bit) & 1 for row in rows) for bit in range(1, stimulus.BITS)}
-    if len(counts) != 1:
-        raise PathError("the access array holds a different number of ones in the other rows of each column")
-    return counts.pop()
+def stored_bit(row, parity):
+    """The bit that row holds in the columns of the access array whose bit has this parity."""
+    return (stimulus.ACCESS_ARRAY[row] >> parity) & 1
 
 
 # the netlist
 
-def column_lines(cells, column, extraction, digest):
+def column_lines(cells, column, extraction, digest, parity):
     ports = column["ports"]
     other_rows = [row for row in range(stimulus.WORDS) if row not in stimulus.PATH_ROWS]
     devices = cell_devices(cells)
@@ -251,6 +270,12 @@ def column_lines(cells, column, extraction, digest):
     if pull_down is None or devices[pull_down][0][1] != "q":
         raise PathError("bitcell: no read pull-down gated by q under the read transistor")
     write_access = {net: device_on(devices, net, "write transistor") for net in ("wbl", "wblb")}
+    if any(devices[name][0][2] not in ("q", "qb") for name in write_access.values()):
+        raise PathError("bitcell: a write transistor does not reach q or qb")
+    latch = [name for name, (nodes, _, _) in devices.items()
+             if nodes[0] in ("q", "qb") and nodes[1] in ("q", "qb") and nodes[0] != nodes[1]]
+    if len(latch) != 4:
+        raise PathError(f"bitcell: expected a latch of four devices between q and qb, found {len(latch)}")
 
     # instances kept from the column
     kept = {}
@@ -284,52 +309,50 @@ def column_lines(cells, column, extraction, digest):
             raise PathError(f"the kept instances carry more nfet junction on {net} than the drawn column")
         load_junction[net] = (total[0] / len(other_rows), total[1] / len(other_rows))
 
-    ones = stored_ones(other_rows)
-    groups = [(count, gate) for count, gate in ((ones, "vdda"), (len(other_rows) - ones, "vss")) if count]
-    lines = [f".subckt {PATH_COLUMN} {' '.join(ports)}",
+    ones = [row for row in other_rows if stored_bit(row, parity)]
+    zeros = [row for row in other_rows if not stored_bit(row, parity)]
+    lines = [f".subckt {PATH_COLUMNS[parity]} {' '.join(ports)}",
              "",
              "* the rows that the decks read, the read path and the write driver, as in the column"]
     lines += [kept[name] for name in wanted]
     lines += ["",
-              f"* the read stacks of the other {len(other_rows)} rows, holding the access array's checkerboard,",
-              "* their drain junctions those of the drawn bitline less the cells above"]
-    for count, gate in groups:
-        group = "one" if gate == "vdda" else "zero"
-        nodes, model, given = devices[read_access]
-        lines.append(load_device(f"xrs_{group}", ["rbl", "vss", f"rn_{group}", "vss"], model, given, count,
+              f"* the other {len(other_rows)} rows hold the access array's checkerboard as its "
+              f"{('even', 'odd')[parity]} columns do:",
+              "* the latches of the rows holding the same bit as one latch of that many copies, its",
+              "* inverter on the high node fed from vss so that it needs no starting state"]
+    for rows, one in ((ones, 1), (zeros, 0)):
+        if not rows:
+            continue
+        high, low = ("q", "qb") if one else ("qb", "q")
+        for name in latch:
+            nodes, model, given = devices[name]
+            mapped = [group_node(node, one) if node in ("q", "qb") else node for node in nodes]
+            if nodes[0] == high:
+                mapped[1] = "vss"
+            lines.append(load_device(f"{name}_{group_node('', one)[1:]}", mapped, model, given, len(rows)))
+        _, model, given = devices[pull_down]
+        lines.append(load_device(f"xpd_{group_node('', one)[1:]}", [group_node("rn", one), group_node("q", one),
+                                                                    "vss", "vss"], model, given, len(rows)))
+    lines += ["* and each row's read and write transistors on its own wordline, their drain junctions those",
+              "* of the drawn bitlines less the cells above"]
+    _, model, given = devices[read_access]
+    for row in other_rows:
+        one = stored_bit(row, parity)
+        lines.append(load_device(f"xrs{row}", ["rbl", f"rwl{row}", group_node("rn", one), "vss"], model, given, 1,
                                  load_junction["rbl"]))
-        nodes, model, given = devices[pull_down]
-        lines.append(load_device(f"xpd_{group}", [f"rn_{group}", gate, "vss", "vss"], model, given, count))
-    lines += ["* their write transistors, the same way"]
-    for net, name in write_access.items():
-        _, model, given = devices[name]
-        lines.append(load_device(f"xws_{net}", [net, "vss", "vss", "vss"], model, given, len(other_rows),
-                                 load_junction[net]))
+    for row in other_rows:
+        one = stored_bit(row, parity)
+        for net, name in write_access.items():
+            nodes, model, given = devices[name]
+            lines.append(load_device(f"xws{row}_{net}", [net, f"wwl{row}", group_node(nodes[2], one), "vss"],
+                                     model, given, 1, load_junction[net]))
     lines += ["",
               f"* wiring of the drawn column, {EXTRACTED_COLUMN.relative_to(ROOT)} (sha256 {digest[:16]}),",
-              "* the nets of the rows left out on vss"]
-    pairs = wiring(extraction["elements"], set(ports) | set(BITLINES))
+              "* the other rows' storage nets on the nodes their stored bits give them, the rest on vss"]
+    pairs = wiring(extraction["elements"], set(ports) | set(BITLINES), parity)
     for k, ((first, second), femto) in enumerate(sorted(pairs.items())):
         lines.append(f"cw{k} {first} {second} {femto:.5g}f")
     lines.append(".ends")
-    return lines
-
-
-def wordline_loads(cells):
-    """Gate loads of the cells of columns 1 to 15 on the rows that path_column leaves out."""
-    devices = cell_devices(cells)
-    lines = [f"* the other rows' cells of columns 1 to {OTHER_COLUMNS} on their wordlines"]
-    for line_name in ("rwl", "wwl"):
-        gated = [name for name, (nodes, _, _) in devices.items() if nodes[1] == line_name]
-        if not gated:
-            raise PathError(f"bitcell: no device gated by {line_name}")
-        for row in range(stimulus.WORDS):
-            if row in stimulus.PATH_ROWS:
-                continue
-            for name in gated:
-                _, model, given = devices[name]
-                lines.append(load_device(f"xg{name[1:]}_{row}", ["vss", f"{line_name}{row}", "vss", "vss"],
-                                         model, given, OTHER_COLUMNS))
     return lines
 
 
@@ -342,7 +365,7 @@ def top_lines(top):
             if words[-1] != "column":
                 raise PathError(f"cells/pukora.sp: {words[0]} is not a column")
             if int(match.group(1)) > 0:
-                words = words[:-1] + [PATH_COLUMN]
+                words = words[:-1] + [PATH_COLUMNS[int(match.group(1)) % 2]]
                 replaced.add(int(match.group(1)))
         lines.append(" ".join(words))
     if replaced != set(range(1, stimulus.BITS)):
@@ -367,6 +390,7 @@ def netlist():
              "",
              f".subckt {stimulus.PATH_TOP} {' '.join(top['ports'])}"]
     lines += top_lines(top)
-    lines += [""] + wordline_loads(cells) + [".ends", ""]
-    lines += column_lines(cells, column, extraction, digest)
+    lines += [".ends"]
+    for parity in PATH_COLUMNS:
+        lines += [""] + column_lines(cells, column, extraction, digest, parity)
     return "\n".join(lines) + "\n"

@@ -54,9 +54,10 @@ def test_junctions_through_the_gates():
     assert critical_path.junctions(cells, "bitcell", "rbl", "pfet") == (0.0, 0.0)
 
 
-def test_checkerboard_rows_hold_seven_ones():
+def test_other_rows_hold_the_checkerboard():
     other = [row for row in range(stimulus.WORDS) if row not in stimulus.PATH_ROWS]
-    assert critical_path.stored_ones(other) == 7
+    assert [critical_path.stored_bit(row, 1) for row in other] == [row % 2 for row in other]
+    assert [critical_path.stored_bit(row, 0) for row in other] == [1 - row % 2 for row in other]
 
 
 # the generated netlist
@@ -70,17 +71,20 @@ def test_top_level_keeps_column_0_drawn(generated):
     assert top["ports"] == critical_path.subcircuits((ROOT / "cells" / "pukora.sp").read_text(), "pukora")[
         stimulus.WHOLE_TOP]["ports"]
     models = {words[0]: words[-1] for words in top["elements"] if words[0].startswith("xcol")}
-    assert models == {"xcol0": "column", **{f"xcol{bit}": critical_path.PATH_COLUMN for bit in range(1, 16)}}
+    assert models == {"xcol0": "column",
+                      **{f"xcol{bit}": critical_path.PATH_COLUMNS[bit % 2] for bit in range(1, 16)}}
     for block in ("xhead", "xctl", "xio", "xdec"):
         assert any(words[0] == block for words in top["elements"]), block
 
 
-def test_bitline_junctions_match_the_drawn_column(generated):
+@pytest.mark.parametrize("parity", [0, 1])
+def test_bitline_junctions_match_the_drawn_column(generated, parity):
     column = critical_path.subcircuits(critical_path.EXTRACTED_COLUMN.read_text(), "extraction")["column"]
     drawn = critical_path.extracted_devices(column["elements"])
     cells = critical_path.library()
-    devices = subcircuit_devices(generated, critical_path.PATH_COLUMN)
-    kept = [words for words in critical_path.subcircuits(generated, "path")[critical_path.PATH_COLUMN]["elements"]
+    name = critical_path.PATH_COLUMNS[parity]
+    devices = subcircuit_devices(generated, name)
+    kept = [words for words in critical_path.subcircuits(generated, "path")[name]["elements"]
             if words[-1] in ("bitcell", "readpath", "writedriver")]
     for net in critical_path.BITLINES:
         area = perimeter = 0.0
@@ -88,8 +92,8 @@ def test_bitline_junctions_match_the_drawn_column(generated):
             if "nfet" in model:
                 for terminal, a, p in ((drain, "ad", "pd"), (source, "as", "ps")):
                     if terminal == net:
-                        area += given[a] * given["m"]
-                        perimeter += given[p] * given["m"]
+                        area += given[a] * given.get("m", 1)
+                        perimeter += given[p] * given.get("m", 1)
         for words in kept:
             nodes, model, _ = critical_path.instance(words)
             for port, node in zip(cells[model]["ports"], nodes):
@@ -101,34 +105,63 @@ def test_bitline_junctions_match_the_drawn_column(generated):
         assert perimeter == pytest.approx(expected[1], rel=1e-3), net
 
 
-def test_read_stacks_of_the_other_rows(generated):
+@pytest.mark.parametrize("parity", [0, 1])
+def test_read_stacks_of_the_other_rows(generated, parity):
     devices = {name: (nodes, given) for name, nodes, _, given in
-               subcircuit_devices(generated, critical_path.PATH_COLUMN)}
-    on_rbl = [name for name, (nodes, _) in devices.items() if "rbl" in (nodes[0], nodes[2])]
-    assert sum(devices[name][1]["m"] for name in on_rbl) == stimulus.WORDS - len(stimulus.PATH_ROWS)
-    # every load stack is off: its read transistor's gate on vss, as an unselected row's
-    assert all(devices[name][0][1] == "vss" for name in on_rbl)
-    gates = sorted(devices[name][0][1] for name in devices if name.startswith("xpd_"))
-    assert gates == ["vdda", "vss"]
+               subcircuit_devices(generated, critical_path.PATH_COLUMNS[parity])}
+    on_rbl = {name: nodes for name, (nodes, _) in devices.items() if "rbl" in (nodes[0], nodes[2])}
+    other = [row for row in range(stimulus.WORDS) if row not in stimulus.PATH_ROWS]
+    assert sorted(nodes[1] for nodes in on_rbl.values()) == sorted(f"rwl{row}" for row in other)
+    # a row holding 1 has its stack's lower device on, a row holding 0 has it off
+    for name, nodes in on_rbl.items():
+        row = int(nodes[1][3:])
+        assert nodes[2] == ("rn_one" if critical_path.stored_bit(row, parity) else "rn_zero"), name
+    assert devices["xpd_one"][0][1] == "q_one" and devices["xpd_zero"][0][1] == "q_zero"
+    assert devices["xpd_one"][1]["m"] == devices["xpd_zero"][1]["m"] == 7
 
 
-def test_every_other_row_loads_its_wordlines(generated):
-    devices = subcircuit_devices(generated, stimulus.PATH_TOP)
+@pytest.mark.parametrize("parity", [0, 1])
+def test_other_rows_share_one_latch_a_bit(generated, parity):
+    devices = {name: nodes for name, nodes, _, _ in subcircuit_devices(generated, critical_path.PATH_COLUMNS[parity])}
+    for group, high, low in (("one", "q_one", "qb_one"), ("zero", "qb_zero", "q_zero")):
+        driving_high = [nodes for name, nodes in devices.items() if nodes[0] == high and name.startswith("xp")]
+        driving_low = [nodes for name, nodes in devices.items() if nodes[0] == low and name.startswith("xp")]
+        # the high node's inverter takes vss for the low node, the low node's inverter the high node
+        assert sorted(nodes[1] for nodes in driving_high) == ["vss", "vss"], group
+        assert sorted(nodes[1] for nodes in driving_low) == [high, high], group
+    # each row's write transistors reach its group's storage nodes
+    for row in range(stimulus.WORDS):
+        if row in stimulus.PATH_ROWS:
+            continue
+        group = "one" if critical_path.stored_bit(row, parity) else "zero"
+        assert devices[f"xws{row}_wbl"][2] == f"q_{group}" and devices[f"xws{row}_wblb"][2] == f"qb_{group}"
+
+
+@pytest.mark.parametrize("parity", [0, 1])
+def test_every_row_loads_its_wordlines_in_every_column(generated, parity):
+    name = critical_path.PATH_COLUMNS[parity]
+    devices = subcircuit_devices(generated, name)
+    cells = [words for words in critical_path.subcircuits(generated, "path")[name]["elements"]
+             if words[-1] == "bitcell"]
     for row in range(stimulus.WORDS):
         for line, per_cell in (("rwl", 1), ("wwl", 2)):
             gates = [given for _, nodes, _, given in devices if nodes[1] == f"{line}{row}"]
+            held = [words for words in cells if f"{line}{row}" in words]
             if row in stimulus.PATH_ROWS:
-                assert not gates, (line, row)
+                assert not gates and len(held) == 1, (line, row)
             else:
-                assert sum(given["m"] for given in gates) == per_cell * 15, (line, row)
+                assert len(gates) == per_cell and not held, (line, row)
                 assert all(given["w"] == pytest.approx(0.42) and given["l"] == pytest.approx(0.15)
-                           for given in gates)
+                           and "m" not in given for given in gates)
+    top = subcircuit_devices(generated, stimulus.PATH_TOP)
+    assert not top
 
 
-def test_wiring_comes_from_the_extraction(generated):
+@pytest.mark.parametrize("parity", [0, 1])
+def test_wiring_comes_from_the_extraction(generated, parity):
     column = critical_path.subcircuits(critical_path.EXTRACTED_COLUMN.read_text(), "extraction")["column"]
     total = sum(critical_path.number(words[3]) for words in column["elements"] if words[0][0] in "cC")
-    body = critical_path.subcircuits(generated, "path")[critical_path.PATH_COLUMN]["elements"]
+    body = critical_path.subcircuits(generated, "path")[critical_path.PATH_COLUMNS[parity]]["elements"]
     kept = sum(critical_path.number(words[3]) for words in body if words[0].startswith("cw"))
     # only capacitors between two nets that path_column drops are left out
     assert 0.5 * total < kept <= total
@@ -161,7 +194,7 @@ def edit(path, old, new):
 
 
 def test_copy_generates(copied):
-    assert "path_column" in critical_path.netlist()
+    assert ".subckt path_column_odd " in critical_path.netlist()
 
 
 def test_missing_extraction(copied):
@@ -195,3 +228,15 @@ def test_stimulus_stops_on_a_missing_extraction(copied, monkeypatch):
         stimulus.main(["stimulus.py"])
     assert "column.spice" in str(stop.value)
     assert not (copied / "path.sp").exists()
+
+
+def test_storage_nets_of_the_other_rows():
+    assert critical_path.stored_node("xcell3_q", 1) == "q_one"
+    assert critical_path.stored_node("xcell3_qb", 1) == "qb_one"
+    assert critical_path.stored_node("xcell3_rn", 1) == "rn_one"
+    assert critical_path.stored_node("xcell3_q", 0) == "q_zero"
+    assert critical_path.stored_node("xcell3_rn", 0) == "rn_zero"
+    # the rows held as cells and the write driver's inner nets have no such node
+    assert critical_path.stored_node("xcell5_q", 1) is None
+    assert critical_path.stored_node("xcell10_qb", 0) is None
+    assert critical_path.stored_node("xwrite_db", 0) is None
