@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Cycle sequences of the whole-macro testbenches, and the decks made from them.
+"""Cycle sequences of the macro's testbenches, and the decks made from them.
 
-`python3 benches/stimulus.py` rewrites the shared harness and every generated
-deck in benches/. The measurement (benches/measure.py) reads the same
+`python3 benches/stimulus.py` rewrites the shared harnesses, the critical path
+(benches/path.sp, through benches/critical_path.py) and every generated deck
+in benches/. The measurement (benches/measure.py) reads the same
 sequences, so a deck and its expected data cannot drift apart.
 """
 
@@ -137,7 +138,7 @@ PATH_TOP = "pukora_path"
 
 @dataclass
 class Bench:
-    """Timing of a whole-macro bench: cycle k has its rising edge at start_ns + k * PERIOD_NS.
+    """Timing of a testbench: cycle k has its rising edge at start_ns + k * PERIOD_NS.
 
     sleep_ns lists (rise, fall) intervals of the sleep pin, a rise below 0 for
     asleep at time 0. hold_clock_high is a (from, to) interval in which clk is
