@@ -1,13 +1,12 @@
 """The macro's critical path, as benches/stimulus.py writes it to benches/path.sp.
 
-pukora_path is cells/pukora.sp with columns 1 to 15 replaced by path_column:
-the cells of the rows that the decks read, the read path and the write
-driver, and of the other rows only the read and write transistors, which load
-both the bitlines and the wordlines. Their sizes come from the cells' own
-netlists and their bitline junctions and the wiring from the drawn column's
-extraction. Column 0 stays the drawn
-column. Every figure is read from those files, and a missing file, cell or
-device stops the generator.
+pukora_path is cells/pukora.sp with column 0 drawn and columns 1 to 15
+reduced: the cells of the rows that the decks read, the read path and the
+write driver, each other row's read and write transistors on its own
+wordline, and one latch for the other rows that hold the same bit. Sizes come
+from the cells' own netlists, and the bitline junctions and the wiring from
+the drawn column's extraction. A missing or garbled file, cell or device
+stops the generator.
 """
 
 import hashlib
@@ -22,8 +21,6 @@ EXTRACTED_COLUMN = ROOT / "build" / "extracted" / "column.spice"
 # columns 1 to 15 by the parity of their bit, which sets the checkerboard their other rows hold
 PATH_COLUMNS = {0: "path_column_even", 1: "path_column_odd"}
 BITLINES = ("rbl", "wbl", "wblb")
-OTHER_COLUMNS = stimulus.BITS - 1
-NUMBER = re.compile(r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?")
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
@@ -180,9 +177,13 @@ def extracted_junctions(devices, net, kind):
     return area, perimeter
 
 
+def group(one):
+    return "one" if one else "zero"
+
+
 def group_node(node, one):
     """The shared node of the other rows holding one (1 or 0) for a storage node of the cell (q, qb or rn)."""
-    return f"{node}_{'one' if one else 'zero'}"
+    return f"{node}_{group(one)}"
 
 
 def stored_node(net, parity):
@@ -234,10 +235,6 @@ def device_on(devices, terminal_net, what):
     if len(found) != 1:
         raise PathError(f"bitcell: expected one {what} on {terminal_net}, found {len(found)}")
     return found[0]
-
-
-def sized(model, given, keys=("w", "l")):
-    return " ".join(f"{key}={given[key]}" for key in keys if key in given)
 
 
 def load_device(name, nodes, model, given, multiplier, drain_junction=None):
@@ -323,16 +320,16 @@ def column_lines(cells, column, extraction, digest, parity):
     for rows, one in ((ones, 1), (zeros, 0)):
         if not rows:
             continue
-        high, low = ("q", "qb") if one else ("qb", "q")
+        high = "q" if one else "qb"
         for name in latch:
             nodes, model, given = devices[name]
             mapped = [group_node(node, one) if node in ("q", "qb") else node for node in nodes]
             if nodes[0] == high:
                 mapped[1] = "vss"
-            lines.append(load_device(f"{name}_{group_node('', one)[1:]}", mapped, model, given, len(rows)))
+            lines.append(load_device(f"{name}_{group(one)}", mapped, model, given, len(rows)))
         _, model, given = devices[pull_down]
-        lines.append(load_device(f"xpd_{group_node('', one)[1:]}", [group_node("rn", one), group_node("q", one),
-                                                                    "vss", "vss"], model, given, len(rows)))
+        lines.append(load_device(f"xpd_{group(one)}", [group_node("rn", one), group_node("q", one), "vss", "vss"],
+                                 model, given, len(rows)))
     lines += ["* and each row's read and write transistors on its own wordline, their drain junctions those",
               "* of the drawn bitlines less the cells above"]
     _, model, given = devices[read_access]
@@ -348,7 +345,7 @@ def column_lines(cells, column, extraction, digest, parity):
                                      model, given, 1, load_junction[net]))
     lines += ["",
               f"* wiring of the drawn column, {EXTRACTED_COLUMN.relative_to(ROOT)} (sha256 {digest[:16]}),",
-              "* the other rows' storage nets on the nodes their stored bits give them, the rest on vss"]
+              "* the other rows' storage nets on their shared latch, the rest of the nets left out on vss"]
     pairs = wiring(extraction["elements"], set(ports) | set(BITLINES), parity)
     for k, ((first, second), femto) in enumerate(sorted(pairs.items())):
         lines.append(f"cw{k} {first} {second} {femto:.5g}f")

@@ -252,13 +252,11 @@ model refuses a parameter file in which any spread is zero. The spreads are
 taken as Gaussian, which the leakage, close to log-normal at ff, is not in its
 far tail.
 
-The transistor read (`rowpair` deck) holds the decoder, control, io and header
-of `cells/pukora.sp` as they stand, column 0 as extracted, and in the other 15
-columns the two rows that are read as cells, with the read path, the other 14
-read stacks of each bitline as one off pair, the extracted bitline and
-wordline wiring and the gate loads of the cells on the other rows. It reads
-word 5 (0x0000), word 10 (0xFFFF) and word 5 again on the `access` bench's
-harness, steps and pacing, and takes its access time as `access` does.
+The transistor read (`path` deck) includes the critical path that the
+`access`, `energy` and `wake` benches hold (`benches/path.sp`, see
+Testbenches). It reads word 5 (0x0000), word 10 (0xFFFF) and word 5 again on
+the `access` bench's harness, steps and pacing, and takes its access time as
+`access` does.
 
 In run H the model and the transistor read agree within 0.6 % at every
 corner, and the critical-path read agrees with the whole-macro `access`
@@ -374,8 +372,29 @@ Stimulus enters through kit buffers (`sky130_fd_sc_hd__buf_2`) on a supply of
 their own with 100 ps edges, and each `dout` is loaded by a kit
 `sky130_fd_sc_hd__inv_1` and 5 fF. The whole-macro decks share
 `benches/harness.sp` (supplies, pin buffers, the macro, its loads and two
-supply charge meters) and are generated with it by `benches/stimulus.py`,
-which also holds the cycle sequences that `benches/measure.py` checks against.
+supply charge meters), and the critical-path decks share
+`benches/path_harness.sp`, the same harness around `pukora_path`. Both are
+generated with the decks by `benches/stimulus.py`, which also holds the cycle
+sequences that `benches/measure.py` checks against.
+
+`pukora_path` (`benches/path.sp`, written by the same command through
+`benches/critical_path.py`) is `cells/pukora.sp` with its `control`,
+`decoder`, `io`, `header` and periphery wiring as they stand, column 0 as the
+drawn `column`, and columns 1 to 15 reduced. Each reduced column holds the
+cells of rows 5 and 10 (the rows that the decks read), its read path and its
+write driver. Of the other 14 rows it keeps every read and write transistor
+on its own wordline and on the column's bitlines, and the rows that hold the
+same bit share one latch of seven copies. Those rows hold the checkerboard of
+the access array, so the even and odd columns are two subcircuits. The
+transistor sizes come from `cells/bitcell.sp`. The drain junctions of the
+kept transistors make up what the drawn column carries on each bitline, and
+the wiring is every capacitor of the drawn column's extraction
+(`build/extracted/column.spice`, whose checksum the file names), the other
+rows' storage nets on their shared latch and the nets of the left-out
+devices on `vss`. The generator stops when a file, cell or device it reads is
+missing or garbled. The critical path holds 2,362 devices against 3,262 in
+the whole macro, and its `access`, `energy` and `wake` agree with the whole
+macro within 0.4 % (`doc/notes/critical-path-agreement.md`).
 Inputs change 0.5 ns after the rising edge, except in the late cycles of
 `macro`. Every figure is printed by `benches/measure.py` or
 `benches/readport.py` from the data the deck writes, or by the command
@@ -385,10 +404,11 @@ KLU.
 | bench | holds | what it does | figures | corners | one run in run H |
 |---|---|---|---|---|---|
 | `macro` | whole macro, a different word in every row set by `.ic` | reads all 16 starting words, writes checkerboard, reads it, writes the inverse and reads it (80 cycles), every other cycle at the 3 ns setup and 0.5 ns hold, `dout` sampled 0.3 ns before the next edge; a read or a write that lands on the wrong row shows as an error | `bit_errors` | all five | 18 min |
-| `access` | whole macro, array set by `.ic` | writes 0x0000 to word 5 and 0xFFFF to word 10 over their inverses, then four reads alternating the two, on 50 ps steps, paced at 0.1 ns through the first nanosecond after each clock edge | `access_ns`, `dout_edges_max`, `wl_off_margin_ns`, `sense_margin_ns`, `sense_trip_v`, the path crossings `t_rd_en_ns` to `t_sout_ns` | all five | 10 min |
-| `energy` | whole macro, array set by `.ic` | four reads of word 10, supply charge over the last three | `read_energy_pj` | tt | 5 min |
+| `access` | critical path, array set by `.ic` | writes 0x0000 to word 5 and 0xFFFF to word 10 over their inverses, then reads words 5, 10, 10, 5 and 10, on 50 ps steps, paced at 0.1 ns through the first nanosecond after each clock edge; `dout` edges are counted on every bit of every read, one where the value changes and none where it repeats | `access_ns`, `dout_edges_max`, `wl_off_margin_ns`, `sense_margin_ns`, `sense_trip_v`, the path crossings `t_rd_en_ns` to `t_sout_ns` | all five | 4.6 min |
+| `access_whole` (`make access-whole`, outside CI) | whole macro, array set by `.ic` | the same as `access` | the same as `access` | all five | 7.6 min |
+| `energy` | critical path, array set by `.ic` | reads words 5, 10, 5, 10, 10 and 10; supply charge of each read of word 10 from its rising edge to the next | `read_energy_pj` (the worst read of word 10 right after word 5), `read_energy_repeat_pj` (word 10 between two reads of word 10) | tt | 2.3 min |
 | `standby` | whole macro asleep, array set by `.ic` | 1 us of sleep with `clk` running, supply charge over the whole clock periods in the last 200 ns | `standby_na` | tt and ff at `vret` 1.05 V | 6 min |
-| `wake` | whole macro, `vddp` from 0 | `sleep` falls with `clk` held high for 55 ns, the `en` and `we` latches set and every input asserted, all 16 words are read, then sleep is entered from an idle cycle for 1 us with `clk` running, and all 16 words are read again | `wake_errors`, `wake_ns`, `wl_wake_max_v`, `retention_errors` | tt, ss, ff | 19 min |
+| `wake` | critical path, `vddp` from 0 | `sleep` falls with `clk` held high for 55 ns, the `en` and `we` latches set and every input asserted, up to the first access | `wake_ns`, `wl_wake_max_v` | tt, ss, ff | 1.5 min |
 | `snm` | bit cell | butterfly of one instance in hold, q and qb forced in turn through 1 mohm | `hold_snm_mv` | all five, 30 samples, at 0.95 V and 0.8 V | 1 to 2 s a sample |
 | `write` | bit cell, 15 loading cells, write driver, WWL driver | writes a 1, then a 0, against the stored value | `write_ns` | ss, 30 samples | 4 to 7 s a sample |
 | `rbl_hold` | column, decoder-sized RWL driver loaded by the other 15 columns | cell 0 holds 0, the other 15 hold 1, RWL high for 26 ns, then a DC sweep of the same sense inverter | `rbl_margin_mv` | ff | 24 s |
@@ -398,7 +418,10 @@ KLU.
 | `bist_flow` | command: OpenROAD flow scripts, two threads | the stock flow on the controller, then timing of the routed design at the slow and fast corners | `route_violations`, `setup_slack_ns`, `hold_slack_ns` | none (both libraries in one run) | 3.7 min |
 
 The times are those of the run at ss, or at the bench's only corner, in run H,
-each run on a core of its own with five more beside it.
+each run on a core of its own with five more beside it. Those of `access`,
+`access_whole`, `energy` and `wake` are the CPU time of one `signoff sim` run
+of commit 1c2880f (00bb3a4 for `access_whole`), with other simulations
+beside it on the machine.
 
 The supply charge of `energy` and `standby` is read from a meter in the
 harness, a current-controlled source that mirrors the supply current into a

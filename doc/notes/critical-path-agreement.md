@@ -1,0 +1,57 @@
+# Critical path against the whole macro
+
+`access`, `energy` and `wake` hold the critical path (`benches/path.sp`). The
+first release's whole-macro `access` deck is kept as `access_whole`, with the
+same read sequence, and `make access-whole CORNER=...` runs it outside CI.
+Every figure below must agree within 2 %, and the comparison is made again
+whenever `control`, `decoder`, `io` or the column change.
+
+## Access
+
+Each cell gives the whole macro, then the critical path, then the difference
+in percent of the whole macro's figure. Times are after the clock pin crosses
+half supply.
+
+| figure | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | sf_1v62_0c | fs_1v98_70c |
+|---|---|---|---|---|---|
+| `access_ns` | 3.5050 / 3.5050 (+0.00 %) | 4.9894 / 4.9894 (+0.00 %) | 2.8016 / 2.8016 (+0.00 %) | 4.6504 / 4.6504 (+0.00 %) | 3.1044 / 3.1044 (+0.00 %) |
+| `t_rd_en_ns` | 0.3437 / 0.3437 (+0.00 %) | 0.5059 / 0.5059 (+0.00 %) | 0.2713 / 0.2713 (+0.00 %) | 0.4257 / 0.4257 (+0.00 %) | 0.3101 / 0.3101 (+0.00 %) |
+| `t_rwl_ns` | 0.5206 / 0.5214 (+0.14 %) | 0.7718 / 0.7728 (+0.13 %) | 0.4119 / 0.4125 (+0.14 %) | 0.6629 / 0.6640 (+0.16 %) | 0.4600 / 0.4607 (+0.14 %) |
+| `t_rbl_trip_ns` | 0.7615 / 0.7623 (+0.11 %) | 1.1655 / 1.1672 (+0.15 %) | 0.5836 / 0.5841 (+0.08 %) | 0.9229 / 0.9240 (+0.12 %) | 0.7010 / 0.7018 (+0.11 %) |
+| `t_sout_ns` | 0.8972 / 0.8981 (+0.10 %) | 1.4077 / 1.4097 (+0.15 %) | 0.6751 / 0.6756 (+0.08 %) | 1.0852 / 1.0863 (+0.11 %) | 0.8254 / 0.8263 (+0.11 %) |
+| `t_sae_ns` | 3.0547 / 3.0547 (-0.00 %) | 4.3477 / 4.3476 (-0.00 %) | 2.4447 / 2.4447 (-0.00 %) | 4.0841 / 4.0841 (-0.00 %) | 2.7069 / 2.7069 (-0.00 %) |
+| `wl_off_margin_ns` | 0.5547 / 0.5542 (-0.10 %) | 0.8690 / 0.8687 (-0.03 %) | 0.4134 / 0.4132 (-0.06 %) | 0.6883 / 0.6880 (-0.04 %) | 0.5078 / 0.5067 (-0.22 %) |
+| `sense_margin_ns` | 2.0513 / 2.0503 (-0.05 %) | 2.7885 / 2.7861 (-0.09 %) | 1.6891 / 1.6887 (-0.03 %) | 2.9008 / 2.8997 (-0.04 %) | 1.7645 / 1.7636 (-0.05 %) |
+| `sense_trip_v` | 0.9016 / 0.9016 (+0.00 %) | 0.7901 / 0.7901 (+0.00 %) | 1.0059 / 1.0059 (+0.00 %) | 0.6909 / 0.6909 (+0.00 %) | 1.1208 / 1.1208 (+0.00 %) |
+| `dout_edges_max` | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
+
+The largest difference is 0.22 % (`wl_off_margin_ns` at fs). The critical path
+reads its wordline 0.13 to 0.16 % later at every corner and its bitline and
+sense crossings up to 0.15 % later, while `sae`, which sets the access time,
+agrees to five digits.
+
+| runs | commit | folders | CPU time of one run |
+|---|---|---|---|
+| whole macro, `signoff sim signoff/pukora.toml access_whole` | 00bb3a4 | `build/sim/access_whole_<corner>` | 5.9 to 7.6 min |
+| critical path, `signoff sim signoff/pukora.toml access` | 1c2880f | `build/sim/final_access_<corner>` | 4.4 to 4.8 min |
+
+The whole-macro runs were made from the working copy that became commit
+00bb3a4, with `benches/access_whole.sp`, the cells and the extraction checked
+against it by checksum.
+
+## Energy and wake
+
+| figure | whole macro | critical path | difference |
+|---|---|---|---|
+| `read_energy_pj`, tt_1v80_27c | ENERGY_WHOLE | 4.2393 pJ | ENERGY_DIFF |
+| `read_energy_repeat_pj`, tt_1v80_27c | REPEAT_WHOLE | 3.2046 pJ | REPEAT_DIFF |
+| `wl_wake_max_v`, ss_1v62_0c | 0.11584 V | 0.11627 V | +0.37 % |
+| `wake_ns`, ss_1v62_0c | 1.1609 ns | 1.1557 ns | -0.45 % |
+
+The whole-macro figures come from the `energy` and `wake` decks of commit
+1c2880f with the harness on `pukora` (scratch copies under `build/scratch/`,
+the wake's saving `vdda` as well, runs `build/sim/final_energy_whole_tt_1v80_27c` and
+`build/sim/wake_whole_ss_1v62_0c`), and the critical-path figures from
+`build/sim/final_energy_tt_1v80_27c` and `build/sim/final_wake_ss_1v62_0c`.
+The first release's `wake` deck read 0.115836 V and 1.16088 ns at ss on the
+same 0.5 ns steps.
