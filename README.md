@@ -356,7 +356,8 @@ On a fresh machine:
 | `make column` | draws the column (`layout/column.tcl`) and runs `signoff run signoff/column.toml`: DRC, LVS, extraction and `rbl_hold` on the extracted column |
 | `make sim BENCH=b CORNER=c` | one testbench at one corner |
 | `make test` | what CI runs (`.ci/run` installs the packages first) |
-| `make decks` | regenerates the whole-macro decks and their harness from `benches/stimulus.py` |
+| `make decks` | regenerates the critical path, the decks and their harnesses from `benches/stimulus.py` (the drawn column's extraction first) |
+| `make access-whole CORNER=c` | the first release's whole-macro `access` deck at one corner, outside CI, to set beside the critical path (`doc/notes/critical-path-agreement.md`) |
 | `make model CORNER=c` | the `model` bench at one corner, then the model's access time, word-error probability and standby current from its parameter file |
 | `make bist` | the March C- controller's Icarus bench (pass or the first failing address on a good memory, `failures`, `unknown_outputs`), then its OpenROAD flow |
 | `make datasheet RUN=dir COLUMN_RUN=dir` | `doc/datasheet.md` from the sign-off run in `RUN` (default `build/signoff/pukora`) and the column's run in `COLUMN_RUN` (default `build/signoff/column`) |

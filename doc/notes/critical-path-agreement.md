@@ -43,15 +43,16 @@ against it by checksum.
 
 | figure | whole macro | critical path | difference |
 |---|---|---|---|
-| `read_energy_pj`, tt_1v80_27c | ENERGY_WHOLE | 4.2393 pJ | ENERGY_DIFF |
-| `read_energy_repeat_pj`, tt_1v80_27c | REPEAT_WHOLE | 3.2046 pJ | REPEAT_DIFF |
-| `wl_wake_max_v`, ss_1v62_0c | 0.11584 V | 0.11627 V | +0.37 % |
-| `wake_ns`, ss_1v62_0c | 1.1609 ns | 1.1557 ns | -0.45 % |
+| `read_energy_pj`, tt_1v80_27c | 4.23921 pJ | 4.23929 pJ | +0.00 % |
+| `read_energy_repeat_pj`, tt_1v80_27c | 3.20427 pJ | 3.20465 pJ | +0.01 % |
+| `wl_wake_max_v`, ss_1v62_0c | 0.115836 V | 0.116273 V | +0.38 % |
+| `wake_ns`, ss_1v62_0c | 1.16088 ns | 1.15569 ns | -0.45 % |
 
 The whole-macro figures come from the `energy` and `wake` decks of commit
 1c2880f with the harness on `pukora` (scratch copies under `build/scratch/`,
-the wake's saving `vdda` as well, runs `build/sim/final_energy_whole_tt_1v80_27c` and
-`build/sim/wake_whole_ss_1v62_0c`), and the critical-path figures from
-`build/sim/final_energy_tt_1v80_27c` and `build/sim/final_wake_ss_1v62_0c`.
-The first release's `wake` deck read 0.115836 V and 1.16088 ns at ss on the
-same 0.5 ns steps.
+the wake's also saving `vdda`), in `build/sim/final_energy_whole_tt_1v80_27c`
+(3.5 CPU-minutes) and `build/sim/wake_whole_ss_1v62_0c` (2.9 CPU-minutes).
+The critical-path figures are those of `build/sim/final_energy_tt_1v80_27c`
+(2.3 CPU-minutes) and `build/sim/final_wake_ss_1v62_0c` (1.5 CPU-minutes).
+The short whole-macro wake reads what the first release's 2 us `wake` deck
+read at ss on the same 0.5 ns steps, to six digits.

@@ -10,11 +10,11 @@ energy --corner tt_1v80_27c` on commit 1c2880f, `build/sim/final_energy_tt_1v80_
 2.3 CPU-minutes). The read of word 10 between two others, the read that the
 first release measured, takes 3.2046 pJ (`read_energy_repeat_pj`). The first
 release's 3.29 pJ was the mean of three such reads, the last of which also
-took the fall of every pin after the sequence. That last read costs 3.4546 pJ
-on the critical path, and the mean of two clean reads and that one is
-3.288 pJ.
+took the fall of every pin after the sequence. Read last, word 10 after
+word 10 costs 3.4546 pJ (the five-read sequence of commit 00bb3a4), and the
+mean of two clean reads and that one is 3.288 pJ.
 
-The whole macro, run on the same sequence, prints the same figures
+The whole macro, run on the same sequence, prints 4.2392 and 3.2043 pJ
 (`doc/notes/critical-path-agreement.md`).
 
 ## Where the charge goes
