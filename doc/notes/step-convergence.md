@@ -122,3 +122,43 @@ corner:
 Every time moves by less than 2 %. `access_error_pct`, the difference of two
 of them, moved from 0.463 to 0.474 % at ss and from 0.481 to 0.464 % at ff.
 The DC, AC and sleep figures do not depend on the step.
+
+## Critical path
+
+`access`, `energy` and `wake` hold the critical path (`benches/path.sp`) from
+commit 1c2880f on. `access` keeps its 50 ps steps and its 0.1 ns pacing
+after each rising edge of `clk`, with word 10 read twice in a row. At ss,
+`python3 benches/convergence.py access ss_1v62_0c` on commit 5561ea5 (the
+netlist of 1c2880f) printed:
+
+| figure | 50 ps, 0.1 ns pacing | 25 ps, 0.05 ns pacing | change |
+|---|---|---|---|
+| `access_ns` | 4.98944 ns | 4.98519 ns | +0.09 % |
+| `t_rd_en_ns` | 0.505894 | 0.502134 | +0.75 % |
+| `t_rwl_ns` | 0.77282 | 0.768948 | +0.50 % |
+| `t_sae_ns` | 4.34764 | 4.33857 | +0.21 % |
+| `t_rbl_trip_ns` | 1.16717 | 1.16314 | +0.35 % |
+| `t_sout_ns` | 1.40971 | 1.40672 | +0.21 % |
+| `wl_off_margin_ns` | 0.868668 | 0.865078 | +0.41 % |
+| `sense_margin_ns` | 2.78613 | 2.78123 | +0.18 % |
+| `sense_trip_v` | 0.790135 V | 0.790135 V | 0 |
+| `dout_edges_max` | 1 | 1 | 0 |
+
+These are the changes that the whole-macro deck showed at ss, within
+0.01 percentage points. The two runs took 4.6 and 8.0 CPU-minutes.
+
+The `wake` deck now ends at the first access and runs at 0.5 ns and the
+default tolerance. At ss its step halved to 0.25 ns (`halve_steps` of
+`benches/convergence.py` on the committed deck, run through a scratch
+configuration, since the configuration's `wake_errors` and `retention` rows
+wait for figures this deck no longer prints and make `signoff sim` end in an
+error) leaves both figures unchanged in six digits:
+
+| run at ss_1v62_0c | `wl_wake_max_v` | `wake_ns` | CPU time |
+|---|---|---|---|
+| first release, whole macro, 2 us deck, 0.5 ns | 0.115836 V | 1.16088 ns | 19 min (run H) |
+| critical path, 0.5 ns (`build/sim/final_wake_ss_1v62_0c`) | 0.116273 V | 1.15569 ns | 1.5 min |
+| critical path, 0.25 ns (`build/sim/final_wake_half_ss_1v62_0c`) | 0.116273 V | 1.15569 ns | 1.7 min |
+
+The critical path reads the glitch 0.38 % above the whole macro. Its first
+cut read it 17 % below (`doc/notes/critical-path-wordline-loads.md`).
