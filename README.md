@@ -446,9 +446,9 @@ in `doc/notes/step-convergence.md`). `access` runs on 50 ps steps, paced at
 source whose corners force time points. Halving both moves every figure it
 prints by at most 0.75 % at ss and 1.77 % at ff (the RWL crossing after the
 clock), on the whole macro, and by at most 0.75 % at ss on the critical path. Without the pacing the `rd_en` and RWL crossings at
-ff had moved by 2.0 % and 2.45 %. `energy` (0.5 ns) and `standby` (2 ns) move by
-0.16 % and 0.14 % (on the whole macro), and `wake` (0.5 ns) does not move in
-six digits, on the whole macro or on the critical path. The
+ff had moved by 2.0 % and 2.45 %. `energy` (0.5 ns) moves by 0.16 % on the whole macro and 0.30 % on the
+critical path, `standby` (2 ns) by 0.14 %, and `wake` (0.5 ns) does not move
+in six digits, on the whole macro or on the critical path. The
 `read` bench's discharge and droop moved by under 0.02 % and 1.1 mV with its
 steps halved (sample 7 at ss and ff). `macro` reads logic levels only, 0.3 ns
 before each edge, and runs on 2 ns steps with `reltol=3e-3`; `reltol=1e-2`

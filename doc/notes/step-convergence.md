@@ -162,3 +162,10 @@ error) leaves both figures unchanged in six digits:
 
 The critical path reads the glitch 0.38 % above the whole macro. Its first
 cut read it 17 % below (`doc/notes/critical-path-wordline-loads.md`).
+
+`energy` runs at 0.5 ns. At tt its step halved to 0.25 ns (through a scratch
+configuration as for `wake`, since the missed `read_energy` row also ends
+`signoff sim` in an error) moved `read_energy_pj` from 4.23929 to 4.25193 pJ
+(-0.30 %) and `read_energy_repeat_pj` from 3.20465 to 3.20919 pJ (-0.14 %),
+in 2.3 and 2.6 CPU-minutes (`build/sim/final_energy_tt_1v80_27c` and
+`build/sim/final_energy_half_tt_1v80_27c`).
