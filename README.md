@@ -138,6 +138,14 @@ configuration):
 | `tests/faults/control_sae_tap.patch` | the `sae` gate's second input on the clock, not the end of the delay chain | `word_errors` (probability 1 at ss and ff) |
 | `tests/faults/march_element_direction.patch` | March C- element 3 counting up | `bist_bench` |
 
+The `sae` slip also shows in the critical-path `access` deck, whose repeated
+read of word 10 drops every `dout` bit as the output latch opens and raises
+it again at `sout`: at ss it prints `dout_edges_max` = 2 and
+`sense_margin_ns` = -1.19 ns, with `access_ns` down to 1.74 ns (one
+`signoff sim` run on commit 5b7ea83 through a scratch configuration whose
+`control` is the patched copy, 5.1 CPU-minutes). The planted fault stays
+aimed at `word_errors`.
+
 ### Sign-off cost
 
 Run J took 50 minutes of wall time (3,008 s) and 279 CPU-minutes (16,732 s of
