@@ -403,7 +403,8 @@ rows' storage nets on their shared latch and the nets of the left-out
 devices on `vss`. The generator stops when a file, cell or device it reads is
 missing or garbled. The critical path holds 2,362 devices against 3,262 in
 the whole macro, and its `access`, `energy` and `wake` agree with the whole
-macro within 0.4 % (`doc/notes/critical-path-agreement.md`).
+macro within 0.5 % (`doc/notes/critical-path-agreement.md`).
+
 Inputs change 0.5 ns after the rising edge, except in the late cycles of
 `macro`. Every figure is printed by `benches/measure.py` or
 `benches/readport.py` from the data the deck writes, or by the command
