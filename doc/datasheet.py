@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Write doc/datasheet.md from one sign-off run: python3 doc/datasheet.py RUN.
+"""Write doc/datasheet.md from one sign-off run: python3 doc/datasheet.py RUN --column COLUMN_RUN.
 
-RUN is the output folder of `signoff run signoff/pukora.toml` (build/signoff/pukora).
+RUN is the output folder of `signoff run signoff/pukora.toml` (build/signoff/pukora)
+and COLUMN_RUN that of `signoff run signoff/column.toml`. Every figure is read
+from them, and one that they lack stops the datasheet.
 """
 
 import argparse
@@ -18,17 +20,19 @@ from pathlib import Path
 from PIL import Image
 
 ROOT = Path(__file__).resolve().parent.parent
-NOT_MEASURED = "not measured in this run"
+sys.path.insert(0, str(ROOT / "benches"))
+import stimulus  # noqa: E402
 
 # the view each bench simulates
 VIEWS = {
     "snm": "schematic",
     "write": "schematic",
     "macro": "extracted column with schematic periphery",
-    "access": "extracted column with schematic periphery",
-    "energy": "extracted column with schematic periphery",
+    "access": "critical path, extracted column 0, schematic periphery",
+    "access_whole": "extracted column with schematic periphery",
+    "energy": "critical path, extracted column 0, schematic periphery",
     "standby": "extracted column with schematic periphery",
-    "wake": "extracted column with schematic periphery",
+    "wake": "critical path, extracted column 0, schematic periphery",
     "rbl_hold": "extracted column with schematic periphery",
     "read": "extracted column with schematic periphery",
     "model": "model",
@@ -56,9 +60,8 @@ PERIOD_NS = 1e3 / 38.4
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
-# plots drawn before their scripts recorded a run in the file
+# plots whose scripts record no run in the file
 PLOT_SOURCES = {
-    "access_ss.png": "the `access` testbench at ss_1v62_0c in run E, by `python3 doc/plot_access.py`",
     "column.png": "the GDS that `make column` draws, by `doc/plot_column.py`",
 }
 
@@ -229,14 +232,46 @@ def printed(folder, name):
     return None
 
 
+def plot_record(path):
+    """The folder and command that a plot's script recorded in the PNG, each None if it recorded none."""
+    try:
+        with Image.open(path) as image:
+            return image.info.get("Source"), image.info.get("Comment")
+    except OSError as error:
+        raise DatasheetError(f"{shown(path)}: {error}") from None
+
+
 def plot_source(path, run):
     """The run a plot was made from, as its script recorded it in the PNG."""
-    with Image.open(path) as image:
-        recorded, command = image.info.get("Source"), image.info.get("Comment")
+    recorded, command = plot_record(path)
     if not recorded:
         return PLOT_SOURCES.get(path.name, "a run that the file does not record")
     other = ", not the run of this datasheet" * (recorded != shown(run))
     return f"`{recorded}`{other}, by `{command or 'its script'}`"
+
+
+def resolved(recorded):
+    path = Path(recorded)
+    return (path if path.is_absolute() else ROOT / path).resolve()
+
+
+def access_plot(path, run, judged):
+    """The corner and command of the access plot, which must come from one of this run's access runs.
+
+    A plot of an earlier run shows another netlist and other chains, so it
+    stops the datasheet rather than stand under this run's figures.
+    """
+    recorded, command = plot_record(path)
+    runs = (run.folder / "spec" / "access").resolve()
+    if not recorded or resolved(recorded).parent != runs or not command:
+        data = run.folder / "spec" / "access" / judged / "access.txt"
+        raise DatasheetError(f"{shown(path)}: made from {recorded or 'a run it does not record'}, not from an "
+                             f"access run of {shown(run.folder)}; python3 doc/plot_access.py {shown(data)} "
+                             f"{shown(path)} draws it from this run")
+    found = resolved(recorded).name
+    if found not in [corner["name"] for corner in run.corners]:
+        raise DatasheetError(f"{shown(path)}: made at {found}, which is not a corner of the run")
+    return found, command
 
 
 # the run
@@ -279,19 +314,40 @@ class Run:
             raise DatasheetError(f"the run's limit of {spec['name']} ({line['Limit']}) is not the configuration's")
         if bool(values) != bool(line["numbers"]):
             raise DatasheetError(f"the table and values.csv disagree on whether {spec['name']} was measured")
-        if values:
-            row["worst"] = worst(line["limits"], values)
-            numbers = [value for value, _ in values]
-            expected = {"Worst": row["worst"][0], "Least": min(numbers), "Greatest": max(numbers)}
-            for key, value in expected.items():
-                if not same(value, line["numbers"][key]):
-                    raise DatasheetError(f"{spec['name']}: values.csv gives {key.lower()} {value:.5g}, "
-                                         f"the table {line[key]}")
+        if not values:
+            raise DatasheetError(f"{spec['name']}: not measured in this run")
+        row["worst"] = worst(line["limits"], values)
+        numbers = [value for value, _ in values]
+        expected = {"Worst": row["worst"][0], "Least": min(numbers), "Greatest": max(numbers)}
+        for key, value in expected.items():
+            if not same(value, line["numbers"][key]):
+                raise DatasheetError(f"{spec['name']}: values.csv gives {key.lower()} {value:.5g}, "
+                                     f"the table {line[key]}")
         return row
 
-    def figure(self, bench, corner, name):
-        folder = self.folder / "spec" / bench / corner
-        return printed(folder, name) if folder.is_dir() else None
+    def need(self, name):
+        if name not in self.rows:
+            raise DatasheetError(f"the run has no row {name}")
+        return self.rows[name]
+
+    def figure(self, bench, where, name):
+        """A figure that the run of bench at where printed; signoff names the folder after the point."""
+        folder = self.folder / "spec" / bench / re.sub(r"[^\w.+-]", "_", where)
+        value = printed(folder, name) if folder.is_dir() else None
+        if value is None:
+            raise DatasheetError(f"{shown(folder)}: no {name} printed")
+        return value
+
+    def bench_corners(self, bench):
+        """The corners, in the configuration's order, of every row that bench bears."""
+        names = [corner["name"] for corner in self.corners]
+        wanted = set()
+        for spec in self.config.get("spec", []):
+            if spec.get("figure", "").rpartition(".")[0] == bench:
+                wanted.update(spec.get("corners", names))
+        if not wanted:
+            raise DatasheetError(f"no row of the configuration reads bench {bench}")
+        return [name for name in names if name in wanted]
 
 
 def read_column(folder):
@@ -304,15 +360,25 @@ def read_column(folder):
         figures = report["figures"]
     except (json.JSONDecodeError, KeyError, TypeError):
         raise DatasheetError(f"{shown(report_path)}: no figures") from None
-    return {"verdict": report.get("verdict", ""), "figures": figures,
-            "rows": read_table(folder / "spec" / "table.md")}
+    if not isinstance(figures, dict):
+        raise DatasheetError(f"{shown(report_path)}: no figures")
+    rows = read_table(folder / "spec" / "table.md")
+    for row in rows:
+        if "Worst" not in row["numbers"]:
+            raise DatasheetError(f"{shown(folder / 'spec' / 'table.md')}: {row['Row']!r} not measured")
+    return {"verdict": report.get("verdict", ""), "figures": figures, "rows": rows}
+
+
+def column_figure(column, folder, name):
+    value = column["figures"].get(name)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DatasheetError(f"{shown(Path(folder) / 'report.json')}: no {name}")
+    return value
 
 
 # writing
 
 def number(value, unit=""):
-    if value is None:
-        return NOT_MEASURED
     if value != 0 and abs(value) < 1e-3:
         text = f"{value:.2g}"
     elif abs(value) >= 1e3:
@@ -329,26 +395,24 @@ def table(header, lines):
 
 
 def limit_text(row):
-    return f"{row['limit']} {row['unit']}".strip() if row else ""
+    return f"{row['limit']} {row['unit']}".strip()
 
 
 def row_figure(row):
-    return number(row["worst"][0], row["unit"]) if row and row["worst"] else NOT_MEASURED
+    return number(row["worst"][0], row["unit"])
 
 
 def row_where(row):
-    if not row or not row["worst"]:
-        return ""
     count = len(row["values"])
     return row["worst"][1] + f" (worst of {count})" * (count > 1)
 
 
-def figure_lines(rows, labels):
+def figure_lines(run, labels):
     """(label, limit, figure, where, view) for each (label, row name)."""
     lines = []
     for label, name in labels:
-        row = rows.get(name)
-        lines.append((label, limit_text(row), row_figure(row), row_where(row), row["view"] if row else ""))
+        row = run.need(name)
+        lines.append((label, limit_text(row), row_figure(row), row_where(row), row["view"]))
     return lines
 
 
@@ -356,11 +420,30 @@ def image(path, out, caption):
     return f"![{caption}]({os.path.relpath(path, out.parent)})"
 
 
+def listed(words):
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def access_sequence(cycles):
+    """The access bench's writes and reads in words, from its cycles."""
+    writes = [f"0x{cycle.data:04X} to word {cycle.addr}" for cycle in cycles if cycle.op == "write"]
+    reads = [f"word {cycle.addr}" for cycle in cycles if cycle.op == "read"]
+    if not writes or not reads:
+        raise DatasheetError("the access bench has no write or no read")
+    return f"It writes {listed(writes)}, then reads {listed(reads)}, in that order"
+
+
+def corners_of(row):
+    return listed([where for _, where in row["values"]])
+
+
 def datasheet(run, column, column_folder, out, reasons, plots):
     rows = run.rows
     figure_header = ["figure", "limit", "value", "where", "view"]
+    zero, ones = stimulus.ZERO_WORD, stimulus.ONES_WORD
     text = [
-        f"<!-- generated by doc/datasheet.py from {shown(run.folder)}: make datasheet RUN=... rewrites this file -->",
+        f"<!-- generated by python3 doc/datasheet.py {shown(run.folder)} --column {shown(column_folder)}, "
+        "the command that make datasheet runs -->",
         "# pukora 16 x 16 SRAM macro",
         "",
         "pukora is a synchronous 16-word by 16-bit SRAM macro on SKY130, built from 8T cells whose two-transistor "
@@ -371,8 +454,7 @@ def datasheet(run, column, column_folder, out, reasons, plots):
         "all 16 columns. Every device is `nfet_01v8` or `pfet_01v8`.",
         "",
         f"This datasheet was generated by doc/datasheet.py from the sign-off run in `{shown(run.folder)}` and the "
-        f"column's own run in `{shown(column_folder)}`. Every measured figure below is taken from those runs, and "
-        f"one that they lack is marked \"{NOT_MEASURED}\".",
+        f"column's own run in `{shown(column_folder)}`. Every measured figure below is taken from those runs.",
         "",
     ]
 
@@ -381,6 +463,9 @@ def datasheet(run, column, column_folder, out, reasons, plots):
 
     # pins and conditions
     add("## Pins", "", table(["pin", "direction", "level", "function"], PINS), "")
+    for corner in run.corners:
+        if "vret" not in corner.get("params", {}):
+            raise DatasheetError(f"corner {corner['name']} sets no vret")
     add("## Operating conditions", "",
         table(["quantity", "range"], [
             ("`vdd`", "1.62 to 1.98 V"),
@@ -391,40 +476,61 @@ def datasheet(run, column, column_folder, out, reasons, plots):
         "The sign-off corners are listed below, each with the `vret` its testbenches apply.", "",
         table(["corner", "process", "vdd", "temperature", "vret"],
               [(corner["name"], corner["process"], number(corner["vdd"], "V"), number(corner["temp"], "C"),
-                number(corner.get("params", {}).get("vret"), "V")) for corner in run.corners]), "")
+                number(corner["params"]["vret"], "V")) for corner in run.corners]), "")
 
     # timing
-    access = rows.get("access_time")
-    access_limit = f"{access['limits'][1]:g}" if access and access["limits"][1] is not None else ""
+    access = run.need("access_time")
+    if access["limits"][1] is None:
+        raise DatasheetError("the row access_time has no upper limit")
     add("## Timing", "",
         "Inputs are captured at the rising edge of `clk`. The `macro` testbench drives every other cycle at exactly "
-        "the setup and hold below, at every corner (row `array_pattern`). `dout` changes at most once a read and "
-        "holds the word through write and idle cycles.", "",
+        "the setup and hold below, with part of its cycles at 40 % duty and part at 60 %, at every corner (row "
+        "`array_pattern`). `dout` changes at most once a read and holds the word through write and idle cycles.",
+        "",
         table(["parameter", "min", "max", "unit"], [
             ("setup of `addr`, `din`, `en`, `we` to the rising edge of `clk`", f"{SETUP_NS:g}", "", "ns"),
             ("hold of the same inputs after the rising edge of `clk`", f"{HOLD_NS:g}", "", "ns"),
             ("clock period", f"{PERIOD_NS:.2f}", "", "ns"),
-            ("access time, `clk` to `dout`, at ss_1v62_0c", "", access_limit, "ns"),
+            (f"access time, `clk` to `dout`, at {corners_of(access)}", "", f"{access['limits'][1]:g}", "ns"),
         ]), "",
-        "The access time runs from `clk` at half supply to the last `dout` bit at half supply, on a read that "
-        "flips every bit. The `access` testbench holds the whole macro. The model bench prints the model's own "
-        "access time and that of one transistor read on a critical path of the macro's blocks, and the error "
-        "between the two is held to the row `model_agreement`.", "")
+        "The access time runs from `clk` at half supply to the last `dout` bit at half supply, on the slowest read. "
+        "The `access` testbench holds the critical path of the macro: its own `control`, `decoder`, `io` and "
+        "`header`, column 0 as drawn and extracted, and in the other 15 columns the two rows that the testbench "
+        "reads, as cells with their read paths, with the rest of each bitline as its load and the full gate load "
+        f"and wiring of every wordline. {access_sequence(stimulus.access_cycles())}. Every `dout` bit must move "
+        "once in a read that changes it and never in one that repeats it, and the most edges of a bit in a read "
+        "are held to the row `dout_edges`. The model bench prints the model's own access time and that of one "
+        "transistor read on the same critical path, and the error between the two is held to the row "
+        "`model_agreement`.", "")
+    access_corners = run.bench_corners("access")
     lines = []
     for corner in run.corners:
         name = corner["name"]
+        if name not in access_corners:
+            continue
         lines.append((name, f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C",
                       number(run.figure("access", name, "access_ns"), "ns"),
                       number(run.figure("model", name, "model_access_ns"), "ns"),
                       number(run.figure("model", name, "path_access_ns"), "ns"),
                       number(run.figure("model", name, "access_error_pct"), "%")))
     add(table(["corner", "conditions", "access, `access` testbench", "access, model",
-               "access, critical-path read", "model error"], lines), "",
-        image(plots["access_ss.png"], out, "one read at ss_1v62_0c"), "",
-        f"One read at ss_1v62_0c (doc/access_ss.png), made from {plot_source(plots['access_ss.png'], run.folder)}.",
-        "")
+               "access, model bench's transistor read", "model error"], lines), "",
+        "The read splits as follows, in time after `clk` at half supply, on the slowest read that discharges the "
+        "read bitlines in the `access` testbench. The bitline crossing is that of the last bitline to reach the "
+        "sense trip, and the trip is the bitline level at which a copy of the read path's sense inverter passes "
+        "half supply.", "",
+        table(["corner", "`rd_en`", "RWL", "RBL at the trip", "`sout`", "`sae`", "sense trip"],
+              [(name, *(number(run.figure("access", name, figure), "ns") for figure in
+                        ("t_rd_en_ns", "t_rwl_ns", "t_rbl_trip_ns", "t_sout_ns", "t_sae_ns")),
+                number(run.figure("access", name, "sense_trip_v"), "V")) for name in access_corners]), "")
+    plot_corner, plot_command = access_plot(plots["access_ss.png"], run, access["worst"][1])
+    add(image(plots["access_ss.png"], out, f"one read at {plot_corner}"), "",
+        f"A read of word {ones} right after a read of word {zero} in the `access` testbench at {plot_corner} "
+        f"(doc/access_ss.png), made from `{shown(run.folder / 'spec' / 'access' / plot_corner)}` by "
+        f"`{plot_command}`.", "")
 
     # supplies and modes
+    macro_corners = run.bench_corners("macro")
     add("## Supplies and modes", "",
         "When active, the array and the periphery run on `vdd` through the header. Setting `sleep` moves the array "
         "to `vret` and collapses the periphery rail `vddp`. Every wordline is then clamped to `vss`, the bitlines "
@@ -436,27 +542,57 @@ def datasheet(run, column, column_folder, out, reasons, plots):
             ("wake", "falls", "ignored until the internal `ready` rises", "`vdd`", "rising",
              "valid after the first read"),
         ]), "",
-        "After `sleep` falls, the internal `ready` rises at the first falling edge of `clk` after `vddp` is good, "
-        "so `clk` may be high, low or stopped during the wake. The `vret` source feeds the array alone, and must "
-        "absorb the charge of the array rail once at each entry to sleep. The hold margin at 0.95 V covers the "
-        "lowest retention rail.", "",
-        table(figure_header, figure_lines(rows, [
+        "After `sleep` falls, the internal `ready` rises at the first falling edge of `clk` that follows both the "
+        "fall of `sleep` and `vddp` good, whatever the levels of `clk` and `vddp` at the wake. `clk` may be "
+        "high, low or stopped during the wake, and a sleep may be short enough that `vddp` has not collapsed. "
+        "The circuit ignores an access before `ready` rises, but the behavioural model of the macro makes such an "
+        "access unknown and flags it, so a controller must not rely on it being ignored. The `vret` source feeds "
+        "the array alone, and must absorb the charge of the array rail once at each entry to sleep. The hold "
+        "margin at 0.95 V covers the lowest retention rail.", "",
+        "The `wake` testbench holds the critical path with `vddp` from 0. `sleep` falls with `clk` held high and "
+        "the `en` and `we` latches set, and the run ends at the first access (rows `wake_time` and "
+        "`wake_wordline`). The `macro` testbench holds the whole macro and starts asleep, with `vddp` at 0 and a "
+        "different word in every row. It wakes with `clk` high and every input asserted and reads the 16 words "
+        "(row `wake_errors`). After writing checkerboard, reading it back and writing its inverse, it enters "
+        "sleep and sleeps with `clk` running until `vdda` has settled on `vret` while `vddp` is still up. It then "
+        "wakes with `clk` low under a write at the first rising edge of `clk`, which must be ignored, and reads all "
+        "16 words (row `retention`).", "",
+        table(figure_header, figure_lines(run, [
             ("wake, `sleep` fall to `vddp` above 95 %", "wake_time"),
             ("highest wordline during the wake", "wake_wordline"),
-            ("bit errors after a wake with `clk` high", "wake_errors"),
-            ("bit errors after 1 us of sleep", "retention"),
-        ])), "")
+            ("bit errors after a wake from a collapsed `vddp` with `clk` high", "wake_errors"),
+            ("bit errors after a short sleep and a wake with `clk` low under an ignored write", "retention"),
+        ])), "",
+        "The rails at the end of the short sleep, and the errors of the `macro` testbench, at each corner:", "",
+        table(["corner", "`vret`", "`vdda`", "`vddp`", "errors after the first wake",
+               "errors after the second wake", "errors in every read"],
+              [(corner["name"], number(corner["params"]["vret"], "V"),
+                number(run.figure("macro", corner["name"], "sleep_end_vdda_v"), "V"),
+                number(run.figure("macro", corner["name"], "sleep_end_vddp_v"), "V"),
+                *(number(run.figure("macro", corner["name"], figure)) for figure in
+                  ("wake_errors", "retention_errors", "bit_errors")))
+               for corner in run.corners if corner["name"] in macro_corners]), "")
 
     # power
+    energy = run.need("read_energy")
+    energy_where = energy["worst"][1]
     add("## Power", "",
-        "Read energy is the supply energy of one read of a word that discharges all 16 read bitlines. Standby "
-        "current is the sum of the `vdd` and `vret` currents in sleep with `vret` at 1.05 V, after the rails have "
-        "settled.", "",
-        table(figure_header, figure_lines(rows, [
-            ("read energy per word", "read_energy"),
-            ("standby current", "standby"),
-            ("standby current, hot (stretch)", "standby_hot"),
-        ])), "")
+        f"The row `read_energy` judges the costliest read, 0xFFFF at word {ones} right after 0x0000 at word "
+        f"{zero}, in which every address bit toggles, all 16 read bitlines discharge and every `dout` bit rises. "
+        "The `energy` testbench holds the critical path and takes the supply energy of each read of word "
+        f"{ones} over its own cycle, from its rising edge of `clk` to the next. Word {ones} read "
+        "again right after itself, with no pin moving, is shown beside it. Standby current is the sum of the "
+        "`vdd` and `vret` currents in sleep with `vret` at 1.05 V, after the rails have settled.", "",
+        table(figure_header, [
+            *figure_lines(run, [(f"read energy, word {ones} after word {zero}", "read_energy")]),
+            (f"read energy, word {ones} after itself", "not judged",
+             number(run.figure("energy", energy_where, "read_energy_repeat_pj"), "pJ"), energy_where,
+             energy["view"]),
+            *figure_lines(run, [
+                ("standby current", "standby"),
+                ("standby current, hot (stretch)", "standby_hot"),
+            ]),
+        ]), "")
 
     # model
     add("## Model", "",
@@ -465,17 +601,19 @@ def datasheet(run, column, column_folder, out, reasons, plots):
         "same corner. A bit fails when its bitline misses the sense trip before `sae`, or when the leakage "
         "overcomes the keeper within a cycle. Its figures are estimates.", "",
         table(["corner", "word-error probability", "standby current"],
-              [(corner["name"], number(run.figure("model", corner["name"], "word_error_probability")),
-                number(run.figure("model", corner["name"], "model_standby_na"), "nA")) for corner in run.corners]),
+              [(name, number(run.figure("model", name, "word_error_probability")),
+                number(run.figure("model", name, "model_standby_na"), "nA")) for name in run.bench_corners("model")]),
         "")
 
     # hold stability
-    samples = rows["hold_snm"]["samples"] if "hold_snm" in rows else "the"
+    hold = run.need("hold_snm")
+    if not hold["samples"]:
+        raise DatasheetError("the row hold_snm has no mismatch samples")
     add("## Hold stability", "",
         "The hold static noise margin is the side of the largest square in the smaller lobe of the butterfly of "
         "one cell in hold, with both bitlines high and the wordlines low. The row takes the worst of "
-        f"{samples} mismatch samples at each corner.", "",
-        table(figure_header, figure_lines(rows, [
+        f"{hold['samples']} mismatch samples at each corner.", "",
+        table(figure_header, figure_lines(run, [
             ("hold SNM at 0.95 V", "hold_snm"),
             ("hold SNM at 0.8 V (stretch)", "hold_snm_0v8"),
         ])), "",
@@ -484,8 +622,8 @@ def datasheet(run, column, column_folder, out, reasons, plots):
         f"{plot_source(plots['snm_butterfly.png'], run.folder)}.", "")
 
     # area
-    area = column["figures"].get("column.area_um2")
-    wiring = column["figures"].get("column.wiring_fF")
+    area = column_figure(column, column_folder, "column.area_um2")
+    wiring = column_figure(column, column_folder, "column.wiring_fF")
     source = f"`{shown(column_folder)}`"
     add("## Area", "",
         "Only the read column (16 cells, precharge, keeper, sense inverter and write driver) is drawn. The decoder, "
@@ -493,15 +631,13 @@ def datasheet(run, column, column_folder, out, reasons, plots):
         "columns is an estimate that takes them as abutted.", "",
         table(["figure", "value", "source"], [
             ("column, drawn", number(area, "um2"), f"`column.area_um2` of {source}"),
-            ("16 columns (estimate)", number(16 * area, "um2") if area is not None else NOT_MEASURED,
-             "16 times the drawn column"),
+            ("16 columns (estimate)", number(16 * area, "um2"), "16 times the drawn column"),
             ("extracted wiring of the column", number(wiring, "fF"), f"`column.wiring_fF` of {source}"),
         ]), "",
         f"The column's own sign-off ended in {column['verdict'] or 'no verdict'}, with this row on the extracted "
         "column:", "",
         table(["row", "limit", "value", "where", "status"],
-              [(line["Row"], f"{line['Limit']} {line['Unit']}".strip(),
-                f"{line['Worst']} {line['Unit']}".strip() if line["Worst"] else NOT_MEASURED,
+              [(line["Row"], f"{line['Limit']} {line['Unit']}".strip(), f"{line['Worst']} {line['Unit']}".strip(),
                 line["Where"], line["Status"]) for line in column["rows"]]), "",
         image(plots["column.png"], out, "drawn column"), "",
         f"The drawn column (doc/column.png), made from {plot_source(plots['column.png'], run.folder)}.", "")
@@ -519,8 +655,10 @@ def datasheet(run, column, column_folder, out, reasons, plots):
     add("## Estimates and unmet rows", "",
         "These figures are estimates:", "",
         "- the model's access time, word-error probability and standby current,",
-        "- every figure of a whole-macro testbench, as far as it rests on the estimated wire loads of the decoder, "
-        "control, io and header, which are simulated from their schematics,",
+        "- every figure of a whole-macro or critical-path testbench, as far as it rests on the estimated wire "
+        "loads of the decoder, control, io and header, which are simulated from their schematics,",
+        "- the figures of the `access`, `energy` and `wake` testbenches, as far as the loads of the critical path "
+        "stand in for the cells and columns that it does not hold,",
         "- the area of 16 columns, which leaves out the periphery.", "")
     unmet = [row for row in rows.values() if row["status"] != "met"]
     if not unmet:
@@ -546,6 +684,7 @@ def main(argv=None):
     parser.add_argument("--config", default=ROOT / "signoff/pukora.toml")
     parser.add_argument("--pending", default=ROOT / "signoff/pending")
     parser.add_argument("--out", default=ROOT / "doc/datasheet.md")
+    parser.add_argument("--plots", default=ROOT / "doc", help="the folder of the plots that the datasheet shows")
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
     try:
@@ -556,7 +695,7 @@ def main(argv=None):
             raise DatasheetError(f"{shown(arguments.pending)}: missing, and unmet rows need its reasons")
         plots = {}
         for name in ("access_ss.png", "snm_butterfly.png", "column.png"):
-            plots[name] = ROOT / "doc" / name
+            plots[name] = Path(arguments.plots) / name
             if not plots[name].is_file():
                 raise DatasheetError(f"{shown(plots[name])}: missing")
         text = datasheet(run, column, Path(arguments.column), out, reasons, plots)

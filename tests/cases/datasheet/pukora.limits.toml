@@ -112,3 +112,13 @@ unit = "nA"
 at = {vret = 1.05}
 corners = ["ff_1v98_70c"]
 stretch = true
+
+[[spec]]
+name = "hold_snm_0v8"
+about = "hold static noise margin at 0.8 V, worst of the mismatch run"
+figure = "snm.hold_snm_mv"
+min = 80
+unit = "mV"
+at = {vdd = 0.8}
+samples = 3
+stretch = true
