@@ -56,9 +56,8 @@ A chain of N long-channel stages of length L has a delay near N L squared
 and switches a gate area near N L, so two stages at 2.5 um give the delay of
 six at 1 um on about a third of the area.
 
-On the critical path as first generated (1,714 devices, before every other
-row's transistors were kept on the wordlines) the worst read then drew
-3.948 pJ at tt_1v80_27c and the repeated read 2.844 pJ. `clkd` falls a little later than before, so
+On the critical path (commit 45fc913 with this `control`) the worst read then
+drew 3.949 pJ at tt_1v80_27c and the repeated read 2.844 pJ. `clkd` falls a little later than before, so
 `wl_off_margin` grew (0.449 ns at ff against 0.413 ns), and `sae` moved by
 -0.1 to +0.2 ns: the access time at ss is 5.074 ns (4.990 ns before) and the
 sense margin at ff 1.759 ns (1.69 ns before). These are single `signoff sim`
