@@ -144,6 +144,28 @@ def bit_errors(table, bench, supply, indices=None):
     return errors
 
 
+def macro(table, bench, supply, retention_supply):
+    """Errors of every read, of the reads after each wake, and both rails as the second sleep ends.
+
+    The second sleep must end with vdda settled on vret and vddp still up, or
+    the wake after it is not the short sleep that the bench stands for.
+    """
+    times = [ns(t) for t in scale(table)]
+    sleep_end = bench.sleep_ns[-1][1]
+    vdda = value_at(times, column(table, "v(xdut.vdda)"), sleep_end)
+    vddp = value_at(times, column(table, "v(xdut.vddp)"), sleep_end)
+    if abs(vdda - retention_supply) > stimulus.VDDA_SETTLED_V:
+        raise MeasureError(f"vdda {vdda:.4f} V at the end of the sleep, {(vdda - retention_supply) * 1e3:.1f} mV "
+                           f"from vret, over {stimulus.VDDA_SETTLED_V * 1e3:g} mV")
+    if vddp < stimulus.VDDP_KEPT_FRACTION * supply:
+        raise MeasureError(f"vddp {vddp:.4f} V at the end of the sleep, under "
+                           f"{stimulus.VDDP_KEPT_FRACTION:g} of {supply:g} V")
+    return {"bit_errors": bit_errors(table, bench, supply),
+            "wake_errors": bit_errors(table, bench, supply, bench.groups["wake"]),
+            "retention_errors": bit_errors(table, bench, supply, bench.groups["retention"]),
+            "sleep_end_vdda_v": vdda, "sleep_end_vddp_v": vddp}
+
+
 def access(table, bench, supply):
     """Clock to the last crossing of the latest dout bit, worst read after the first.
 
@@ -418,7 +440,7 @@ def figures(bench_name, folder):
     supply = environment("SIGNOFF_VDD")
     benches = stimulus.benches()
     if bench_name == "macro":
-        return {"bit_errors": bit_errors(read_table(folder / "macro.txt"), benches["macro"], supply)}
+        return macro(read_table(folder / "macro.txt"), benches["macro"], supply, environment("SIGNOFF_VRET"))
     if bench_name == "access":
         table = read_table(folder / "access.txt")
         found = access(table, benches["access"], supply)

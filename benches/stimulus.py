@@ -9,7 +9,7 @@ sequences, so a deck and its expected data cannot drift apart.
 import math
 import sys
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 PERIOD_NS = 26.04
@@ -28,12 +28,17 @@ class Cycle:
 
     A late cycle's inputs arrive SETUP_NS before its own rising edge, so the
     cycle before it holds its inputs until then; any other cycle's inputs
-    change HOLD_NS after the edge before it.
+    change HOLD_NS after the edge before it. clk is high for duty of the
+    period from the cycle's rising edge. An ignored write is a write at the
+    pins that reaches the macro before ready rises, so it must leave the
+    array as it was.
     """
     op: str
     addr: int = 0
     data: int = 0
     late: bool = False
+    duty: float = 0.5
+    ignored: bool = False
 
 
 def checkerboard(word, inverse=False):
@@ -64,17 +69,25 @@ def write_then_read(values, late_phase):
     return [Cycle(op, addr, data, late=(k % 2 == late_phase)) for k, (op, addr, data) in enumerate(ops)]
 
 
-def macro_cycles():
-    """Reads of the starting words, then checkerboard and its inverse written and read.
+def macro_cycles(sleep_cycles):
+    """The macro bench's cycles and the index of the write that must be ignored.
 
-    The starting words differ from row to row and from the checkerboard, so a
-    read that lands on the wrong row, or a write that does and so leaves a
-    starting word in place, shows as an error.
+    Reads of the starting words, then checkerboard written and read and its
+    inverse written. en is low for the cycle before sleep rises and for
+    sleep_cycles more, the write at the first edge after the wake must be
+    ignored, and the inverse is then read back. The starting words differ from
+    row to row and from the checkerboard, so a read that lands on the wrong
+    row, or a write that does and so leaves a starting word in place, shows as
+    an error. Cycles run in pairs at MACRO_DUTIES.
     """
+    inverse = write_then_read([checkerboard(w, inverse=True) for w in range(WORDS)], 0)
     cycles = [Cycle("read", w, late=(w % 2 == 0)) for w in range(WORDS)]
     cycles += write_then_read([checkerboard(w) for w in range(WORDS)], 1)
-    cycles += write_then_read([checkerboard(w, inverse=True) for w in range(WORDS)], 0)
-    return cycles
+    cycles += inverse[:WORDS] + idle(2 + sleep_cycles)
+    ignored = len(cycles)
+    cycles += [Cycle("write", IGNORED_WORD, checkerboard(IGNORED_WORD), ignored=True)] + inverse[WORDS:]
+    duties = MACRO_DUTIES * math.ceil(len(cycles) / len(MACRO_DUTIES))
+    return [replace(cycle, duty=duty) for cycle, duty in zip(cycles, duties)], ignored
 
 
 # access, timing and energy: two words at complementary addresses, every address bit toggles
@@ -113,7 +126,7 @@ def expected_reads(cycles, array):
     memory = list(array)
     reads = []
     for index, cycle in enumerate(cycles):
-        if cycle.op == "write":
+        if cycle.op == "write" and not cycle.ignored:
             memory[cycle.addr] = cycle.data
         elif cycle.op == "read":
             reads.append((index, memory[cycle.addr]))
@@ -162,6 +175,24 @@ WAKE_CLOCK_HIGH_TO_NS = 60.0
 REENTRY_IDLE_CYCLES = 2
 REENTRY_SLEEP_NS = 1000.0
 
+# macro: asleep at time 0 with vddp collapsed, and woken as in the wake deck, with every input
+# asserted until the first read's late setup
+MACRO_SLEEP_FALL_NS = 5.0
+MACRO_CLOCK_HIGH_TO_NS = 60.0
+# pairs of cycles at each end of the pins' duty range, so every other cycle meets both the
+# shortest high phase and the shortest low phase
+MACRO_DUTIES = (0.4, 0.4, 0.6, 0.6)
+# the second sleep: sleep rises 1 ns after the edge of the second idle cycle, and falls with clk
+# low, CLOCK_LOW_WAKE_NS before the edge of a write that must be ignored; it lasts until vdda is
+# within VDDA_SETTLED_V of vret while vddp is still above VDDP_KEPT_FRACTION of vdd, which is
+# the short sleep in which the ready flop's master may still hold vddp good
+SLEEP_CYCLES = 4
+CLOCK_LOW_WAKE_NS = 6.0
+VDDA_SETTLED_V = 0.005
+VDDP_KEPT_FRACTION = 0.8
+# the ignored write puts the checkerboard over the inverse, so every bit it lands shows
+IGNORED_WORD = 3
+
 # the access deck resolves its edges with this largest step, and with a step
 # pacing of 0.1 ns from just before each rising edge of clk until the read
 # wordline is up at ss, where 50 ps alone moved the rd_en and RWL crossings at
@@ -198,6 +229,18 @@ def wake_bench():
                  groups={"wake": range(0, WORDS), "retention": range(slots, slots + WORDS)})
 
 
+def macro_bench():
+    cycles, ignored = macro_cycles(SLEEP_CYCLES)
+    start = MACRO_CLOCK_HIGH_TO_NS + 0.5 * PERIOD_NS
+    bench = Bench("macro", cycles, UNIQUE_ARRAY, start, stop_ns=start + len(cycles) * PERIOD_NS + 1,
+                  hold_clock_high=(0.0, MACRO_CLOCK_HIGH_TO_NS), hostile_until_ns=start - SETUP_NS,
+                  max_step_ns=MACRO_MAX_STEP_NS, options=MACRO_OPTIONS,
+                  groups={"wake": range(WORDS), "retention": range(ignored + 1, ignored + 1 + WORDS)})
+    sleep_rise = bench.edge(ignored - SLEEP_CYCLES - 1) + 1.0
+    bench.sleep_ns = [(-1.0, MACRO_SLEEP_FALL_NS), (sleep_rise, bench.edge(ignored) - CLOCK_LOW_WAKE_NS)]
+    return bench
+
+
 def edge_pacing(bench, grid_scale=1.0):
     """The access pacing windows around every rising edge of the bench, the grid scaled by grid_scale."""
     before, after, grid = ACCESS_PACING_NS
@@ -212,11 +255,8 @@ def access_bench():
 
 
 def benches():
-    macro = macro_cycles()
     return {
-        "macro": Bench("macro", macro, UNIQUE_ARRAY, RUN_START_NS,
-                       stop_ns=RUN_START_NS + len(macro) * PERIOD_NS + 1,
-                       max_step_ns=MACRO_MAX_STEP_NS, options=MACRO_OPTIONS),
+        "macro": macro_bench(),
         "access": access_bench(),
         "energy": Bench("energy", energy_cycles(), ACCESS_ARRAY, RUN_START_NS,
                         stop_ns=RUN_START_NS + 4 * PERIOD_NS + 1),
@@ -227,7 +267,10 @@ def benches():
 
 
 def clock_points(bench):
-    """Clock levels: rising edges on the grid of the first access, from time 0 on."""
+    """Clock levels: rising edges on the grid of the first access, from time 0 on.
+
+    Each cycle of the bench is high for its own duty, any edge outside them for half the period.
+    """
     half = PERIOD_NS / 2
     if bench.hold_clock_high:
         high_to = bench.hold_clock_high[1]
@@ -237,7 +280,9 @@ def clock_points(bench):
         points = [(0.0, 0)]
         rise = bench.start_ns % PERIOD_NS
     while rise < bench.stop_ns + half:
-        points += [(rise, 1), (rise + half, 0)]
+        index = round((rise - bench.start_ns) / PERIOD_NS)
+        high = bench.cycles[index].duty * PERIOD_NS if 0 <= index < len(bench.cycles) else half
+        points += [(rise, 1), (rise + high, 0)]
         rise += PERIOD_NS
     return points
 
@@ -375,7 +420,7 @@ def latch_ic(bench, level):
 DOUTS = " ".join(f"v(dout{i})" for i in range(BITS))
 
 SAVES = {
-    "macro": "v(clk) " + DOUTS,
+    "macro": "v(clk) " + DOUTS + " v(xdut.vdda) v(xdut.vddp)",
     "access": ("v(clk) v(xdut.vddp) v(xdut.rd_en) v(xdut.xctl.clkd) v(xdut.xctl.sae) "
                + " ".join(f"v(xdut.rwl{i}) v(xdut.wwl{i})" for i in (ZERO_WORD, ONES_WORD)) + " "
                + " ".join(f"v(xdut.xcol{i}.rbl) v(xdut.sout{i})" for i in range(BITS)) + " " + DOUTS

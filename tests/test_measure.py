@@ -175,6 +175,34 @@ def access_path(number):
             "t_rbl_trip_ns": 2.3 + late, "t_sout_ns": 2.7 + late}
 
 
+# macro deck: rails in the second sleep, vdda from vdd toward vret and vddp drooping
+
+RETENTION_SUPPLY = 1.0
+
+
+def macro_table(upsets=(), vdda_end=RETENTION_SUPPLY + 0.003, vddp_end=0.9 * SUPPLY, end_ns=None):
+    """The macro deck's data: vdda and vddp run straight from vdd at the sleep's rise to the given
+    values at its end, and back to vdd 1 ns later."""
+    bench = stimulus.benches()["macro"]
+    rise, fall = bench.sleep_ns[-1]
+    signals = {"v(clk)": clock(bench, SUPPLY), **dout_signals(bench, SUPPLY, upsets),
+               "v(xdut.vdda)": [(0.0, SUPPLY), (rise, SUPPLY), (fall, vdda_end), (fall + 1.0, SUPPLY)],
+               "v(xdut.vddp)": [(0.0, SUPPLY), (rise, SUPPLY), (fall, vddp_end), (fall + 1.0, SUPPLY)]}
+    return table(signals, bench.stop_ns if end_ns is None else end_ns)
+
+
+def ignored_write_landed():
+    """Upsets of every bit in which the ignored write differs from what its word holds."""
+    bench = stimulus.benches()["macro"]
+    reads = stimulus.expected_reads(bench.cycles, bench.array)
+    number = next(n for n, (index, _) in enumerate(reads)
+                  if index in bench.groups["retention"] and bench.cycles[index].addr == stimulus.IGNORED_WORD)
+    written = stimulus.checkerboard(stimulus.IGNORED_WORD)
+    held = reads[number][1]
+    return [(number, bit, SUPPLY * expected_bit(written, bit)) for bit in range(BITS)
+            if expected_bit(written, bit) != expected_bit(held, bit)]
+
+
 # wake deck: a wake with clk held high, 16 reads, a second sleep of 1 us, 16 reads
 
 SLEEP_FALL_NS = stimulus.WAKE_SLEEP_FALL_NS
@@ -434,6 +462,70 @@ def test_wake_run_ending_at_deck_stop():
     bench = stimulus.benches()["wake"]
     columns = wake_table(end_ns=bench.stop_ns)
     assert measure.bit_errors(columns, bench, SUPPLY, bench.groups["retention"]) == 0
+
+
+# macro
+
+def test_macro_clean():
+    figures = measure.macro(macro_table(), stimulus.benches()["macro"], SUPPLY, RETENTION_SUPPLY)
+    assert figures == pytest.approx({"bit_errors": 0, "wake_errors": 0, "retention_errors": 0,
+                                     "sleep_end_vdda_v": RETENTION_SUPPLY + 0.003,
+                                     "sleep_end_vddp_v": 0.9 * SUPPLY}, abs=1e-9)
+
+
+@pytest.mark.parametrize("number, bit, group", [
+    (3, 7, "wake_errors"), (15, 0, "wake_errors"), (16, 12, None), (31, 3, None),
+    (32, 5, "retention_errors"), (47, 15, "retention_errors")])
+def test_macro_errors_by_group(number, bit, group):
+    bench = stimulus.benches()["macro"]
+    word = stimulus.expected_reads(bench.cycles, bench.array)[number][1]
+    level = SUPPLY * (1 - expected_bit(word, bit))
+    figures = measure.macro(macro_table([(number, bit, level)]), bench, SUPPLY, RETENTION_SUPPLY)
+    assert figures["bit_errors"] == 1
+    for name in ("wake_errors", "retention_errors"):
+        assert figures[name] == (1 if name == group else 0), name
+
+
+def test_macro_ignored_write_that_lands():
+    upsets = ignored_write_landed()
+    assert len(upsets) == BITS
+    figures = measure.macro(macro_table(upsets), stimulus.benches()["macro"], SUPPLY, RETENTION_SUPPLY)
+    assert figures["retention_errors"] == BITS
+    assert figures["bit_errors"] == BITS
+    assert figures["wake_errors"] == 0
+
+
+@pytest.mark.parametrize("vdda_end, vddp_end", [
+    (RETENTION_SUPPLY + 0.0049, 0.81 * SUPPLY), (RETENTION_SUPPLY - 0.0049, 0.81 * SUPPLY)],
+    ids=["vdda above vret", "vdda below vret"])
+def test_macro_sleep_just_long_enough(vdda_end, vddp_end):
+    figures = measure.macro(macro_table(vdda_end=vdda_end, vddp_end=vddp_end), stimulus.benches()["macro"],
+                            SUPPLY, RETENTION_SUPPLY)
+    assert figures["sleep_end_vdda_v"] == pytest.approx(vdda_end, abs=1e-9)
+    assert figures["sleep_end_vddp_v"] == pytest.approx(vddp_end, abs=1e-9)
+
+
+@pytest.mark.parametrize("vdda_end, vddp_end", [
+    (RETENTION_SUPPLY + 0.0052, 0.9 * SUPPLY), (RETENTION_SUPPLY - 0.0052, 0.9 * SUPPLY),
+    (RETENTION_SUPPLY + 0.003, 0.79 * SUPPLY), (SUPPLY, SUPPLY)],
+    ids=["vdda above vret", "vdda below vret", "vddp collapsing", "never asleep"])
+def test_macro_sleep_outside_its_criterion(vdda_end, vddp_end):
+    with pytest.raises(MeasureError):
+        measure.macro(macro_table(vdda_end=vdda_end, vddp_end=vddp_end), stimulus.benches()["macro"],
+                      SUPPLY, RETENTION_SUPPLY)
+
+
+def test_macro_missing_rail_or_read():
+    bench = stimulus.benches()["macro"]
+    for name in ("v(xdut.vdda)", "v(xdut.vddp)", "v(dout4)"):
+        columns = macro_table()
+        del columns[name]
+        with pytest.raises(MeasureError):
+            measure.macro(columns, bench, SUPPLY, RETENTION_SUPPLY)
+    # a run that stops before the second sleep ends, or before the last read
+    for end in (bench.sleep_ns[-1][1] - 5.0, bench.edge(len(bench.cycles)) - 2.0):
+        with pytest.raises(MeasureError):
+            measure.macro(macro_table(end_ns=end), bench, SUPPLY, RETENTION_SUPPLY)
 
 
 # access
@@ -741,7 +833,9 @@ def write_files(folder, tables):
 
 # bench: supply, data files, figures
 FIGURE_CASES = {
-    "macro": (SUPPLY, lambda: {"macro.txt": readback_table("macro")}, {"bit_errors": 0}),
+    "macro": (SUPPLY, lambda: {"macro.txt": macro_table([(20, 2, SUPPLY / 2)])},
+              {"bit_errors": 1, "wake_errors": 0, "retention_errors": 0,
+               "sleep_end_vdda_v": 1.003, "sleep_end_vddp_v": 0.9 * SUPPLY}),
     "access": (SLOW_SUPPLY, lambda: {"access.txt": access_table([7.5, 5.6, 5.4, 5.9])},
                {"access_ns": 6.15, "dout_edges_max": 1, **access_path(3),
                 "wl_off_margin_ns": 0.9, "sense_margin_ns": 0.9, "sense_trip_v": TRIP}),
@@ -770,12 +864,23 @@ def test_figures_from_files(tmp_path, monkeypatch, bench):
         assert figures[name] == pytest.approx(value, rel=1e-5, abs=1e-4), name
 
 
-def test_figures_energy_needs_retention_supply(tmp_path, monkeypatch):
-    write_files(tmp_path, {"energy.txt": energy_table(60e-6, 2e-6)})
+@pytest.mark.parametrize("bench, tables", [
+    ("energy", lambda: {"energy.txt": energy_table(60e-6, 2e-6)}),
+    ("macro", lambda: {"macro.txt": macro_table()})])
+def test_figures_need_retention_supply(tmp_path, monkeypatch, bench, tables):
+    write_files(tmp_path, tables())
     monkeypatch.setenv("SIGNOFF_VDD", str(SUPPLY))
     monkeypatch.delenv("SIGNOFF_VRET", raising=False)
     with pytest.raises(MeasureError):
-        measure.figures("energy", tmp_path)
+        measure.figures(bench, tmp_path)
+
+
+def test_figures_macro_judged_against_its_own_vret(tmp_path, monkeypatch):
+    write_files(tmp_path, {"macro.txt": macro_table()})
+    monkeypatch.setenv("SIGNOFF_VDD", str(SUPPLY))
+    monkeypatch.setenv("SIGNOFF_VRET", "1.05")
+    with pytest.raises(MeasureError):
+        measure.figures("macro", tmp_path)
 
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):

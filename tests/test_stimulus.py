@@ -11,17 +11,21 @@ import stimulus  # noqa: E402
 WORDS = stimulus.WORDS
 
 
-# macro: starting words read, then checkerboard and its inverse written and read
+# macro: a wake, the starting words, checkerboard and its inverse, a short sleep, a wake with clk low
 
 def test_macro_sequence():
     bench = stimulus.benches()["macro"]
     ops = [(cycle.op, cycle.addr) for cycle in bench.cycles]
     reads = [("read", w) for w in range(WORDS)]
     writes = [("write", w) for w in range(WORDS)]
-    assert ops == reads + writes + reads + writes + reads
+    asleep = [("idle", 0)] * (2 + stimulus.SLEEP_CYCLES)
+    ignored = [("write", stimulus.IGNORED_WORD)]
+    assert ops == reads + writes + reads + writes + asleep + ignored + reads
     data = [cycle.data for cycle in bench.cycles if cycle.op == "write"]
     assert data[:WORDS] == [0x5555, 0xAAAA] * (WORDS // 2)
-    assert data[WORDS:] == [0xAAAA, 0x5555] * (WORDS // 2)
+    assert data[WORDS:2 * WORDS] == [0xAAAA, 0x5555] * (WORDS // 2)
+    assert data[-1] == 0xAAAA
+    assert [cycle.ignored for cycle in bench.cycles].count(True) == 1
 
 
 def test_macro_starting_words_expose_a_wrong_row():
@@ -47,7 +51,91 @@ def test_macro_expected_reads():
     assert len(reads) == 3 * WORDS
     assert reads[0] == (0, 0x93F0)
     assert reads[WORDS] == (2 * WORDS, 0x5555)
-    assert reads[-1] == (5 * WORDS - 1, 0x5555)
+    # the ignored write of 0xAAAA leaves word 3 at its inverse
+    assert reads[2 * WORDS + 3] == (len(bench.cycles) - WORDS + 3, 0x5555)
+    assert reads[-1] == (len(bench.cycles) - 1, 0x5555)
+
+
+def test_ignored_write_leaves_the_array():
+    cycles = [stimulus.Cycle("write", 2, 0x1234, ignored=True), stimulus.Cycle("read", 2),
+              stimulus.Cycle("write", 2, 0x4321), stimulus.Cycle("read", 2)]
+    assert stimulus.expected_reads(cycles, [0xBEEF] * WORDS) == [(1, 0xBEEF), (3, 0x4321)]
+    # at the pins it is a write like any other
+    bench = stimulus.Bench("pins", cycles, [0] * WORDS, 30.0, stop_ns=140.0)
+    points = stimulus.pin_points(bench)
+    assert points["en"][1] == (30.0 - stimulus.PERIOD_NS + stimulus.HOLD_NS, 1)
+    assert points["we"][1] == (30.0 - stimulus.PERIOD_NS + stimulus.HOLD_NS, 1)
+
+
+def high_phases(bench):
+    """(rise, high time) of every clock cycle from the clock's pwl levels."""
+    levels = stimulus.clock_points(bench)
+    return [(time, levels[k + 1][0] - time) for k, (time, level) in enumerate(levels[:-1]) if level == 1]
+
+
+def test_clock_gives_each_cycle_its_duty():
+    bench = stimulus.benches()["macro"]
+    phases = dict((round(rise, 6), high) for rise, high in high_phases(bench))
+    for k, cycle in enumerate(bench.cycles):
+        assert phases[round(bench.edge(k), 6)] == pytest.approx(cycle.duty * stimulus.PERIOD_NS, abs=1e-9)
+    assert {cycle.duty for cycle in bench.cycles} == {0.4, 0.6}
+    # the held-high wake, and the half period past the last cycle
+    assert high_phases(bench)[0] == (0.0, stimulus.MACRO_CLOCK_HIGH_TO_NS)
+    assert high_phases(bench)[-1][1] == pytest.approx(stimulus.PERIOD_NS / 2)
+    # the pwl text keeps them to the picosecond: 10.416 and 15.624 ns
+    text = stimulus.pwl(stimulus.clock_points(bench))
+    assert f"{bench.edge(0) + 10.416:.3f}n {{1*vdd}}" in text
+    assert f"{bench.edge(2) + 15.624:.3f}n {{1*vdd}}" in text
+
+
+def test_clock_at_half_duty_is_unchanged():
+    bench = stimulus.benches()["energy"]
+    assert all(high == pytest.approx(stimulus.PERIOD_NS / 2) for _, high in high_phases(bench))
+    rises = [rise for rise, _ in high_phases(bench)]
+    assert rises[0] == pytest.approx(2.0)
+    assert all(b - a == pytest.approx(stimulus.PERIOD_NS) for a, b in zip(rises, rises[1:]))
+
+
+def test_macro_duty_meets_every_late_cycle():
+    bench = stimulus.benches()["macro"]
+    cycles = bench.cycles
+    # a late cycle after a 60 % cycle has a 10.4 ns low phase ahead of its 3 ns setup
+    seen = {(cycle.op, cycle.duty, cycles[k - 1].duty) for k, cycle in enumerate(cycles)
+            if k and cycle.late}
+    assert seen == {(op, own, before) for op in ("read", "write") for own in (0.4, 0.6) for before in (0.4, 0.6)}
+
+
+def test_macro_timeline():
+    bench = stimulus.benches()["macro"]
+    wake, retention = bench.groups["wake"], bench.groups["retention"]
+    assert [bench.cycles[k].op for k in wake] == ["read"] * WORDS
+    assert [bench.cycles[k].op for k in retention] == ["read"] * WORDS
+    (_, first_fall), (rise, fall) = bench.sleep_ns
+    # asleep from time 0, awake with clk held high, every input asserted up to the first read's setup
+    assert bench.asleep_at_start()
+    assert first_fall < bench.hold_clock_high[1] < bench.edge(0)
+    assert bench.hostile_until_ns == pytest.approx(bench.edge(0) - stimulus.SETUP_NS)
+    # en low from the cycle before sleep rises
+    enabled = [k for k, cycle in enumerate(bench.cycles) if cycle.op != "idle"]
+    last = max(k for k in enabled if bench.edge(k) < rise)
+    assert bench.edge(last + 1) < rise - stimulus.PERIOD_NS
+    # the wake falls with clk low, and the first edge after it carries the ignored write
+    ignored = min(retention) - 1
+    assert bench.cycles[ignored].ignored
+    previous = bench.edge(ignored - 1) + bench.cycles[ignored - 1].duty * stimulus.PERIOD_NS
+    assert previous + 1.0 < fall < bench.edge(ignored) - 5.0
+    assert bench.edge(ignored - 1) < fall
+    assert fall - rise == pytest.approx((stimulus.SLEEP_CYCLES + 1) * stimulus.PERIOD_NS - 1.0
+                                        - stimulus.CLOCK_LOW_WAKE_NS)
+    assert bench.stop_ns > bench.edge(len(bench.cycles))
+
+
+def test_macro_deck_starts_asleep():
+    deck = stimulus.deck(stimulus.benches()["macro"])
+    assert ".ic v(xdut.vddp)=0" in deck
+    assert ".ic v(xdut.xio.xlen.s)=0 v(xdut.xio.xlwe.s)=0" in deck
+    assert "v(xdut.xcol0.xcell0_q)=0 v(xdut.xcol0.xcell0_qb)={vret}" in deck
+    assert "save v(clk) " in deck and "v(xdut.vdda) v(xdut.vddp)" in deck
 
 
 # step pacing
