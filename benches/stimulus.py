@@ -73,19 +73,24 @@ def macro_cycles(sleep_cycles):
     """The macro bench's cycles and the index of the write that must be ignored.
 
     Reads of the starting words, then checkerboard written and read and its
-    inverse written. en is low for the cycle before sleep rises and for
-    sleep_cycles more, the write at the first edge after the wake must be
-    ignored, and the inverse is then read back. The starting words differ from
-    row to row and from the checkerboard, so a read that lands on the wrong
-    row, or a write that does and so leaves a starting word in place, shows as
-    an error. Cycles run in pairs at MACRO_DUTIES.
+    inverse written. IGNORED_WORD is read back and cleared before the sleep,
+    en is low for the cycle before sleep rises and for sleep_cycles more, the
+    write at the first edge after the wake must be ignored, and the inverse is
+    then read back. The starting words differ from row to row and from the
+    checkerboard, so a read that lands on the wrong row, or a write that does
+    and so leaves a starting word in place, shows as an error. Cycles run in
+    pairs at MACRO_DUTIES.
     """
     inverse = write_then_read([checkerboard(w, inverse=True) for w in range(WORDS)], 0)
     cycles = [Cycle("read", w, late=(w % 2 == 0)) for w in range(WORDS)]
     cycles += write_then_read([checkerboard(w) for w in range(WORDS)], 1)
-    cycles += inverse[:WORDS] + idle(2 + sleep_cycles)
+    cycles += inverse[:WORDS]
+    # dout must be low as sleep rises: a 1 on dout holds its driver on against the sleep clamp,
+    # which drains vddp to about a threshold within 10 ns
+    cycles += [Cycle("read", IGNORED_WORD), Cycle("write", IGNORED_WORD, 0x0000), Cycle("read", IGNORED_WORD)]
+    cycles += idle(2 + sleep_cycles)
     ignored = len(cycles)
-    cycles += [Cycle("write", IGNORED_WORD, checkerboard(IGNORED_WORD), ignored=True)] + inverse[WORDS:]
+    cycles += [Cycle("write", IGNORED_WORD, 0xFFFF, ignored=True)] + inverse[WORDS:]
     duties = MACRO_DUTIES * math.ceil(len(cycles) / len(MACRO_DUTIES))
     return [replace(cycle, duty=duty) for cycle, duty in zip(cycles, duties)], ignored
 
@@ -190,7 +195,7 @@ SLEEP_CYCLES = 4
 CLOCK_LOW_WAKE_NS = 6.0
 VDDA_SETTLED_V = 0.005
 VDDP_KEPT_FRACTION = 0.8
-# the ignored write puts the checkerboard over the inverse, so every bit it lands shows
+# the ignored write puts ones over the cleared word, so every bit it lands shows
 IGNORED_WORD = 3
 
 # the access deck resolves its edges with this largest step, and with a step

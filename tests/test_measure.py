@@ -197,7 +197,7 @@ def ignored_write_landed():
     reads = stimulus.expected_reads(bench.cycles, bench.array)
     number = next(n for n, (index, _) in enumerate(reads)
                   if index in bench.groups["retention"] and bench.cycles[index].addr == stimulus.IGNORED_WORD)
-    written = stimulus.checkerboard(stimulus.IGNORED_WORD)
+    written = next(cycle.data for cycle in bench.cycles if cycle.ignored)
     held = reads[number][1]
     return [(number, bit, SUPPLY * expected_bit(written, bit)) for bit in range(BITS)
             if expected_bit(written, bit) != expected_bit(held, bit)]
@@ -474,8 +474,8 @@ def test_macro_clean():
 
 
 @pytest.mark.parametrize("number, bit, group", [
-    (3, 7, "wake_errors"), (15, 0, "wake_errors"), (16, 12, None), (31, 3, None),
-    (32, 5, "retention_errors"), (47, 15, "retention_errors")])
+    (3, 7, "wake_errors"), (15, 0, "wake_errors"), (16, 12, None), (31, 3, None), (33, 9, None),
+    (34, 5, "retention_errors"), (49, 15, "retention_errors")])
 def test_macro_errors_by_group(number, bit, group):
     bench = stimulus.benches()["macro"]
     word = stimulus.expected_reads(bench.cycles, bench.array)[number][1]

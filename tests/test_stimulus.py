@@ -18,14 +18,16 @@ def test_macro_sequence():
     ops = [(cycle.op, cycle.addr) for cycle in bench.cycles]
     reads = [("read", w) for w in range(WORDS)]
     writes = [("write", w) for w in range(WORDS)]
+    word = stimulus.IGNORED_WORD
+    cleared = [("read", word), ("write", word), ("read", word)]
     asleep = [("idle", 0)] * (2 + stimulus.SLEEP_CYCLES)
-    ignored = [("write", stimulus.IGNORED_WORD)]
-    assert ops == reads + writes + reads + writes + asleep + ignored + reads
+    assert ops == reads + writes + reads + writes + cleared + asleep + [("write", word)] + reads
     data = [cycle.data for cycle in bench.cycles if cycle.op == "write"]
     assert data[:WORDS] == [0x5555, 0xAAAA] * (WORDS // 2)
     assert data[WORDS:2 * WORDS] == [0xAAAA, 0x5555] * (WORDS // 2)
-    assert data[-1] == 0xAAAA
+    assert data[2 * WORDS:] == [0x0000, 0xFFFF]
     assert [cycle.ignored for cycle in bench.cycles].count(True) == 1
+    assert bench.cycles[min(bench.groups["retention"]) - 1].ignored
 
 
 def test_macro_starting_words_expose_a_wrong_row():
@@ -48,11 +50,13 @@ def test_macro_reads_and_writes_every_word_late():
 def test_macro_expected_reads():
     bench = stimulus.benches()["macro"]
     reads = stimulus.expected_reads(bench.cycles, bench.array)
-    assert len(reads) == 3 * WORDS
+    assert len(reads) == 3 * WORDS + 2
     assert reads[0] == (0, 0x93F0)
     assert reads[WORDS] == (2 * WORDS, 0x5555)
-    # the ignored write of 0xAAAA leaves word 3 at its inverse
-    assert reads[2 * WORDS + 3] == (len(bench.cycles) - WORDS + 3, 0x5555)
+    # word 3 read back as the inverse, then cleared, so dout is low as sleep rises
+    assert reads[2 * WORDS:2 * WORDS + 2] == [(4 * WORDS, 0x5555), (4 * WORDS + 2, 0x0000)]
+    # and the ignored write of ones leaves it cleared
+    assert reads[-WORDS + 3] == (len(bench.cycles) - WORDS + 3, 0x0000)
     assert reads[-1] == (len(bench.cycles) - 1, 0x5555)
 
 
