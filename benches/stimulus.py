@@ -208,9 +208,11 @@ ACCESS_PACING_NS = (-0.1, 1.0, 0.1)
 # macro reads logic levels only, so it takes longer steps between edges and a
 # looser relative tolerance: 2 ns and reltol=3e-3 cut its cost per cycle by
 # 40 % at ss; reltol=1e-2 took 26 % fewer time points again but read three
-# wrong bits at sf, where reltol=3e-3 reads none
+# wrong bits at sf, where reltol=3e-3 reads none. It integrates by gear, because
+# trapezoidal steps of this length once flipped 25 cells at tt in a read with no
+# wordline on their rows
 MACRO_MAX_STEP_NS = 2.0
-MACRO_OPTIONS = "reltol=3e-3"
+MACRO_OPTIONS = "reltol=3e-3 method=gear"
 
 # the standby deck spends its whole run asleep, where only the clock gate moves
 STANDBY_MAX_STEP_NS = 2.0
