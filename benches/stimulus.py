@@ -187,10 +187,10 @@ MACRO_CLOCK_HIGH_TO_NS = 60.0
 # pairs of cycles at each end of the pins' duty range, so every other cycle meets both the
 # shortest high phase and the shortest low phase
 MACRO_DUTIES = (0.4, 0.4, 0.6, 0.6)
-# the second sleep: sleep rises 1 ns after the edge of the second idle cycle, and falls with clk
+# the second sleep: sleep rises 1 ns after the edge of the second idle cycle and falls with clk
 # low, CLOCK_LOW_WAKE_NS before the edge of a write that must be ignored; it lasts until vdda is
-# within VDDA_SETTLED_V of vret while vddp is still above VDDP_KEPT_FRACTION of vdd, which is
-# the short sleep in which the ready flop's master may still hold vddp good
+# within VDDA_SETTLED_V of vret, and ends while vddp is above VDDP_KEPT_FRACTION of vdd, so the
+# vddp detector is still high at the wake
 SLEEP_CYCLES = 4
 CLOCK_LOW_WAKE_NS = 6.0
 VDDA_SETTLED_V = 0.005

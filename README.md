@@ -41,7 +41,7 @@ its extracted netlist.
 
 | pin | direction | function |
 |---|---|---|
-| `clk` | input | clock, inputs captured at the rising edge |
+| `clk` | input | clock, inputs captured at the rising edge, 40 to 60 % duty |
 | `en` | input | access enable |
 | `we` | input | 1 writes, 0 reads |
 | `addr[3:0]` | input | word address |
@@ -54,7 +54,8 @@ its extracted netlist.
 
 Inputs must be stable 3 ns before and 0.5 ns after the rising edge of `clk`.
 The `macro` testbench holds the macro to exactly that window in every other
-cycle at every corner. `en` must be 0 from the cycle before `sleep` rises.
+cycle at every corner, with the clock at both ends of its duty range. `en`
+must be 0 from the cycle before `sleep` rises.
 After `sleep` falls the macro ignores `en` until its `ready` flop is set, at
 the first falling edge of `clk` after the periphery rail is good.
 
@@ -384,7 +385,7 @@ KLU.
 
 | bench | holds | what it does | figures | corners | one run in run H |
 |---|---|---|---|---|---|
-| `macro` | whole macro, a different word in every row set by `.ic` | reads all 16 starting words, writes checkerboard, reads it, writes the inverse and reads it (80 cycles), every other cycle at the 3 ns setup and 0.5 ns hold, `dout` sampled 0.3 ns before the next edge; a read or a write that lands on the wrong row shows as an error | `bit_errors` | all five | 18 min |
+| `macro` | whole macro asleep with `vddp` at 0, a different word in every row set by `.ic` on `vret` | wakes with `clk` held high and every input asserted, reads all 16 starting words, writes checkerboard, reads it and writes the inverse, reads back and clears word 3, sleeps for 123 ns with `clk` running, wakes with `clk` low under a write of ones to word 3 that must be ignored, and reads the inverse back (90 cycles); every other cycle at the 3 ns setup and 0.5 ns hold, cycles in pairs at 40 % and 60 % duty, `dout` sampled 0.3 ns before the next edge; a read or a write that lands on the wrong row shows as an error | `bit_errors` (every read), `wake_errors` (the 16 reads after the first wake), `retention_errors` (the 16 after the second), `sleep_end_vdda_v`, `sleep_end_vddp_v` | all five | see below the table |
 | `access` | whole macro, array set by `.ic` | writes 0x0000 to word 5 and 0xFFFF to word 10 over their inverses, then four reads alternating the two, on 50 ps steps, paced at 0.1 ns through the first nanosecond after each clock edge | `access_ns`, `dout_edges_max`, `wl_off_margin_ns`, `sense_margin_ns`, `sense_trip_v`, the path crossings `t_rd_en_ns` to `t_sout_ns` | all five | 10 min |
 | `energy` | whole macro, array set by `.ic` | four reads of word 10, supply charge over the last three | `read_energy_pj` | tt | 5 min |
 | `standby` | whole macro asleep, array set by `.ic` | 1 us of sleep with `clk` running, supply charge over the whole clock periods in the last 200 ns | `standby_na` | tt and ff at `vret` 1.05 V | 6 min |
@@ -398,7 +399,24 @@ KLU.
 | `bist_flow` | command: OpenROAD flow scripts, two threads | the stock flow on the controller, then timing of the routed design at the slow and fast corners | `route_violations`, `setup_slack_ns`, `hold_slack_ns` | none (both libraries in one run) | 3.7 min |
 
 The times are those of the run at ss, or at the bench's only corner, in run H,
-each run on a core of its own with five more beside it.
+each run on a core of its own with five more beside it. The `macro` deck of
+this table is newer than run H. It was run on its own at each corner through
+`signoff sim` (folders `build/sim/macro3_CORNER`, three runs of it side by
+side on a shared machine) and read every word right at all five, with the
+second sleep ending as its criterion asks (`doc/notes/macro-sleep-length.md`):
+
+| corner | `bit_errors` | `wake_errors` | `retention_errors` | `sleep_end_vdda_v` | `sleep_end_vddp_v` | time points | CPU time |
+|---|---|---|---|---|---|---|---|
+| tt_1v80_27c | 0 | 0 | 0 | 1.0001 | 1.7569 | 8,733 | 17.6 min |
+| ss_1v62_0c | 0 | 0 | 0 | 0.95076 | 1.5725 | 8,756 | 16.4 min |
+| ff_1v98_70c | 0 | 0 | 0 | 1.0487 | 1.6954 | 8,772 | 16.1 min |
+| sf_1v62_0c | 0 | 0 | 0 | 0.95241 | 1.5745 | 8,899 | 18.5 min |
+| fs_1v98_70c | 0 | 0 | 0 | 1.0480 | 1.8059 | 8,888 | 16.1 min |
+
+The five runs took 84.6 CPU-minutes in all, against 95.4 run-minutes for
+`macro` and 58.8 for `wake` in run H. Before its first time point a run
+spends about a minute reading the netlist and 35 s on the operating point
+(at ss, `doc/notes/macro-start-without-operating-point.md`).
 
 The supply charge of `energy` and `standby` is read from a meter in the
 harness, a current-controlled source that mirrors the supply current into a
@@ -427,7 +445,10 @@ ff had moved by 2.0 % and 2.45 %. `energy` (0.5 ns) and `standby` (2 ns) move by
 `read` bench's discharge and droop moved by under 0.02 % and 1.1 mV with its
 steps halved (sample 7 at ss and ff). `macro` reads logic levels only, 0.3 ns
 before each edge, and runs on 2 ns steps with `reltol=3e-3`; `reltol=1e-2`
-read three wrong bits at sf (`doc/notes/macro-reltol.md`). `snm` is a DC
+read three wrong bits at sf (`doc/notes/macro-reltol.md`). It integrates by
+gear, because trapezoidal steps of 2 ns flipped 25 cells at tt
+(`doc/notes/macro-integration-method.md`), and the same stimulus on 0.5 ns
+steps at the default tolerance printed the same counts at ss. `snm` is a DC
 sweep, and `write` and `rbl_hold` were not rerun with halved steps. The
 `model` bench's timing decks (`model/bench.py --half-steps`) moved every time
 they print by at most 0.69 % at ss and 1.48 % at ff (`t_out_ns`), and the

@@ -25,3 +25,25 @@ the rail and the latches held through the same events.
 
 Fix: `macro` stays at `reltol=3e-3`. Run E (`bash .ci/run` on commit 60c2564)
 read every word right at all five corners with it.
+
+## The deck with its wakes and sleep, on 0.5 ns steps
+
+The `macro` deck that starts asleep, wakes twice and runs part of its cycles
+at 40 % and 60 % duty was run at ss_1v62_0c through `signoff sim` as
+committed and as a copy on 0.5 ns steps at the default tolerance with
+trapezoidal integration (build/exp, not committed). The counts did not move:
+
+| deck | integration | time points | `bit_errors` | `wake_errors` | `retention_errors` | `sleep_end_vdda_v` | `sleep_end_vddp_v` | CPU time |
+|---|---|---|---|---|---|---|---|---|
+| first cut, word 3 not cleared, first release's ready flop | 2 ns, `reltol=3e-3`, trapezoidal | 5,942 | 16 | 0 | 16 | 0.94966 | 0.6628 | 747 s |
+| the same | 0.5 ns, default tolerance | 11,246 | 16 | 0 | 16 | 0.94966 | 0.6629 | 1,172 s |
+| committed stimulus, ready flop clocked by `clk` gated low in sleep | 2 ns, `reltol=3e-3`, trapezoidal | 6,171 | 0 | 0 | 0 | 0.95077 | 1.5723 | 826 s |
+| the same | 0.5 ns, default tolerance | 11,525 | 0 | 0 | 0 | 0.95078 | 1.5715 | 1,268 s |
+| the same, as committed | 2 ns, `reltol=3e-3`, gear | 8,756 | 0 | 0 | 0 | 0.95076 | 1.5725 | 983 s |
+
+Every `dout` level sampled 0.3 ns before an edge lay within 1.9 mV of the
+0.5 ns run in the trapezoidal run and within 0.7 mV in the gear run, which
+`macro` now uses (`doc/notes/macro-integration-method.md`). The first cut's 16 errors are the write that the
+second wake must ignore (`doc/notes/macro-sleep-length.md`), and its
+`vddp` is under the criterion that the measurement now enforces, so its
+figures came from the data file and were not printed by the run.

@@ -59,3 +59,21 @@ machine's load (no other work ran beside it), not with the decks.
 
 Run J (commit 87d2a99, the same decks) took 50 minutes and 279 CPU-minutes
 with the same values, the best measured figure.
+
+## macro with the wake and retention read-backs
+
+`macro` now starts asleep, wakes twice and carries `wake_errors` and
+`retention_errors` at all five corners, which the whole-macro `wake` deck
+carried at three. Its levers were measured on single `signoff sim` runs:
+
+| lever | measured effect |
+|---|---|
+| the inverse pattern is read back after the sleep, so those reads are also the retention reads | 16 cycles fewer than reading the pattern and the retention words apart |
+| the sleep ends once `vdda` is within 5 mV of `vret` with `vddp` still up, 123 ns, in place of 1 us | under 5 periods asleep in place of 38, at about 1 CPU-second a sleeping cycle |
+| word 3 read back and cleared before the sleep, so `dout` is low and `vddp` stays up | 3 cycles more, about 30 CPU-seconds a run |
+| a start from `.ic` alone (`uic`) | 31 CPU-seconds less a run at ss, but a false start, not taken (`doc/notes/macro-start-without-operating-point.md`) |
+| gear integration in place of trapezoidal | 35 % more time points at tt, taken because the trapezoidal run flipped 25 cells (`doc/notes/macro-integration-method.md`) |
+
+The deck runs 90 cycles. Its five runs took 84.6 CPU-minutes (16.1 to
+18.5 minutes each, three of them side by side with other work on the
+machine), against 95.4 run-minutes of `macro` and 58.8 of `wake` in run H.
