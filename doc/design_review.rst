@@ -5,7 +5,11 @@ The plan was reviewed twice before any circuit existed, both times by reading
 and hand calculation only. The first-cut macro was then reviewed from its
 netlists, decks and waveforms (R8 to R11), and the plan for the corners, the
 drawn column and the model from the plan and the sign-off command's rules
-(R12 to R17). The table keeps each finding that held, the fix taken and the
+(R12 to R17). The signed-off first release was reviewed from its netlists,
+decks, measurement code and a clean-clone run on a fresh machine (R18 to
+R24), and the plan for the second release, the merged and critical-path
+benches, the cost budget, the self-timed read and the supply below 1.62 V,
+by reading and hand calculation (R25 to R29). The table keeps each finding that held, the fix taken and the
 testbench or run that now covers it. Severity is as the finding was rated
 (serious, moderate). The second review's cases are C1 to C3.
 
@@ -182,3 +186,98 @@ testbench or run that now covers it. Severity is as the finding was rated
      - The fault's build runs Magic on ``layout/column.tcl`` and nothing
        else.
      - The ``faults`` check of ``signoff/column.toml``.
+   * - R18
+     - A clean clone stopped at test collection on a fresh machine, because
+       ``.ci/run`` installed only pytest and the datasheet imports Pillow.
+     - serious
+     - ``.ci/run`` installs matplotlib, which brings Pillow, into the
+       ``python3`` that runs the tests, and stops when a module the project
+       imports is missing.
+     - Run K, on a clean clone after ``python3 -m pip uninstall -y
+       matplotlib pillow``.
+   * - R19
+     - ``energy`` read the same word four times, so the address, ``din``
+       and ``dout`` never moved. The worst read drew 4.24 pJ against the
+       4 pJ limit.
+     - serious
+     - ``energy`` judges 0xFFFF at word 10 after 0x0000 at word 5, each
+       word-10 read over its own cycle, and prints the repeated read beside
+       it. The margin came back in ``control``: a half-scale ``clkd`` copy of
+       the enable and wordline path, one long-channel margin stage, and a
+       two-stage ``sae`` chain (``doc/notes/read-energy-worst-read.md``).
+     - ``energy`` at tt in run K (``read_energy_pj``, with
+       ``read_energy_repeat_pj``).
+   * - R20
+     - After a short sleep with ``vddp`` still up, a wake with ``clk`` low set
+       ``ready`` with no clock edge, and the write at the first edge landed.
+     - serious
+     - The ready flop is clocked by ``clk`` gated low in sleep, so its master
+       is shut and cleared through the sleep and takes ``vddp`` good only in
+       a high phase of ``clk`` after the wake. The behavioural model sets
+       ``ready`` 1.2 ns after the wake, as the circuit, and makes an access
+       before ``ready`` unknown.
+     - The second wake of ``macro`` at every corner in run K
+       (``retention_errors``), the review's own case on the whole macro at ss
+       (``doc/notes/ready-flop-short-sleep.md``), and the model check of the
+       ``bist`` bench.
+   * - R21
+     - ``access`` flipped every bit on every read, so a pulse on a repeated
+       read was never counted.
+     - moderate
+     - ``access`` reads word 10 twice in a row as well, and counts ``dout``
+       edges on every bit: one where the value changes, none where it
+       repeats.
+     - ``dout_edges`` at ss in run K, and ``dout_edges_max`` printed at every
+       corner.
+   * - R22
+     - The model's bitline term is 37 % short and its leakage sign wrong,
+       hidden under ``t_sae``.
+     - moderate
+     - Belongs to the self-timed read, whose ``t_sae`` is a bitline, with a
+       row that holds the model's bitline path to the transistor read.
+     - Not covered yet.
+   * - R23
+     - No bench ran the 40 % or 60 % duty cycle that the pins allow.
+     - moderate
+     - ``macro`` runs part of its cycles at 40 % duty and part at 60 %.
+     - ``array_pattern`` at every corner in run K.
+   * - R24
+     - ``make corners`` printed neither access time nor read energy.
+     - moderate
+     - ``make corners`` also runs ``access`` and ``energy`` at the other four
+       corners, which the critical path makes cheap.
+     - The target's recipe (``make -n corners``). The target itself was not
+       run whole in this release.
+   * - R25
+     - The planned sign-off did not fit its CPU budget.
+     - serious
+     - The cost is planned per bench and corner, and the whole-macro runs are
+       cut to the five of ``macro`` and the two of ``standby``.
+     - The wall and CPU time of run K, with each bench's CPU time, in the
+       README.
+   * - R26
+     - One deck cannot hold ``macro``'s tolerances and the wake's wordline
+       glitch.
+     - serious
+     - ``wake`` is a short deck on the critical path at 0.5 ns steps and the
+       default tolerance. ``macro`` keeps the logic-level counts, after a run
+       at 0.5 ns and the default tolerance showed them unchanged.
+     - ``wake`` at tt, ss and ff in run K, and the step-convergence runs of
+       ``wake`` and ``macro`` in ``doc/notes/step-convergence.md``.
+   * - R27
+     - Low-voltage corners added to the locked configuration would judge
+       locked rows at supplies the specification does not name.
+     - serious
+     - The low-voltage mode gets a configuration of its own.
+     - Not built yet: it follows the self-timed read.
+   * - R28
+     - At 1.2 V the read misses a word-error probability of 1e-9 whatever
+       ``sae`` does.
+     - serious
+     - The floor is set from the model before any circuit changes.
+     - Belongs to the self-timed read (``make floor``), not built yet.
+   * - R29
+     - Nothing closes the output latch under a replica ``sae``.
+     - moderate
+     - ``sae`` stays the AND of ``clki`` and the replica's detector.
+     - Belongs to the self-timed read, not built yet.

@@ -60,6 +60,47 @@ machine's load (no other work ran beside it), not with the decks.
 Run J (commit 87d2a99, the same decks) took 50 minutes and 279 CPU-minutes
 with the same values, the best measured figure.
 
+The run-minutes of each bench in runs H and I, each run on a core of its own,
+six side by side:
+
+| bench | runs | run-minutes in run H | in run I |
+|---|---|---|---|
+| `macro` | 5 | 95.4 | 95.8 |
+| `wake` | 3 | 58.8 | 55.3 |
+| `access` | 5 | 56.4 | 48.3 |
+| `model` | 5 | 28.9 | 25.1 |
+| `read` | 60 | 14.0 | 15.4 |
+| `standby` | 2 | 13.6 | 11.1 |
+| `snm` | 300 | 8.4 | 7.4 |
+| `energy` | 1 | 5.4 | 5.1 |
+| `bist_flow` | 1 | 3.7 | 2.8 |
+| `write` | 30 | 2.5 | 2.6 |
+| `rbl_hold` | 1 | 0.4 | 0.3 |
+| `bist` | 1 | under 0.1 | under 0.1 |
+
+The planted faults took 339 s (run H) and 312 s (run I) more at the end, most
+of it `model` at ss and ff for the `sae` fault. On a 2-core machine the
+sign-off of run J would take about 140 minutes, over CI's 120, and the same
+work on another 8-core machine took 64 minutes and 355 CPU-minutes.
+
+## Second release
+
+The second release changes what holds each figure rather than the decks'
+settings. Timing, energy and the wake's wordline glitch moved to a critical
+path of 2,362 devices that reads within 0.5 % of the whole macro
+(`doc/notes/critical-path-agreement.md`), and the separate whole-macro `wake`
+deck went into `macro`, which now starts asleep, wakes twice and sleeps
+between, so 7 whole-macro runs are left of 16 (five of `macro`, two of
+`standby`).
+
+Levers of the critical-path decks and `standby`, measured on one bench at one
+corner:
+
+| lever | measured effect | kept |
+|---|---|---|
+| `access`, `energy` and `wake` on the critical path | `access` 4.4 to 4.8 CPU-minutes a corner against 5.9 to 7.6 on the whole macro, `wake` 1.5 against 19 | yes |
+| `standby` from its operating point in sleep, three clock periods | about 2 CPU-minutes a run less, but the figure moved by -9 % at tt and +15 % at ff (`doc/notes/standby-settled-start.md`) | no |
+
 ## macro with the wake and retention read-backs
 
 `macro` now starts asleep, wakes twice and carries `wake_errors` and
