@@ -73,7 +73,19 @@ In the last run `ready` crossed half supply 1.0 ns after the fall of `sleep`,
 with `clk` still low, and the write wordline of word 3 rose at the next edge.
 
 The first cut at tt, with `vddp` at 0.527 V at the wake, read no error, so a
-sleep that lets `vddp` fall does not show the fault at every corner. On the
+sleep that lets `vddp` fall does not show the fault at every corner. The
+sleep and second wake of the committed deck alone (from an awake start, the
+array at the inverse with word 3 cleared, gear integration as in `macro`) on
+the first release's flop showed it at the other four corners:
+
+| corner | `vddp` 1 ns before the wake | `ready` at half supply after the fall of `sleep` | `retention_errors` |
+|---|---|---|---|
+| tt_1v80_27c | 1.76 V | 0.60 ns | 16 |
+| ff_1v98_70c | 1.70 V | 0.45 ns | 16 |
+| sf_1v62_0c | 1.57 V | 0.75 ns | 16 |
+| fs_1v98_70c | 1.80 V | 0.55 ns | 16 |
+
+On the
 ready flop clocked by `clk` gated low in sleep, `macro` reads every word
 right after the second wake at all five corners:
 
