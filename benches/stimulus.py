@@ -203,7 +203,7 @@ MACRO_DUTIES = (0.4, 0.4, 0.6, 0.6)
 # the second sleep: sleep rises 1 ns after the edge of the second idle cycle and falls with clk
 # low, CLOCK_LOW_WAKE_NS before the edge of a write that must be ignored; it lasts until vdda is
 # within VDDA_SETTLED_V of vret, and ends while vddp is above VDDP_KEPT_FRACTION of vdd, so the
-# vddp detector is still high at the wake
+# rail is good again within a gate delay of the wake
 SLEEP_CYCLES = 4
 CLOCK_LOW_WAKE_NS = 6.0
 VDDA_SETTLED_V = 0.005

@@ -7,7 +7,8 @@
 xcg sleep clk clkb_g vdd vss nor2 wn=0.42 wp=1.68
 xck clkb_g clki vddp vss inv wn=1.0 wp=2.0
 
-* vddp good: strong pull-up and long pull-down put the trip near 0.75 vdd
+* vddp good: a long-channel inverter with a wide pull-up, tripping at 0.37 to 0.47 vdd over the
+* corners; vddp is at full well before the rising edge after the one that sets ready
 * sleepb opens the pull-down only when awake, so vddp floating up to its leakage balance in
 * a long sleep draws no current through the detector; the wide series device keeps the trip
 xslb sleep sleepb vdd vss inv wn=0.42 wp=0.84

@@ -3,8 +3,10 @@
 The second sleep of `macro` must last until the array rail has settled on
 `vret`, so that the read-back after it shows retention at the retention
 voltage, and must end while `vddp` is still up, so that the wake after it is
-the short sleep of design review finding R20, in which the ready flop's
-`vddp`-good input is still high as `sleep` falls. Both ends are stated in
+the short sleep of design review finding R20, in which `vddp` is still good
+as `sleep` falls. (The probes below ran on a `control` whose `vddp` detector
+still followed `vddp` in sleep; the detector is now held low through the
+sleep, and `vddp` is what the criterion holds.) Both ends are stated in
 `benches/stimulus.py` (`VDDA_SETTLED_V`, `VDDP_KEPT_FRACTION`):
 
 | quantity at the fall of `sleep` | criterion |
