@@ -169,3 +169,29 @@ configuration as for `wake`, since the missed `read_energy` row also ends
 (-0.30 %) and `read_energy_repeat_pj` from 3.20465 to 3.20919 pJ (-0.14 %),
 in 2.3 and 2.6 CPU-minutes (`build/sim/final_energy_tt_1v80_27c` and
 `build/sim/final_energy_half_tt_1v80_27c`).
+
+## Critical path with the second release's `control`
+
+The read timing chains of `control` changed after the runs above
+(`doc/notes/read-energy-worst-read.md`), so `access` at ss and ff and `energy`
+at tt were run again with their steps halved (`python3 benches/convergence.py
+BENCH CORNER` on commit 45fc913 with that `control`, folders
+`build/convergence/`):
+
+| figure | ss, 50 ps | ss, 25 ps | change | ff, 50 ps | ff, 25 ps | change |
+|---|---|---|---|---|---|---|
+| `access_ns` | 5.07435 | 5.06494 | +0.19 % | 2.85406 | 2.84071 | +0.47 % |
+| `t_rd_en_ns` | 0.482244 | 0.478443 | +0.79 % | 0.257679 | 0.253814 | +1.52 % |
+| `t_rwl_ns` | 0.745906 | 0.741297 | +0.62 % | 0.396921 | 0.389363 | +1.94 % |
+| `t_sae_ns` | 4.39935 | 4.40116 | -0.04 % | 2.49952 | 2.49522 | +0.17 % |
+| `t_rbl_trip_ns` | 1.13835 | 1.13382 | +0.40 % | 0.568825 | 0.560753 | +1.44 % |
+| `t_sout_ns` | 1.3809 | 1.37653 | +0.32 % | 0.659138 | 0.650526 | +1.32 % |
+| `wl_off_margin_ns` | 1.03039 | 1.03778 | -0.71 % | 0.448895 | 0.457384 | -1.86 % |
+| `sense_margin_ns` | 2.86855 | 2.8713 | -0.10 % | 1.75852 | 1.76281 | -0.24 % |
+| `sense_trip_v` | 0.790135 | 0.790135 | 0 | 1.00591 | 1.00591 | 0 |
+| `dout_edges_max` | 1 | 1 | 0 | 1 | 1 | 0 |
+
+Every figure moves by less than 2 %, the RWL crossing at ff most, as on the
+first release's `control`. `energy` at tt moved `read_energy_pj` from 3.94878
+to 3.9373 pJ (+0.29 %) and `read_energy_repeat_pj` from 2.84393 to
+2.84423 pJ (-0.01 %).
