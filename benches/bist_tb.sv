@@ -194,6 +194,16 @@ module bist_tb;
       fail($sformatf("model: %s gave %h, expected %h", what, probe_dout, wanted));
   endtask
 
+  // en low from the cycle before, then four cycles asleep
+  task automatic sleep_four_cycles();
+    @(negedge clk);
+    probe_en = 1'b0;
+    @(posedge clk);
+    #(5.0) probe_sleep = 1'b1;
+    #(1.0) expect_dout("dout in sleep", 16'h0000);
+    repeat (4) @(posedge clk);
+  endtask
+
   task automatic check_model();
     // write 5 and 6, then read 5
     @(negedge clk);
@@ -233,12 +243,7 @@ module bist_tb;
       fail($sformatf("model: %0d violations flagged, expected 2", probe.violations));
 
     // sleep, then a wake with clk high: the first falling edge sets ready, so the write after it lands
-    @(negedge clk);
-    probe_en = 1'b0;
-    @(posedge clk);
-    #(5.0) probe_sleep = 1'b1;
-    #(1.0) expect_dout("dout in sleep", 16'h0000);
-    repeat (4) @(posedge clk);
+    sleep_four_cycles();
     #(PERIOD_NS / 2 - 2.0) probe_sleep = 1'b0;
     @(negedge clk);
     {probe_en, probe_we, probe_addr, probe_din} = {2'b11, 4'd5, 16'hffff};
@@ -248,11 +253,7 @@ module bist_tb;
     #(9.0) expect_dout("read after a wake with clk high", 16'hffff);
 
     // a wake with clk low: a write before the first falling edge leaves its word unknown and is flagged
-    @(negedge clk);
-    probe_en = 1'b0;
-    @(posedge clk);
-    #(5.0) probe_sleep = 1'b1;
-    repeat (4) @(posedge clk);
+    sleep_four_cycles();
     @(negedge clk);
     #(2.0) probe_sleep = 1'b0;
     $display("model check: the next violation is planted");

@@ -6,6 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+import critical_path  # noqa: E402
 import stimulus  # noqa: E402
 
 EXTRACTED_COLUMN = ROOT / "build" / "extracted" / "column.spice"
@@ -15,16 +16,7 @@ SCHEMATICS = ["pukora", "column", "bitcell", "readpath", "writedriver", "decoder
 
 def logical_lines(text):
     """SPICE lines with continuations joined, comments and blank lines dropped, in lower case."""
-    lines = []
-    for raw in text.lower().split("\n"):
-        line = raw.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line.strip())
-    return lines
+    return critical_path.logical_lines(text.lower())
 
 
 def element_nodes(words):
