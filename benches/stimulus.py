@@ -218,14 +218,12 @@ IGNORED_WORD = 3
 ACCESS_MAX_STEP_NS = 0.05
 ACCESS_PACING_NS = (-0.1, 1.0, 0.1)
 
-# macro reads logic levels only, so it takes longer steps between edges and a
-# looser relative tolerance: 2 ns and reltol=3e-3 cut its cost per cycle by
-# 40 % at ss; reltol=1e-2 took 26 % fewer time points again but read three
-# wrong bits at sf, where reltol=3e-3 reads none. It integrates by gear, because
-# trapezoidal steps of this length once flipped 25 cells at tt in a read with no
-# wordline on their rows
+# macro reads logic levels only, so it takes longer steps between edges, and it
+# integrates by gear at the default tolerance: a looser reltol=3e-3 flipped 25
+# cells in one step with no wordline on their rows, by trapezoidal steps at tt
+# and again by gear at fs
 MACRO_MAX_STEP_NS = 2.0
-MACRO_OPTIONS = "reltol=3e-3 method=gear"
+MACRO_OPTIONS = "method=gear"
 
 # the standby deck spends its whole run asleep, where only the clock gate moves
 STANDBY_MAX_STEP_NS = 2.0
