@@ -4,14 +4,14 @@ Design review findings
 The plan was reviewed twice before any circuit existed, both times by reading
 and hand calculation only. The first-cut macro was then reviewed from its
 netlists, decks and waveforms (R8 to R11), and the plan for the corners, the
-drawn column and the model from the plan and the sign-off command's rules
-(R12 to R17). The signed-off first release was reviewed from its netlists,
-decks, measurement code and a clean-clone run on a fresh machine (R18 to
-R24), and the plan for the second release, the merged and critical-path
-benches, the cost budget, the self-timed read and the supply below 1.62 V,
-by reading and hand calculation (R25 to R29). The table keeps each finding that held, the fix taken and the
-testbench or run that now covers it. Severity is as the finding was rated
-(serious, moderate). The second review's cases are C1 to C3.
+drawn column and the model from the plan and the sign-off command's rules (R12
+to R17). The signed-off first release was reviewed from its netlists, decks,
+measurement code and a clean-clone run on a fresh machine (R18 to R24), and
+the plan for the second release, the merged and critical-path benches, the
+cost budget, the self-timed read and the supply below 1.62 V, by reading and
+hand calculation (R25 to R29). The table keeps each finding that held, the fix
+taken and the testbench or run that now covers it. Severity is as the finding
+was rated (serious, moderate). The second review's cases are C1 to C3.
 
 .. list-table::
    :header-rows: 1
@@ -193,7 +193,7 @@ testbench or run that now covers it. Severity is as the finding was rated
      - ``.ci/run`` installs matplotlib, which brings Pillow, into the
        ``python3`` that runs the tests, and stops when a module the project
        imports is missing.
-     - Run K, on a clean clone after ``python3 -m pip uninstall -y
+     - Run M, on a clean clone after ``python3 -m pip uninstall -y
        matplotlib pillow``.
    * - R19
      - ``energy`` read the same word four times, so the address, ``din``
@@ -205,7 +205,7 @@ testbench or run that now covers it. Severity is as the finding was rated
        it. The margin came back in ``control``: a half-scale ``clkd`` copy of
        the enable and wordline path, one long-channel margin stage, and a
        two-stage ``sae`` chain (``doc/notes/read-energy-worst-read.md``).
-     - ``energy`` at tt in run K (``read_energy_pj``, with
+     - ``energy`` at tt in run M (``read_energy_pj``, with
        ``read_energy_repeat_pj``).
    * - R20
      - After a short sleep with ``vddp`` still up, a wake with ``clk`` low set
@@ -216,10 +216,11 @@ testbench or run that now covers it. Severity is as the finding was rated
        a high phase of ``clk`` after the wake. The behavioural model sets
        ``ready`` 1.2 ns after the wake, as the circuit, and makes an access
        before ``ready`` unknown.
-     - The second wake of ``macro`` at every corner in run K
-       (``retention_errors``), the review's own case on the whole macro at ss
-       (``doc/notes/ready-flop-short-sleep.md``), and the model check of the
-       ``bist`` bench.
+     - The second wake of ``macro`` in run M (``retention_errors``), met at
+       tt, ss, sf and fs and missed at ff with 40 wrong bits whose cause is
+       not found yet (``doc/notes/macro-ff-second-wake.md``), the review's own
+       case on the whole macro at ss (``doc/notes/ready-flop-short-sleep.md``),
+       and the model check of the ``bist`` bench.
    * - R21
      - ``access`` flipped every bit on every read, so a pulse on a repeated
        read was never counted.
@@ -227,7 +228,7 @@ testbench or run that now covers it. Severity is as the finding was rated
      - ``access`` reads word 10 twice in a row as well, and counts ``dout``
        edges on every bit: one where the value changes, none where it
        repeats.
-     - ``dout_edges`` at ss in run K, and ``dout_edges_max`` printed at every
+     - ``dout_edges`` at ss in run M, and ``dout_edges_max`` printed at every
        corner.
    * - R22
      - The model's bitline term is 37 % short and its leakage sign wrong,
@@ -240,7 +241,8 @@ testbench or run that now covers it. Severity is as the finding was rated
      - No bench ran the 40 % or 60 % duty cycle that the pins allow.
      - moderate
      - ``macro`` runs part of its cycles at 40 % duty and part at 60 %.
-     - ``array_pattern`` at every corner in run K.
+     - ``array_pattern`` in run M, met at tt, ss, sf and fs and missed at ff
+       after the second wake (``signoff/pending``).
    * - R24
      - ``make corners`` printed neither access time nor read energy.
      - moderate
@@ -253,7 +255,7 @@ testbench or run that now covers it. Severity is as the finding was rated
      - serious
      - The cost is planned per bench and corner, and the whole-macro runs are
        cut to the five of ``macro`` and the two of ``standby``.
-     - The wall and CPU time of run K, with each bench's CPU time, in the
+     - The wall and CPU time of run M, with each bench's CPU time, in the
        README.
    * - R26
      - One deck cannot hold ``macro``'s tolerances and the wake's wordline
@@ -262,7 +264,7 @@ testbench or run that now covers it. Severity is as the finding was rated
      - ``wake`` is a short deck on the critical path at 0.5 ns steps and the
        default tolerance. ``macro`` keeps the logic-level counts, after a run
        at 0.5 ns and the default tolerance showed them unchanged.
-     - ``wake`` at tt, ss and ff in run K, and the step-convergence runs of
+     - ``wake`` at tt, ss and ff in run M, and the step-convergence runs of
        ``wake`` and ``macro`` in ``doc/notes/step-convergence.md``.
    * - R27
      - Low-voltage corners added to the locked configuration would judge

@@ -13,8 +13,8 @@ latch, so a read never disturbs the cell and the read margin does not shrink
 with the supply. Every device is `nfet_01v8` or `pfet_01v8`. The logic that
 runs the macro (clock gating, the `ready` flop, enables, latches) is
 transistors too. The read column (16 cells, precharge, keeper, sense inverter
-and write driver) is drawn in Magic, and every whole-macro testbench simulates
-its extracted netlist.
+and write driver) is drawn in Magic, and every testbench that holds it
+simulates its extracted netlist.
 
 ```
              addr din en we                         clk sleep
@@ -57,79 +57,83 @@ The `macro` testbench holds the macro to exactly that window in every other
 cycle at every corner, with the clock at both ends of its duty range. `en`
 must be 0 from the cycle before `sleep` rises.
 After `sleep` falls the macro ignores `en` until its `ready` flop is set, at
-the first falling edge of `clk` after the periphery rail is good.
+the first falling edge of `clk` that follows the fall of `sleep` and the
+periphery rail being good, whatever `clk` and the rail were at the wake, so
+`clk` may be high, low or stopped during the wake. The behavioural model
+(`rtl/pukora.sv`) makes an access before `ready` unknown, so a controller
+must not rely on the first edge after a wake.
 
 ## Results
 
-Run H is `bash .ci/run` (which runs `make test`) with an empty `HOME` on a
-clean clone of commit d31adfd, with a copy of the shared folder beside it, on
-this 8-core machine. It drew and extracted the column, passed the 304 unit
-tests and the deck regeneration check, and ended `signoff run
-signoff/column.toml` and `signoff run signoff/pukora.toml -j 6` both in
-SIGNOFF PASS, with every row met and all four planted faults caught. The
-column is simulated from its extraction (capacitance only) in every testbench
-that holds it. The decoder, header, control and io are simulated from their
-schematics with estimated wire loads, and `snm` and `write` hold the
-schematic bit cell. Run I, the same command on commit 06d339d (which moves
-the wake rows ahead of the other project rows and adds this README and the
-datasheet), ended the same way and printed every value of run H again, and
-so did run J on commit 87d2a99 (which shares code between the model bench and
-the stimulus generator and leaves every deck as it was). Runs E,
-F and G (commits 60c2564, cbdaf31 and 30bedf5) ran the same transistor decks
-before the model and the controller were built, and printed the same figures
-for every row they share with run H.
-`doc/datasheet.md` is generated from run H by `make datasheet RUN=build/runH
-COLUMN_RUN=build/runH_column`, two copies of its `build/signoff/pukora` and
+Run M is `bash .ci/run` (which runs `make test`) with an empty `HOME` and
+`CI=true` on a clean clone of commit 282c6b6, with a copy of the shared folder
+beside it, on this 8-core machine, after `python3 -m pip uninstall -y
+matplotlib pillow`, so that `.ci/run` installed them itself. It drew and
+extracted the column, passed the 414 unit tests and the deck regeneration
+check, and ended `signoff run signoff/column.toml` in SIGNOFF PASS. `signoff
+run signoff/pukora.toml -j 6` met 22 of its 24 rows and caught all three of
+its planted faults, and ended in SIGNOFF FAIL on two rows: `macro` at
+ff_1v98_70c read 40 wrong bits after its second wake (`array_pattern` and
+`retention`, `doc/notes/macro-ff-second-wake.md`). Both rows are listed in
+`signoff/pending`, so the configuration is not signed off and ends in
+SIGNOFF OPEN until they are met. The column is simulated from its extraction
+(capacitance only) in every testbench that holds it. The decoder, header,
+control and io are simulated from their schematics with estimated wire loads,
+and `snm` and `write` hold the schematic bit cell. `doc/datasheet.md` is
+generated from run M by `make datasheet RUN=build/runM
+COLUMN_RUN=build/runM_column`, two copies of its `build/signoff/pukora` and
 `build/signoff/column`.
 
-| row | limit | result | where | view | run |
-|---|---|---|---|---|---|
-| `function_typical`, bit errors of the whole macro | 0 | 0 | tt_1v80_27c | extracted column | H |
-| `array_pattern`, bit errors of the whole macro, with every other cycle at the 3 ns setup and 0.5 ns hold | 0 | 0 at all five corners | every corner | extracted column | H |
-| `access_time`, clock to `dout` | at most 8 ns | 4.99 ns | ss_1v62_0c | extracted column | H |
-| `rbl_margin`, RBL above the trip for 26 ns | at least 150 mV | 963 mV | ff_1v98_70c | extracted column | H |
-| `column_rbl_margin`, the same in the column's own configuration | at least 150 mV | 962 mV | ff_1v98_70c | extracted column | H |
-| `hold_snm` at 0.95 V, worst of 30 samples | at least 120 mV | 205.5 mV | fs_1v98_70c, sample 13 | schematic | H |
-| `write_time`, worst of 30 samples | at most 5 ns | 0.270 ns | ss_1v62_0c, sample 11 | schematic | H |
-| `standby`, `vdd` plus `vret` current in sleep | at most 80 nA | 9.33 nA | tt_1v80_27c, vret 1.05 V | extracted column | H |
-| `read_energy`, all 16 bitlines discharging | at most 4 pJ | 3.29 pJ | tt_1v80_27c | extracted column | H |
-| `model_agreement`, model against the critical-path read | at most 15 % | 0.57 % | sf_1v62_0c, worst of five corners | model | H |
-| `bist_bench`, failures of the March C- bench | 0 | 0 | | logic | H |
-| `bist_reset`, unknown outputs after reset | 0 | 0 | | logic | H |
-| `bist_routing`, detailed routing violations | 0 | 0 | | logic | H |
-| `bist_setup_slack`, slow and fast corners, 5 % derate | at least 0 ns | 5.70 ns | slow corner | logic | H |
-| `bist_hold_slack`, slow and fast corners, 5 % derate | at least 0 ns | 0.225 ns | fast corner | logic | H |
-| `standby_hot` (stretch) | at most 1000 nA | 900 nA | ff_1v98_70c, vret 1.05 V | extracted column | H |
-| `hold_snm_0v8` (stretch) | at least 80 mV | 114.9 mV | fs_1v98_70c, sample 13 | schematic | H |
-| `wl_off_margin` | at least 0.3 ns | 0.413 ns | ff_1v98_70c, worst of five corners | extracted column | H |
-| `sense_margin` | at least 0 ns | 1.69 ns | ff_1v98_70c, worst of five corners | extracted column | H |
-| `dout_edges`, `dout` edges per bit and read | at most 1 | 1 | ss_1v62_0c | extracted column | H |
-| `retention`, errors after entering sleep from a read, 1 us of sleep and a wake | 0 | 0 | tt, ss and ff | extracted column | H |
-| `wake_errors`, errors after a wake with `clk` high | 0 | 0 | tt, ss and ff | extracted column | H |
-| `wake_wordline`, highest wordline in the wake | at most 0.2 V | 0.116 V | ss_1v62_0c, worst of three | extracted column | H |
-| `wake_time`, `sleep` fall to `vddp` at 95 % | at most 100 ns | 1.16 ns | ss_1v62_0c, worst of three | extracted column | H |
-| `read_discharge`, RWL to the sense trip, worst of 30 samples | at most 1.5 ns | 0.417 ns | ss_1v62_0c, sample 6 | extracted column | H |
-| `read_droop`, RBL above the trip for 26 ns with 15 leaking cells, worst of 30 samples | at least 150 mV | 888 mV | ff_1v98_70c, sample 12 | extracted column | H |
-| `word_errors`, the model's word-error probability | at most 1e-9 | 2.7e-13 | ss_1v62_0c, worst of ss and ff | model | H |
+| row | limit | result | where | view |
+|---|---|---|---|---|
+| `function_typical`, bit errors of the whole macro | 0 | 0 | tt_1v80_27c | extracted column |
+| `array_pattern`, bit errors of the whole macro, with every other cycle at the 3 ns setup and 0.5 ns hold and the clock at 40 % and 60 % duty | 0 | 40, missed (0 at the other four corners) | ff_1v98_70c | extracted column |
+| `access_time`, clock to `dout` | at most 8 ns | 5.07 ns | ss_1v62_0c | extracted column, critical path |
+| `rbl_margin`, RBL above the trip for 26 ns | at least 150 mV | 963 mV | ff_1v98_70c | extracted column |
+| `column_rbl_margin`, the same in the column's own configuration | at least 150 mV | 962 mV | ff_1v98_70c | extracted column |
+| `hold_snm` at 0.95 V, worst of 30 samples | at least 120 mV | 205.5 mV | fs_1v98_70c, sample 13 | schematic |
+| `write_time`, worst of 30 samples | at most 5 ns | 0.270 ns | ss_1v62_0c, sample 11 | schematic |
+| `standby`, `vdd` plus `vret` current in sleep | at most 80 nA | 9.36 nA | tt_1v80_27c, vret 1.05 V | extracted column |
+| `read_energy`, the worst read: 0xFFFF at word 10 after 0x0000 at word 5 | at most 4 pJ | 3.95 pJ | tt_1v80_27c | extracted column, critical path |
+| `model_agreement`, model against the critical-path read | at most 15 % | 0.60 % | sf_1v62_0c, worst of five corners | model |
+| `bist_bench`, failures of the March C- bench | 0 | 0 | | logic |
+| `bist_reset`, unknown outputs after reset | 0 | 0 | | logic |
+| `bist_routing`, detailed routing violations | 0 | 0 | | logic |
+| `bist_setup_slack`, slow and fast corners, 5 % derate | at least 0 ns | 5.70 ns | slow corner | logic |
+| `bist_hold_slack`, slow and fast corners, 5 % derate | at least 0 ns | 0.225 ns | fast corner | logic |
+| `standby_hot` (stretch) | at most 1000 nA | 887 nA | ff_1v98_70c, vret 1.05 V | extracted column |
+| `hold_snm_0v8` (stretch) | at least 80 mV | 114.9 mV | fs_1v98_70c, sample 13 | schematic |
+| `retention`, errors after a sleep that ends with `vdda` on `vret` and `vddp` still up, and a wake with `clk` low over a write that must be ignored | 0 | 40, missed (0 at the other four corners) | ff_1v98_70c | extracted column |
+| `wake_errors`, errors after a wake from a collapsed `vddp` with `clk` high and the `en` and `we` latches set | 0 | 0 at all five corners | every corner | extracted column |
+| `wake_wordline`, highest wordline in the wake | at most 0.2 V | 0.118 V | ss_1v62_0c, worst of three | extracted column, critical path |
+| `wake_time`, `sleep` fall to `vddp` at 95 % | at most 100 ns | 1.13 ns | ss_1v62_0c, worst of three | extracted column, critical path |
+| `wl_off_margin` | at least 0.3 ns | 0.449 ns | ff_1v98_70c, worst of five corners | extracted column, critical path |
+| `sense_margin` | at least 0 ns | 1.76 ns | ff_1v98_70c, worst of five corners | extracted column, critical path |
+| `dout_edges`, `dout` edges per bit and read, a repeated read included | at most 1 | 1 | ss_1v62_0c | extracted column, critical path |
+| `read_discharge`, RWL to the sense trip, worst of 30 samples | at most 1.5 ns | 0.417 ns | ss_1v62_0c, sample 6 | extracted column |
+| `read_droop`, RBL above the trip for 26 ns with 15 leaking cells, worst of 30 samples | at least 150 mV | 888 mV | ff_1v98_70c, sample 12 | extracted column |
+| `word_errors`, the model's word-error probability | at most 1e-9 | 2.3e-13 | ss_1v62_0c, worst of ss and ff | model |
 
 signoff's status lines call every row "met on the schematic", because the
 periphery of the macro has no layout. Its notes list the blocks simulated
 from their netlists (the kit cells, header, control, io and decoder), and the
-column is the extracted one.
+column is the extracted one. The first release judged `read_energy` on word
+10 read again after itself, which now takes 2.84 pJ (`read_energy_repeat_pj`
+in run M, 3.29 pJ in the first release's run H), and its `control` drew
+4.24 pJ on the worst read (`doc/notes/read-energy-worst-read.md`).
 
-At ss the read splits as follows (run H, `access` at ss, times after the clock
-pin crosses half supply): `rd_en` 0.51 ns, RWL 0.77 ns, RBL at the trip
-1.17 ns, `sout` 1.41 ns, `sae` 4.35 ns and `dout` 4.99 ns. `sae` is placed
-for the slowest bitline of a mismatched array, so the `sae` chain, not the
-bitline, sets the access time. The sense trip is 0.79 V at ss, 0.90 V at tt
-and 1.01 V at ff. The waveforms of that read are in `doc/access_ss.png` (made
-by `python3 doc/plot_access.py` from the `access` data of run E at ss, on the
-deck that runs G and H ran, whose crossings at ss they printed the same to six
-digits).
+At ss the read splits as follows (run M, `access` at ss, times after the clock
+pin crosses half supply): `rd_en` 0.48 ns, RWL 0.75 ns, RBL at the trip
+1.14 ns, `sout` 1.38 ns, `sae` 4.40 ns and `dout` 5.07 ns (first release:
+4.35 ns to `sae`, 4.99 ns to `dout`). `sae` is placed for the slowest bitline
+of a mismatched array, so the `sae` chain, not the bitline, sets the access
+time. The sense trip is 0.79 V at ss, 0.90 V at tt and 1.01 V at ff. The
+waveforms of that read are in `doc/access_ss.png`, made by `python3
+doc/plot_access.py` from the `access` data of run M at ss.
 
 ![one read at ss](doc/access_ss.png)
 
-The four planted faults are caught in run H (check `faults` of each
+The four planted faults are caught in run M (check `faults` of each
 configuration):
 
 | fault | slip | caught by |
@@ -141,71 +145,53 @@ configuration):
 
 The `sae` slip also shows in the critical-path `access` deck, whose repeated
 read of word 10 drops every `dout` bit as the output latch opens and raises
-it again at `sout`: at ss it prints `dout_edges_max` = 2 and
-`sense_margin_ns` = -1.19 ns, with `access_ns` down to 1.74 ns (one
-`signoff sim` run on commit 5b7ea83 through a scratch configuration whose
-`control` is the patched copy, 5.1 CPU-minutes). The planted fault stays
-aimed at `word_errors`.
+it again at `sout`: at ss it printed `dout_edges_max` = 2 and
+`sense_margin_ns` = -1.19 ns (one `signoff sim` run on commit 5b7ea83, with
+the first release's `control` patched, through a scratch configuration). The
+planted fault stays aimed at `word_errors`.
 
 ### Sign-off cost
 
-Run J took 50 minutes of wall time (3,008 s) and 279 CPU-minutes (16,732 s of
-user and system time), run I, on the same decks, 52 minutes and
-285 CPU-minutes (17,125 s), and run H 64 minutes and 305 CPU-minutes
-(18,307 s), against the 40 minutes and 200 CPU-minutes the whole sign-off must
-stay within. Both are unmet, and `signoff/pending` lists them with run J as
-the best measured figure. On a 2-core machine the same sign-off would take
-about 140 minutes, over the 120 minute CI limit. Runs H and
-I are the first whole sign-offs with the model and the controller's flow; runs
-E, F and G, without them, took 55, 51 and 48 minutes and 274, 251 and 242
-CPU-minutes (run C: 58 minutes and 282 CPU-minutes; run B: 75 minutes and
-346). The run-minutes of each bench, each run on a core of its own, six side
-by side:
+Run M took 35 minutes 30 s of wall time and 184.9 CPU-minutes (183.1 user and
+1.8 system, of `bash .ci/run` and everything it started, from the shell's
+`time`), against
+the 200 CPU-minutes the whole sign-off must stay within and the 30 minutes of
+wall time it aims at on 8 cores. The machine has 8 cores and 24 GB, and
+`make test` ran `signoff run` with `-j 6`, the number of 3.5 GB whole-macro
+runs that fit in its free memory. For its last 14 minutes three single
+`macro` runs of the investigation in `doc/notes/macro-ff-second-wake.md`
+shared the machine with it; run K, with `macro` on longer steps and nothing
+beside it, took 29 minutes 19 s. Spread over 2 cores, 185 CPU-minutes come
+to about 95 minutes, an estimate, inside CI's 120. Machines here differ by
+about a quarter in speed, so the figures hold for this one.
 
-| bench | runs | run-minutes in run H | in run I |
-|---|---|---|---|
-| `macro` | 5 | 95.4 | 95.8 |
-| `wake` | 3 | 58.8 | 55.3 |
-| `access` | 5 | 56.4 | 48.3 |
-| `model` | 5 | 28.9 | 25.1 |
-| `read` | 60 | 14.0 | 15.4 |
-| `standby` | 2 | 13.6 | 11.1 |
-| `snm` | 300 | 8.4 | 7.4 |
-| `energy` | 1 | 5.4 | 5.1 |
-| `bist_flow` | 1 | 3.7 | 2.8 |
-| `write` | 30 | 2.5 | 2.6 |
-| `rbl_hold` | 1 | 0.4 | 0.3 |
-| `bist` | 1 | under 0.1 | under 0.1 |
+The run-minutes of each bench in run M, from the first to the last file of
+each run's folder, each run on a core of its own:
 
-The planted faults took 339 s (run H) and 312 s (run I) more at the end, most
-of it `model` at ss and ff for the `sae` fault. Each whole-macro run spends about 1.5 minutes reading the
-netlist and 2.5 minutes on its operating point before the first time point
-(about 64 CPU-minutes for 16 runs), and the transient costs 15 to 20
-CPU-seconds a cycle of 3,258 devices, three quarters of it in device
-evaluation, which no solver option reaches. Every lever that keeps every check
-was measured on one bench at one corner and taken: KLU (the same time points
-and waveforms three times faster), 16 whole-macro runs in place of 20, 2 ns
-steps and `reltol=3e-3` for `macro` (41 % less transient time at ss),
-`macro`'s starting words read from `.ic` in place of a third written pattern
-(80 cycles in place of 96, 17 % fewer time points), every whole-macro
-operating point straight to gmin stepping (the failed direct solutions had
-cost 4 minutes each in 5 of the 16 runs of run C), a `standby` deck of its
-own on 2 ns steps, and a model bench whose transistor read is a critical path
-of about 1,500 devices rather than a sixth whole-macro run (5.4 minutes at ss
-against 10.4 minutes for its first cut, `doc/notes/model-bench-cost.md`).
-Three levers were measured and not taken, because each moved a check:
-`reltol=1e-2` in `macro` read three wrong bits at sf, and 2 ns steps with a
-paced wake or `reltol=3e-3` in `wake` moved `wl_wake_max_v` by 2.1 % and by two
-thirds (`doc/notes/sign-off-cost.md`). What is left is 16 runs of the whole
-macro at about 4 minutes each before the first time point, and the 80 cycles
-of `macro` at five corners and the 2 us of `wake` on 0.5 ns steps at three.
-In runs E to I the five `macro` runs and `access` at ss started first, which
-is the order of the locked rows that need them, whatever the order of the
-benches in the configuration. In run H the three `wake` runs, whose rows then
-came last, started 31 to 39 minutes into the run and ended last. With the wake
-rows first among the project's own rows they started 27 minutes into run I
-and ended 45 minutes into it, and the whole run took 52 minutes against
-run H's 64.
+| bench | runs | tt | ss | ff | sf | fs | run-minutes |
+|---|---|---|---|---|---|---|---|
+| `macro` | 5 | 20.4 | 21.1 | 19.8 | 20.5 | 19.7 | 101.5 |
+| `model` | 5 | 4.5 | 4.5 | 4.5 | 4.7 | 4.9 | 23.1 |
+| `access` | 5 | 4.7 | 3.5 | 4.6 | 4.9 | 4.5 | 22.2 |
+| `read` | 60 | | 4.0 | 5.0 | | | 9.0 |
+| `standby` | 2 | 4.8 | | 4.1 | | | 8.9 |
+| `wake` | 3 | 1.6 | 1.6 | 1.6 | | | 4.7 |
+| `snm` | 300 | 0.7 | 0.7 | 0.7 | 0.8 | 0.7 | 3.7 |
+| `energy` | 1 | 2.1 | | | | | 2.1 |
+| `bist_flow` | 1 | | | | | | 1.9 |
+| `write` | 30 | | 1.4 | | | | 1.4 |
+| `rbl_hold` | 1 | | | 0.1 | | | 0.1 |
+| `bist` | 1 | | | | | | under 0.1 |
+| all | 414 | | | | | | 178.6 |
+
+The planted faults took 287 s of wall time more at the end, most of it
+`model` at ss and ff for the `sae` fault.
+
+The whole-macro runs are the five of `macro` and the two of `standby`; timing,
+energy and the wake's wordline glitch come from the critical path, which
+reads within 0.5 % of the whole macro (`doc/notes/critical-path-agreement.md`).
+The levers measured and taken or refused, and the history of runs B to L, are
+in `doc/notes/sign-off-cost.md`.
 
 ## Model
 
@@ -267,20 +253,20 @@ Testbenches). It reads word 5 (0x0000), word 10 (0xFFFF) and word 5 again on
 the `access` bench's harness, steps and pacing, and takes its access time as
 `access` does.
 
-In run H the model and the transistor read agree within 0.6 % at every
-corner, and the critical-path read agrees with the whole-macro `access`
-bench within 0.06 %:
+In run M the model and the transistor read agree within 0.6 % at every
+corner, and the model's transistor read agrees with the `access` bench, which
+holds the same critical path and reads two words more, within 0.05 %:
 
 | corner | model access | critical-path read | `access` bench | `access_error_pct` | read margin | word-error probability | model standby |
 |---|---|---|---|---|---|---|---|
-| tt_1v80_27c | 3.520 ns | 3.505 ns | 3.505 ns | 0.43 % | 10.0 sigma | 8.7e-23 | 9.53 nA |
-| ss_1v62_0c | 5.012 ns | 4.989 ns | 4.990 ns | 0.46 % | 7.6 sigma | 2.7e-13 | 0.92 nA |
-| ff_1v98_70c | 2.815 ns | 2.802 ns | 2.802 ns | 0.48 % | 12.7 sigma | 8.8e-36 | 910 nA |
-| sf_1v62_0c | 4.675 ns | 4.648 ns | 4.651 ns | 0.57 % | 10.1 sigma | 6.6e-23 | 1.01 nA |
-| fs_1v98_70c | 3.115 ns | 3.105 ns | 3.104 ns | 0.34 % | 10.1 sigma | 5.0e-23 | 816 nA |
+| tt_1v80_27c | 3.578 ns | 3.560 ns | 3.560 ns | 0.49 % | 10.1 sigma | 7.2e-23 | 9.59 nA |
+| ss_1v62_0c | 5.102 ns | 5.072 ns | 5.074 ns | 0.59 % | 7.6 sigma | 2.3e-13 | 0.98 nA |
+| ff_1v98_70c | 2.868 ns | 2.854 ns | 2.854 ns | 0.47 % | 12.7 sigma | 6.4e-36 | 893 nA |
+| sf_1v62_0c | 4.512 ns | 4.485 ns | 4.485 ns | 0.60 % | 10.0 sigma | 8.1e-23 | 1.05 nA |
+| fs_1v98_70c | 3.288 ns | 3.273 ns | 3.273 ns | 0.46 % | 10.2 sigma | 2.5e-23 | 816 nA |
 
-The model's standby of 9.53 nA at tt and 910 nA at ff stands beside 9.33 nA
-and 900 nA from the whole-macro `standby` bench. At ss the read margin is set
+The model's standby of 9.59 nA at tt and 893 nA at ff stands beside 9.36 nA
+and 887 nA from the whole-macro `standby` bench. At ss the read margin is set
 by the keeper more than by the `sae` window (`doc/notes/model-fault-candidate.md`).
 
 `make model CORNER=ss_1v62_0c` runs the bench at that corner and prints the
@@ -349,9 +335,13 @@ The project needs the machine's `signoff` sign-off command, ngspice, Magic,
 netgen, KLayout, Icarus Verilog, Yosys (with its built-in `read_slang`),
 OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, and the SKY130 PDK
 under `PDK_ROOT`. Python 3 runs the measurements, the model and the
-generators, with pytest for the unit tests and matplotlib for the plots. Only
-a run of `signoff run` that ends in SIGNOFF PASS is signed off. Every figure
-still unmet is listed in `signoff/pending`.
+generators, with pytest for the unit tests and matplotlib (which brings
+Pillow) for the plots and the datasheet. `.ci/run` installs both into the
+`python3` that runs the tests and stops if a module the project imports is
+missing; the `klayout` module, which `doc/plot_column.py` uses, comes with the
+machine's `$PYTHON_EXE`. The last line of `signoff run` is its verdict, and
+only a run that ends in SIGNOFF PASS is signed off. Every figure still unmet
+is listed in `signoff/pending`.
 
 On a fresh machine:
 
@@ -361,7 +351,7 @@ On a fresh machine:
 | target | what it runs |
 |---|---|
 | `make typical` | `macro`, `access` and `energy` at `tt_1v80_27c` |
-| `make corners` | `macro` at the other four corners, `snm` with 30 mismatch samples at every corner, `write` with 30 samples at ss |
+| `make corners` | `macro`, `access` and `energy` at the other four corners, `snm` with 30 mismatch samples at every corner, `write` with 30 samples at ss |
 | `make column` | draws the column (`layout/column.tcl`) and runs `signoff run signoff/column.toml`: DRC, LVS, extraction and `rbl_hold` on the extracted column |
 | `make sim BENCH=b CORNER=c` | one testbench at one corner |
 | `make test` | what CI runs (`.ci/run` installs the packages first) |
@@ -412,45 +402,38 @@ Inputs change 0.5 ns after the rising edge, except in the late cycles of
 benches `model/bench.py`, `benches/bist.py` and `flow/bist_flow.py`. Every transient runs on
 KLU.
 
-| bench | holds | what it does | figures | corners | one run in run H |
+| bench | holds | what it does | figures | corners | one run in run M |
 |---|---|---|---|---|---|
-| `macro` | whole macro asleep with `vddp` at 0, a different word in every row set by `.ic` on `vret` | wakes with `clk` held high and every input asserted, reads all 16 starting words, writes checkerboard, reads it and writes the inverse, reads back and clears word 3, sleeps for 123 ns with `clk` running, wakes with `clk` low under a write of ones to word 3 that must be ignored, and reads the inverse back (90 cycles); every other cycle at the 3 ns setup and 0.5 ns hold, cycles in pairs at 40 % and 60 % duty, `dout` sampled 0.3 ns before the next edge; a read or a write that lands on the wrong row shows as an error | `bit_errors` (every read), `wake_errors` (the 16 reads after the first wake), `retention_errors` (the 16 after the second), `sleep_end_vdda_v`, `sleep_end_vddp_v` | all five | see below the table |
-| `access` | critical path, array set by `.ic` | writes 0x0000 to word 5 and 0xFFFF to word 10 over their inverses, then reads words 5, 10, 10, 5 and 10, on 50 ps steps, paced at 0.1 ns through the first nanosecond after each clock edge; `dout` edges are counted on every bit of every read, one where the value changes and none where it repeats | `access_ns`, `dout_edges_max`, `wl_off_margin_ns`, `sense_margin_ns`, `sense_trip_v`, the path crossings `t_rd_en_ns` to `t_sout_ns` | all five | 4.6 min |
+| `macro` | whole macro asleep with `vddp` at 0, a different word in every row set by `.ic` on `vret` | wakes with `clk` held high and every input asserted, reads all 16 starting words, writes checkerboard, reads it and writes the inverse, reads back and clears word 3, sleeps for 123 ns with `clk` running, wakes with `clk` low under a write of ones to word 3 that must be ignored, and reads the inverse back (90 cycles); every other cycle at the 3 ns setup and 0.5 ns hold, cycles in pairs at 40 % and 60 % duty, `dout` sampled 0.3 ns before the next edge; a read or a write that lands on the wrong row shows as an error | `bit_errors` (every read), `wake_errors` (the 16 reads after the first wake), `retention_errors` (the 16 after the second), `sleep_end_vdda_v`, `sleep_end_vddp_v` | all five | 21 min |
+| `access` | critical path, array set by `.ic` | writes 0x0000 to word 5 and 0xFFFF to word 10 over their inverses, then reads words 5, 10, 10, 5 and 10, on 50 ps steps, paced at 0.1 ns through the first nanosecond after each clock edge; `dout` edges are counted on every bit of every read, one where the value changes and none where it repeats | `access_ns`, `dout_edges_max`, `wl_off_margin_ns`, `sense_margin_ns`, `sense_trip_v`, the path crossings `t_rd_en_ns` to `t_sout_ns` | all five | 3.5 min |
 | `access_whole` (`make access-whole`, outside CI) | whole macro, array set by `.ic` | the same as `access` | the same as `access` | all five | 7.6 min |
-| `energy` | critical path, array set by `.ic` | reads words 5, 10, 5, 10, 10 and 10; supply charge of each read of word 10 from its rising edge to the next | `read_energy_pj` (the worst read of word 10 right after word 5), `read_energy_repeat_pj` (word 10 between two reads of word 10) | tt | 2.3 min |
-| `standby` | whole macro asleep, array set by `.ic` | 1 us of sleep with `clk` running, supply charge over the whole clock periods in the last 200 ns | `standby_na` | tt and ff at `vret` 1.05 V | 6 min |
-| `wake` | critical path, `vddp` from 0 | `sleep` falls with `clk` held high for 55 ns, the `en` and `we` latches set and every input asserted, up to the first access | `wake_ns`, `wl_wake_max_v` | tt, ss, ff | 1.5 min |
-| `snm` | bit cell | butterfly of one instance in hold, q and qb forced in turn through 1 mohm | `hold_snm_mv` | all five, 30 samples, at 0.95 V and 0.8 V | 1 to 2 s a sample |
-| `write` | bit cell, 15 loading cells, write driver, WWL driver | writes a 1, then a 0, against the stored value | `write_ns` | ss, 30 samples | 4 to 7 s a sample |
-| `rbl_hold` | column, decoder-sized RWL driver loaded by the other 15 columns | cell 0 holds 0, the other 15 hold 1, RWL high for 26 ns, then a DC sweep of the same sense inverter | `rbl_margin_mv` | ff | 24 s |
-| `read` | column, as `rbl_hold` | one cell discharges RBL to its own sense trip, then 15 leaking cells hold RBL for 26 ns against the keeper, then the trip sweep | `read_discharge_ns`, `read_droop_margin_mv` | ss and ff, 30 samples | 10 to 21 s a sample |
-| `model` | command: cell, read path, column and sense decks, the periphery with the array as loads, its sleep leakage, then the critical-path read (see Model) | block simulations at the corner, the model, one transistor read | `access_error_pct`, `model_access_ns`, `path_access_ns`, `word_error_probability`, `model_standby_na`, every parameter and term | all five | 5.4 min |
+| `energy` | critical path, array set by `.ic` | reads words 5, 10, 5, 10, 10 and 10; supply charge of each read of word 10 from its rising edge to the next | `read_energy_pj` (the worst read of word 10 right after word 5), `read_energy_repeat_pj` (word 10 between two reads of word 10) | tt | 2.1 min |
+| `standby` | whole macro asleep, array set by `.ic` | 1 us of sleep with `clk` running, supply charge over the whole clock periods in the last 200 ns | `standby_na` | tt and ff at `vret` 1.05 V | 4.8 min |
+| `wake` | critical path, `vddp` from 0 | `sleep` falls with `clk` held high for 55 ns, the `en` and `we` latches set and every input asserted, up to the first access | `wake_ns`, `wl_wake_max_v` | tt, ss, ff | 1.6 min |
+| `snm` | bit cell | butterfly of one instance in hold, q and qb forced in turn through 1 mohm | `hold_snm_mv` | all five, 30 samples, at 0.95 V and 0.8 V | 0.7 s a sample |
+| `write` | bit cell, 15 loading cells, write driver, WWL driver | writes a 1, then a 0, against the stored value | `write_ns` | ss, 30 samples | 3 s a sample |
+| `rbl_hold` | column, decoder-sized RWL driver loaded by the other 15 columns | cell 0 holds 0, the other 15 hold 1, RWL high for 26 ns, then a DC sweep of the same sense inverter | `rbl_margin_mv` | ff | 6 s |
+| `read` | column, as `rbl_hold` | one cell discharges RBL to its own sense trip, then 15 leaking cells hold RBL for 26 ns against the keeper, then the trip sweep | `read_discharge_ns`, `read_droop_margin_mv` | ss and ff, 30 samples | 8 to 10 s a sample |
+| `model` | command: cell, read path, column and sense decks, the periphery with the array as loads, its sleep leakage, then the critical-path read (see Model) | block simulations at the corner, the model, one transistor read | `access_error_pct`, `model_access_ns`, `path_access_ns`, `word_error_probability`, `model_standby_na`, every parameter and term | all five | 4.5 min |
 | `bist` | command: Icarus | the self-checking March C- bench around the macro's model | `failures`, `unknown_outputs` | none | 0.5 s |
-| `bist_flow` | command: OpenROAD flow scripts, two threads | the stock flow on the controller, then timing of the routed design at the slow and fast corners | `route_violations`, `setup_slack_ns`, `hold_slack_ns` | none (both libraries in one run) | 3.7 min |
+| `bist_flow` | command: OpenROAD flow scripts, two threads | the stock flow on the controller, then timing of the routed design at the slow and fast corners | `route_violations`, `setup_slack_ns`, `hold_slack_ns` | none (both libraries in one run) | 1.9 min |
 
-The times are those of the run at ss, or at the bench's only corner, in run H,
-each run on a core of its own with five more beside it. Those of `access`,
-`access_whole`, `energy` and `wake` are the CPU time of one `signoff sim` run
-of commit 1c2880f (00bb3a4 for `access_whole`), with other simulations
-beside it on the machine.
-The `macro` deck of
-this table is newer than run H. It was run on its own at each corner through
-`signoff sim` (folders `build/sim/macro3_CORNER`, three runs of it side by
-side on a shared machine) and read every word right at all five, with the
-second sleep ending as its criterion asks (`doc/notes/macro-sleep-length.md`):
+The times are those of the run at ss, or at the bench's first corner, in run
+M, each run on a core of its own with five more beside it; that of
+`access_whole` is one `signoff sim` run of commit 00bb3a4. `macro` printed in
+run M:
 
-| corner | `bit_errors` | `wake_errors` | `retention_errors` | `sleep_end_vdda_v` | `sleep_end_vddp_v` | time points | CPU time |
-|---|---|---|---|---|---|---|---|
-| tt_1v80_27c | 0 | 0 | 0 | 1.0001 | 1.7569 | 8,733 | 17.6 min |
-| ss_1v62_0c | 0 | 0 | 0 | 0.95076 | 1.5725 | 8,756 | 16.4 min |
-| ff_1v98_70c | 0 | 0 | 0 | 1.0487 | 1.6954 | 8,772 | 16.1 min |
-| sf_1v62_0c | 0 | 0 | 0 | 0.95241 | 1.5745 | 8,899 | 18.5 min |
-| fs_1v98_70c | 0 | 0 | 0 | 1.0480 | 1.8059 | 8,888 | 16.1 min |
+| corner | `bit_errors` | `wake_errors` | `retention_errors` | `sleep_end_vdda_v` | `sleep_end_vddp_v` | time points |
+|---|---|---|---|---|---|---|
+| tt_1v80_27c | 0 | 0 | 0 | 1.0001 | 1.7747 | 11,753 |
+| ss_1v62_0c | 0 | 0 | 0 | 0.95079 | 1.5939 | 11,767 |
+| ff_1v98_70c | 40 | 0 | 40 | 1.0487 | 1.6960 | 11,570 |
+| sf_1v62_0c | 0 | 0 | 0 | 0.95246 | 1.5958 | 11,796 |
+| fs_1v98_70c | 0 | 0 | 0 | 1.0480 | 1.8126 | 11,741 |
 
-The five runs took 84.6 CPU-minutes in all, against 95.4 run-minutes for
-`macro` and 58.8 for `wake` in run H. Before its first time point a run
-spends about a minute reading the netlist and 35 s on the operating point
-(at ss, `doc/notes/macro-start-without-operating-point.md`).
+The second sleep ends when `vdda` is within 5 mV of `vret`, while `vddp` is
+still above 0.8 of `vdd`, and the run fails when either figure is outside
+(`doc/notes/macro-sleep-length.md`).
 
 The supply charge of `energy` and `standby` is read from a meter in the
 harness, a current-controlled source that mirrors the supply current into a
@@ -471,23 +454,28 @@ Each deck that prints a time, a charge or a glitch was checked against a run
 with its step halved (`python3 benches/convergence.py BENCH CORNER`, recorded
 in `doc/notes/step-convergence.md`). `access` runs on 50 ps steps, paced at
 0.1 ns from just before each rising edge of `clk` to 1 ns after it by a PWL
-source whose corners force time points. Halving both moves every figure it
-prints by at most 0.75 % at ss and 1.77 % at ff (the RWL crossing after the
-clock), on the whole macro, and by at most 0.75 % at ss on the critical path. Without the pacing the `rd_en` and RWL crossings at
-ff had moved by 2.0 % and 2.45 %. `energy` (0.5 ns) moves by 0.16 % on the whole macro and 0.30 % on the
-critical path, `standby` (2 ns) by 0.14 %, and `wake` (0.5 ns) does not move
-in six digits, on the whole macro or on the critical path. The
-`read` bench's discharge and droop moved by under 0.02 % and 1.1 mV with its
-steps halved (sample 7 at ss and ff). `macro` reads logic levels only, 0.3 ns
-before each edge, and runs on 2 ns steps with `reltol=3e-3`; `reltol=1e-2`
-read three wrong bits at sf (`doc/notes/macro-reltol.md`). It integrates by
-gear, because trapezoidal steps of 2 ns flipped 25 cells at tt
-(`doc/notes/macro-integration-method.md`), and the same stimulus on 0.5 ns
-steps at the default tolerance printed the same counts at ss. `snm` is a DC
-sweep, and `write` and `rbl_hold` were not rerun with halved steps. The
-`model` bench's timing decks (`model/bench.py --half-steps`) moved every time
-they print by at most 0.69 % at ss and 1.48 % at ff (`t_out_ns`), and the
-model's error against the transistor read by 0.02 percentage points.
+source whose corners force time points. On the critical path with the
+second release's `control`, halving both moves every figure it prints by at
+most 0.79 % at ss and 1.94 % at ff (the RWL crossing after the clock).
+Without the pacing the `rd_en` and RWL crossings at ff had moved by 2.0 % and
+2.45 % on the whole macro. `energy` (0.5 ns) moves by 0.29 %, `standby` (2 ns)
+by 0.14 % on the first release, and `wake` (0.5 ns and the default tolerance)
+does not move in six digits at ss. The `read` bench's discharge and droop
+moved by under 0.02 % and 1.1 mV with its steps halved (sample 7 at ss and
+ff). The `model` bench's timing decks (`model/bench.py --half-steps`) moved
+every time they print by at most 0.69 % at ss and 1.48 % at ff (`t_out_ns`)
+on the first release, and the model's error against the transistor read by
+0.02 percentage points. `snm` is a DC sweep, and `write` and `rbl_hold` were
+not rerun with halved steps.
+
+`macro` reads logic levels only, 0.3 ns before each edge, on steps of at most
+1 ns by gear at the default tolerance. A looser `reltol=3e-3` flipped cells
+within one step with no wordline on their rows, by the trapezoidal rule at tt
+and by gear at fs in run K, 2 ns steps at the default tolerance did so at ff
+in run L, and `reltol=1e-2` read three wrong bits at sf
+(`doc/notes/macro-integration-method.md`, `doc/notes/macro-reltol.md`). The
+same stimulus on 0.5 ns steps at the default tolerance printed the same counts
+and sleep figures at ss.
 
 ## Layout
 
@@ -530,4 +518,6 @@ temperatures, the passives crossed against the transistors), through
 `doc/crossed.sh`. Every block works there and every row it bears on is met.
 The table, with the commands, is in `doc/crossed.md`. The slowest access is
 5.12 ns at ss, 1.62 V, 70 C, and the lowest hold SNM 205.5 mV at fs, 1.62 V,
-70 C.
+70 C. These runs hold the first release's `control`, whole-macro `access` and
+ready flop; the crossings were not run again after the read timing chains and
+the ready flop changed.

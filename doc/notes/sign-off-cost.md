@@ -118,3 +118,21 @@ carried at three. Its levers were measured on single `signoff sim` runs:
 The deck runs 90 cycles. Its five runs took 84.6 CPU-minutes (16.1 to
 18.5 minutes each, three of them side by side with other work on the
 machine), against 95.4 run-minutes of `macro` and 58.8 of `wake` in run H.
+
+Run K (`bash .ci/run` on a clean clone of commit f384613, the first whole run
+of the second release) took 29 minutes 19 s and 155 CPU-minutes (153.1 user
+and 1.9 system) with `-j 6`. Its `macro` runs took 15.0 to 16.0 minutes each
+(77.6 in all), `access` 21.3, `model` 19.2, `read` 8.3, `standby` 6.8 and
+`wake` 3.6, and the planted faults 230 s of wall time at the end. It ended in
+SIGNOFF FAIL, because `macro` at fs read 33 wrong bits that its own cut did
+not (`doc/notes/macro-integration-method.md`); `macro` then moved to the
+default tolerance.
+
+Run L (the same on commit e6566b3, `macro` at the default tolerance on 2 ns
+steps) took 35 minutes 34 s and 184 CPU-minutes (182.0 user and 2.0 system),
+with three single runs of `macro` beside it for its last 16 minutes. Its five
+`macro` runs took 103.2 run-minutes against run K's 77.6, `model` 23.6 and
+`access` 22.6, and the planted faults 272 s of wall time. It ended in SIGNOFF
+FAIL, because `macro` at ff read 56 wrong bits after the second wake
+(`doc/notes/macro-integration-method.md`); `macro` then moved to steps of at
+most 1 ns.
