@@ -136,3 +136,12 @@ with three single runs of `macro` beside it for its last 16 minutes. Its five
 FAIL, because `macro` at ff read 56 wrong bits after the second wake
 (`doc/notes/macro-integration-method.md`); `macro` then moved to steps of at
 most 1 ns.
+
+Run M (the same on commit 282c6b6, `macro` on steps of at most 1 ns) took
+35 minutes 30 s and 184.9 CPU-minutes (183.1 user and 1.8 system), with three
+single `macro` runs beside it for its last 14 minutes. Its five `macro` runs
+took 101.5 run-minutes, about as many as run L's, since the default tolerance
+already held most steps under 1 ns. It is within the 200 CPU-minutes, and over
+the 30 minutes of wall time aimed at. It ended in SIGNOFF FAIL on
+`array_pattern` and `retention` at ff (`doc/notes/macro-ff-second-wake.md`),
+which `signoff/pending` now lists.
