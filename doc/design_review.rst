@@ -217,8 +217,9 @@ was rated (serious, moderate). The second review's cases are C1 to C3.
        ``ready`` 1.2 ns after the wake, as the circuit, and makes an access
        before ``ready`` unknown.
      - The second wake of ``macro`` in run M (``retention_errors``), met at
-       tt, ss, sf and fs and missed at ff with 40 wrong bits whose cause is
-       not found yet (``doc/notes/macro-ff-second-wake.md``), the review's own
+       tt, ss, sf and fs and missed at ff with 40 wrong bits, most likely
+       jumps of the simulator's solution (``doc/notes/macro-ff-second-wake.md``),
+       the review's own
        case on the whole macro at ss (``doc/notes/ready-flop-short-sleep.md``),
        and the model check of the ``bist`` bench.
    * - R21

@@ -74,7 +74,10 @@ check, and ended `signoff run signoff/column.toml` in SIGNOFF PASS. `signoff
 run signoff/pukora.toml -j 6` met 22 of its 24 rows and caught all three of
 its planted faults, and ended in SIGNOFF FAIL on two rows: `macro` at
 ff_1v98_70c read 40 wrong bits after its second wake (`array_pattern` and
-`retention`, `doc/notes/macro-ff-second-wake.md`). Both rows are listed in
+`retention`). A copy of the same deck read those words right, and the cell
+flips seen in copies are jumps of the simulator's solution within one step
+with no wordline up, but no setting of `macro` has yet held all five corners
+in one whole run (`doc/notes/macro-ff-second-wake.md`). Both rows are listed in
 `signoff/pending`, so the configuration is not signed off and ends in
 SIGNOFF OPEN until they are met. The column is simulated from its extraction
 (capacitance only) in every testbench that holds it. The decoder, header,
