@@ -207,6 +207,6 @@ These rows are not met in this run, for the reasons recorded in signoff/pending:
 
 | row | status | figure | reason |
 |---|---|---|---|
-| `array_pattern` | missed | 40 bits | 40 wrong bits at ff_1v98_70c in run M, all after the second wake (words 6, 7, 9, 11 and 13 read 0xFFFF); 0 at the other four corners; cause not found yet (doc/notes/macro-ff-second-wake.md) |
-| `retention` | missed | 40 bits | the same 40 bits at ff_1v98_70c in run M; 0 at the other four corners (doc/notes/macro-ff-second-wake.md) |
+| `array_pattern` | missed | 40 bits | 40 wrong bits at ff_1v98_70c in run M, all after the second wake (words 6, 7, 9, 11 and 13 read 0xFFFF), 0 at the other four corners; a copy of the same deck read them right, and the flips seen in copies are jumps of the simulator's solution, but no macro setting has yet held all five corners in one run (doc/notes/macro-ff-second-wake.md) |
+| `retention` | missed | 40 bits | the same 40 bits at ff_1v98_70c in run M, 0 at the other four corners (doc/notes/macro-ff-second-wake.md) |
 
