@@ -260,11 +260,11 @@ def edge_pacing(bench, grid_scale=1.0):
     return [(bench.edge(k) + before, bench.edge(k) + after, grid * grid_scale) for k in range(len(bench.cycles))]
 
 
-def access_bench(name="access", top=None):
+def access_bench(name="access", top=PATH_TOP):
     cycles = access_cycles()
     bench = Bench(name, cycles, access_array(), RUN_START_NS,
                   stop_ns=RUN_START_NS + len(cycles) * PERIOD_NS + 1, max_step_ns=ACCESS_MAX_STEP_NS,
-                  top=top or PATH_TOP)
+                  top=top)
     bench.paced = edge_pacing(bench)
     return bench
 
@@ -547,11 +547,12 @@ def main(argv):
         (HERE / "path.sp").write_text(critical_path.netlist())
     except critical_path.PathError as error:
         sys.exit(f"stimulus: {error}")
-    names = argv[1:] or list(benches())
+    known = benches()
+    names = argv[1:] or list(known)
     for name in names:
-        bench = benches().get(name)
+        bench = known.get(name)
         if bench is None:
-            sys.exit(f"stimulus: unknown bench '{name}', known: {', '.join(benches())}")
+            sys.exit(f"stimulus: unknown bench '{name}', known: {', '.join(known)}")
         (HERE / f"{name}.sp").write_text(deck(bench))
     for top, name in HARNESS.items():
         (HERE / name).write_text(harness(top))
