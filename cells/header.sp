@@ -11,8 +11,17 @@ xs sb s vdd vss inv wn=2.0 wp=4.0
 xsw_p vddp s vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=12 ad=1.45 as=1.45 pd=10.6 ps=10.6
 
 * array switches; the vret switch sits in a well on vdda, the highest rail it sees in either mode
+* vdd switch, 2 um: off in sleep, so its leakage from vdd is part of the standby current
 xsw_a vdda gvdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsw_r vdda gret vret vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* vret switch, 4 um: on in sleep, where it only carries the array's leakage; twice the vdd
+* switch so that vdda, with its decoupling below, settles on vret within 5 mV in a sleep of
+* four cycles at ss
+xsw_r vdda gret vret vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* array rail decoupling, 1 pF of MIM over the array (22 um square, a fifth of its area): with
+* the cells and wiring alone the rail sagged by 126 mV at ff as a write flipped a row of 16
+* cells, and by 84 mV with it
+xdc_a vdda vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * break-before-make: each gate waits for the other switch's gate, delayed by two stages
 xnv sb gret_d gvdd vdd vss nand2 wn=0.42 wp=0.42

@@ -166,11 +166,18 @@ READ_CYCLES = [stimulus.Cycle("read", stimulus.ZERO_WORD), stimulus.Cycle("read"
                stimulus.Cycle("read", stimulus.ZERO_WORD)]
 
 
+# the model's periphery stages are differences of two crossings 0.1 to 0.3 ns apart, so its
+# timing decks pace the 1.1 ns around each of their three edges at half the access deck's
+# grid: on the access deck's grid the wordline stage at ff moved by 3.1 % when the steps
+# and the grid were halved
+PACING_SCALE = 0.5
+
+
 def read_bench(step_scale):
     bench = stimulus.Bench("path", READ_CYCLES, stimulus.ACCESS_ARRAY, stimulus.RUN_START_NS,
                            stop_ns=stimulus.RUN_START_NS + len(READ_CYCLES) * stimulus.PERIOD_NS + 1,
                            max_step_ns=stimulus.ACCESS_MAX_STEP_NS * step_scale, top=stimulus.PATH_TOP)
-    bench.paced = stimulus.edge_pacing(bench, step_scale)
+    bench.paced = stimulus.edge_pacing(bench, PACING_SCALE * step_scale)
     return bench
 
 
