@@ -193,7 +193,7 @@ was rated (serious, moderate). The second review's cases are C1 to C3.
      - ``.ci/run`` installs matplotlib, which brings Pillow, into the
        ``python3`` that runs the tests, and stops when a module the project
        imports is missing.
-     - Run M, on a clean clone after ``python3 -m pip uninstall -y
+     - Run N, on a clean clone after ``python3 -m pip uninstall -y
        matplotlib pillow``.
    * - R19
      - ``energy`` read the same word four times, so the address, ``din``
@@ -205,7 +205,7 @@ was rated (serious, moderate). The second review's cases are C1 to C3.
        it. The margin came back in ``control``: a half-scale ``clkd`` copy of
        the enable and wordline path, one long-channel margin stage, and a
        two-stage ``sae`` chain (``doc/notes/read-energy-worst-read.md``).
-     - ``energy`` at tt in run M (``read_energy_pj``, with
+     - ``energy`` at tt in run N (``read_energy_pj``, with
        ``read_energy_repeat_pj``).
    * - R20
      - After a short sleep with ``vddp`` still up, a wake with ``clk`` low set
@@ -216,10 +216,10 @@ was rated (serious, moderate). The second review's cases are C1 to C3.
        a high phase of ``clk`` after the wake. The behavioural model sets
        ``ready`` 1.2 ns after the wake, as the circuit, and makes an access
        before ``ready`` unknown.
-     - The second wake of ``macro`` in run M (``retention_errors``), met at
-       tt, ss, sf and fs and missed at ff with 40 wrong bits, most likely
-       jumps of the simulator's solution (``doc/notes/macro-ff-second-wake.md``),
-       the review's own
+     - The second wake of ``macro`` in run N (``retention_errors``), met at
+       all five corners on 0.5 ns steps (run M's 1 ns steps had read 40 wrong
+       bits at ff, jumps of the simulator's solution,
+       ``doc/notes/macro-ff-second-wake.md``), the review's own
        case on the whole macro at ss (``doc/notes/ready-flop-short-sleep.md``),
        and the model check of the ``bist`` bench.
    * - R21
@@ -229,7 +229,7 @@ was rated (serious, moderate). The second review's cases are C1 to C3.
      - ``access`` reads word 10 twice in a row as well, and counts ``dout``
        edges on every bit: one where the value changes, none where it
        repeats.
-     - ``dout_edges`` at ss in run M, and ``dout_edges_max`` printed at every
+     - ``dout_edges`` at ss in run N, and ``dout_edges_max`` printed at every
        corner.
    * - R22
      - The model's bitline term is 37 % short and its leakage sign wrong,
@@ -242,8 +242,7 @@ was rated (serious, moderate). The second review's cases are C1 to C3.
      - No bench ran the 40 % or 60 % duty cycle that the pins allow.
      - moderate
      - ``macro`` runs part of its cycles at 40 % duty and part at 60 %.
-     - ``array_pattern`` in run M, met at tt, ss, sf and fs and missed at ff
-       after the second wake (``signoff/pending``).
+     - ``array_pattern`` in run N, met at all five corners.
    * - R24
      - ``make corners`` printed neither access time nor read energy.
      - moderate
@@ -256,8 +255,10 @@ was rated (serious, moderate). The second review's cases are C1 to C3.
      - serious
      - The cost is planned per bench and corner, and the whole-macro runs are
        cut to the five of ``macro`` and the two of ``standby``.
-     - The wall and CPU time of run M, with each bench's CPU time, in the
-       README.
+     - The wall and CPU time of run N, with each bench's CPU time, in the
+       README: 361 CPU-minutes, over the 200 of the budget, on a machine that
+       ran about twice as slow as in run M (185 CPU-minutes); the budget is
+       listed in ``signoff/pending``.
    * - R26
      - One deck cannot hold ``macro``'s tolerances and the wake's wordline
        glitch.
@@ -265,8 +266,11 @@ was rated (serious, moderate). The second review's cases are C1 to C3.
      - ``wake`` is a short deck on the critical path at 0.5 ns steps and the
        default tolerance. ``macro`` keeps the logic-level counts, after a run
        at 0.5 ns and the default tolerance showed them unchanged.
-     - ``wake`` at tt, ss and ff in run M, and the step-convergence runs of
-       ``wake`` and ``macro`` in ``doc/notes/step-convergence.md``.
+     - ``wake`` at tt, ss and ff in run N, and the step-convergence runs of
+       ``wake`` and ``macro`` in ``doc/notes/step-convergence.md``. ``macro``
+       runs on 0.5 ns steps at the default tolerance, since 2 ns steps at
+       ``reltol=3e-3`` and 1 ns steps at the default tolerance each flipped
+       cells in a step at one corner (``doc/notes/macro-ff-second-wake.md``).
    * - R27
      - Low-voltage corners added to the locked configuration would judge
        locked rows at supplies the specification does not name.

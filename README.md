@@ -10,7 +10,8 @@ array moves to a 1.0 V retention rail.
 The cell's two-transistor read stack (a read transistor gated by RWL in series
 with a pull-down gated by the stored node) decouples the read from the storage
 latch, so a read never disturbs the cell and the read margin does not shrink
-with the supply. Every device is `nfet_01v8` or `pfet_01v8`. The logic that
+with the supply. Every device is `nfet_01v8` or `pfet_01v8`, except the array
+rail's 1 pF of decoupling, a MIM capacitor. The logic that
 runs the macro (clock gating, the `ready` flop, enables, latches) is
 transistors too. The read column (16 cells, precharge, keeper, sense inverter
 and write driver) is drawn in Magic, and every testbench that holds it
@@ -65,40 +66,35 @@ must not rely on the first edge after a wake.
 
 ## Results
 
-Run M is `bash .ci/run` (which runs `make test`) with an empty `HOME` and
-`CI=true` on a clean clone of commit 282c6b6, with a copy of the shared folder
+Run N is `bash .ci/run` (which runs `make test`) with an empty `HOME` and
+`CI=true` on a clean clone of commit 695b998, with a copy of the shared folder
 beside it, on this 8-core machine, after `python3 -m pip uninstall -y
-matplotlib pillow`, so that `.ci/run` installed them itself. It drew and
-extracted the column, passed the 414 unit tests and the deck regeneration
+matplotlib pillow pytest`, so that `.ci/run` installed them itself. It drew
+and extracted the column, passed the unit tests and the deck regeneration
 check, and ended `signoff run signoff/column.toml` in SIGNOFF PASS. `signoff
-run signoff/pukora.toml -j 6` met 22 of its 24 rows and caught all three of
-its planted faults, and ended in SIGNOFF FAIL on two rows: `macro` at
-ff_1v98_70c read 40 wrong bits after its second wake (`array_pattern` and
-`retention`). A copy of the same deck read those words right, and the cell
-flips seen in copies are jumps of the simulator's solution within one step
-with no wordline up, but no setting of `macro` has yet held all five corners
-in one whole run (`doc/notes/macro-ff-second-wake.md`). Both rows are listed in
-`signoff/pending`, so the configuration is not signed off and ends in
-SIGNOFF OPEN until they are met. The column is simulated from its extraction
-(capacitance only) in every testbench that holds it. The decoder, header,
-control and io are simulated from their schematics with estimated wire loads,
-and `snm` and `write` hold the schematic bit cell. `doc/datasheet.md` is
-generated from run M by `make datasheet RUN=build/runM
-COLUMN_RUN=build/runM_column`, two copies of its `build/signoff/pukora` and
+run signoff/pukora.toml -j 6` met all 24 rows and both stretch rows at every
+corner they name and caught all three of its planted faults, and ended in
+SIGNOFF PASS. The sign-off took 361 CPU-minutes, over its budget of 200, which
+`signoff/pending` lists (section Sign-off cost). The column is simulated from
+its extraction (capacitance only) in every testbench that holds it. The
+decoder, header, control and io are simulated from their schematics with
+estimated wire loads, and `snm` and `write` hold the schematic bit cell.
+`doc/datasheet.md` is generated from run N by `make datasheet RUN=build/runN
+COLUMN_RUN=build/runN_column`, two copies of its `build/signoff/pukora` and
 `build/signoff/column`.
 
 | row | limit | result | where | view |
 |---|---|---|---|---|
 | `function_typical`, bit errors of the whole macro | 0 | 0 | tt_1v80_27c | extracted column |
-| `array_pattern`, bit errors of the whole macro, with every other cycle at the 3 ns setup and 0.5 ns hold and the clock at 40 % and 60 % duty | 0 | 40, missed (0 at the other four corners) | ff_1v98_70c | extracted column |
+| `array_pattern`, bit errors of the whole macro, with every other cycle at the 3 ns setup and 0.5 ns hold and the clock at 40 % and 60 % duty | 0 | 0 at all five corners | every corner | extracted column |
 | `access_time`, clock to `dout` | at most 8 ns | 5.07 ns | ss_1v62_0c | extracted column, critical path |
 | `rbl_margin`, RBL above the trip for 26 ns | at least 150 mV | 963 mV | ff_1v98_70c | extracted column |
 | `column_rbl_margin`, the same in the column's own configuration | at least 150 mV | 962 mV | ff_1v98_70c | extracted column |
 | `hold_snm` at 0.95 V, worst of 30 samples | at least 120 mV | 205.5 mV | fs_1v98_70c, sample 13 | schematic |
 | `write_time`, worst of 30 samples | at most 5 ns | 0.270 ns | ss_1v62_0c, sample 11 | schematic |
 | `standby`, `vdd` plus `vret` current in sleep | at most 80 nA | 9.36 nA | tt_1v80_27c, vret 1.05 V | extracted column |
-| `read_energy`, the worst read: 0xFFFF at word 10 after 0x0000 at word 5 | at most 4 pJ | 3.95 pJ | tt_1v80_27c | extracted column, critical path |
-| `model_agreement`, model against the critical-path read | at most 15 % | 0.60 % | sf_1v62_0c, worst of five corners | model |
+| `read_energy`, the worst read: 0xFFFF at word 10 after 0x0000 at word 5 | at most 4 pJ | 3.955 pJ | tt_1v80_27c | extracted column, critical path |
+| `model_agreement`, model against the critical-path read | at most 15 % | 0.56 % | ss_1v62_0c, worst of five corners | model |
 | `bist_bench`, failures of the March C- bench | 0 | 0 | | logic |
 | `bist_reset`, unknown outputs after reset | 0 | 0 | | logic |
 | `bist_routing`, detailed routing violations | 0 | 0 | | logic |
@@ -106,9 +102,9 @@ COLUMN_RUN=build/runM_column`, two copies of its `build/signoff/pukora` and
 | `bist_hold_slack`, slow and fast corners, 5 % derate | at least 0 ns | 0.225 ns | fast corner | logic |
 | `standby_hot` (stretch) | at most 1000 nA | 887 nA | ff_1v98_70c, vret 1.05 V | extracted column |
 | `hold_snm_0v8` (stretch) | at least 80 mV | 114.9 mV | fs_1v98_70c, sample 13 | schematic |
-| `retention`, errors after a sleep that ends with `vdda` on `vret` and `vddp` still up, and a wake with `clk` low over a write that must be ignored | 0 | 40, missed (0 at the other four corners) | ff_1v98_70c | extracted column |
+| `retention`, errors after a sleep that ends with `vdda` on `vret` and `vddp` still up, and a wake with `clk` low over a write that must be ignored | 0 | 0 at all five corners | every corner | extracted column |
 | `wake_errors`, errors after a wake from a collapsed `vddp` with `clk` high and the `en` and `we` latches set | 0 | 0 at all five corners | every corner | extracted column |
-| `wake_wordline`, highest wordline in the wake | at most 0.2 V | 0.118 V | ss_1v62_0c, worst of three | extracted column, critical path |
+| `wake_wordline`, highest wordline in the wake | at most 0.2 V | 0.114 V | ss_1v62_0c, worst of three | extracted column, critical path |
 | `wake_time`, `sleep` fall to `vddp` at 95 % | at most 100 ns | 1.13 ns | ss_1v62_0c, worst of three | extracted column, critical path |
 | `wl_off_margin` | at least 0.3 ns | 0.449 ns | ff_1v98_70c, worst of five corners | extracted column, critical path |
 | `sense_margin` | at least 0 ns | 1.76 ns | ff_1v98_70c, worst of five corners | extracted column, critical path |
@@ -122,21 +118,21 @@ periphery of the macro has no layout. Its notes list the blocks simulated
 from their netlists (the kit cells, header, control, io and decoder), and the
 column is the extracted one. The first release judged `read_energy` on word
 10 read again after itself, which now takes 2.84 pJ (`read_energy_repeat_pj`
-in run M, 3.29 pJ in the first release's run H), and its `control` drew
+in run N, 3.29 pJ in the first release's run H), and its `control` drew
 4.24 pJ on the worst read (`doc/notes/read-energy-worst-read.md`).
 
-At ss the read splits as follows (run M, `access` at ss, times after the clock
+At ss the read splits as follows (run N, `access` at ss, times after the clock
 pin crosses half supply): `rd_en` 0.48 ns, RWL 0.75 ns, RBL at the trip
 1.14 ns, `sout` 1.38 ns, `sae` 4.40 ns and `dout` 5.07 ns (first release:
 4.35 ns to `sae`, 4.99 ns to `dout`). `sae` is placed for the slowest bitline
 of a mismatched array, so the `sae` chain, not the bitline, sets the access
 time. The sense trip is 0.79 V at ss, 0.90 V at tt and 1.01 V at ff. The
 waveforms of that read are in `doc/access_ss.png`, made by `python3
-doc/plot_access.py` from the `access` data of run M at ss.
+doc/plot_access.py` from the `access` data of run N at ss.
 
 ![one read at ss](doc/access_ss.png)
 
-The four planted faults are caught in run M (check `faults` of each
+The four planted faults are caught in run N (check `faults` of each
 configuration):
 
 | fault | slip | caught by |
@@ -155,46 +151,54 @@ planted fault stays aimed at `word_errors`.
 
 ### Sign-off cost
 
-Run M took 35 minutes 30 s of wall time and 184.9 CPU-minutes (183.1 user and
-1.8 system, of `bash .ci/run` and everything it started, from the shell's
-`time`), against
-the 200 CPU-minutes the whole sign-off must stay within and the 30 minutes of
-wall time it aims at on 8 cores. The machine has 8 cores and 24 GB, and
+Run N took 66 minutes 13 s of wall time and 361.2 CPU-minutes (356.9 user
+and 4.3 system, of `bash .ci/run` and everything it started, from the shell's
+`time`), against the 200 CPU-minutes the whole sign-off must stay within and
+the 30 minutes of wall time it aims at on 8 cores. It is over both, and
+`signoff/pending` lists the budget. The machine has 8 cores and 24 GB, and
 `make test` ran `signoff run` with `-j 6`, the number of 3.5 GB whole-macro
-runs that fit in its free memory. For its last 14 minutes three single
-`macro` runs of the investigation in `doc/notes/macro-ff-second-wake.md`
-shared the machine with it; run K, with `macro` on longer steps and nothing
-beside it, took 29 minutes 19 s. Spread over 2 cores, 185 CPU-minutes come
-to about 95 minutes, an estimate, inside CI's 120. Machines here differ by
-about a quarter in speed, so the figures hold for this one.
+runs that fit in its free memory; nothing else ran beside it.
 
-The run-minutes of each bench in run M, from the first to the last file of
+Two causes, measured. The machine ran about twice as slow as in run M: the
+benches whose decks did not change since run M took 1.9 to 2.3 times as long
+(`snm` 8.6 against 3.7 run-minutes, `read` 19.5 against 9.0, `write` 3.0
+against 1.4, `bist_flow` 3.6 against 1.9), and the critical-path `wake` deck
+on run M's netlist (commit e9cb2fa) at tt, alone on the machine after run N,
+took 2.1 CPU-minutes against 1.6 run-minutes in run M with five runs beside
+it. And `macro` moved from 1 ns to
+0.5 ns steps, 14 % more time points (13,423 against 11,761 at ss), to stop
+the cell flips of run M (`doc/notes/macro-ff-second-wake.md`). Run M, on
+commit 282c6b6 with `macro` on 1 ns steps, took 35 minutes 30 s and
+184.9 CPU-minutes. Spread over 2 cores, run N's 361 CPU-minutes come to about
+180 minutes, an estimate, over CI's 120; run M's came to about 95.
+
+The run-minutes of each bench in run N, from the first to the last file of
 each run's folder, each run on a core of its own:
 
 | bench | runs | tt | ss | ff | sf | fs | run-minutes |
 |---|---|---|---|---|---|---|---|
-| `macro` | 5 | 20.4 | 21.1 | 19.8 | 20.5 | 19.7 | 101.5 |
-| `model` | 5 | 4.5 | 4.5 | 4.5 | 4.7 | 4.9 | 23.1 |
-| `access` | 5 | 4.7 | 3.5 | 4.6 | 4.9 | 4.5 | 22.2 |
-| `read` | 60 | | 4.0 | 5.0 | | | 9.0 |
-| `standby` | 2 | 4.8 | | 4.1 | | | 8.9 |
-| `wake` | 3 | 1.6 | 1.6 | 1.6 | | | 4.7 |
-| `snm` | 300 | 0.7 | 0.7 | 0.7 | 0.8 | 0.7 | 3.7 |
-| `energy` | 1 | 2.1 | | | | | 2.1 |
-| `bist_flow` | 1 | | | | | | 1.9 |
-| `write` | 30 | | 1.4 | | | | 1.4 |
-| `rbl_hold` | 1 | | | 0.1 | | | 0.1 |
+| `macro` | 5 | 38.8 | 42.3 | 37.6 | 40.6 | 41.5 | 200.7 |
+| `model` | 5 | 7.9 | 7.4 | 7.9 | 8.8 | 8.4 | 40.4 |
+| `access` | 5 | 8.1 | 7.2 | 7.9 | 9.1 | 8.1 | 40.3 |
+| `read` | 60 | | 8.3 | 11.2 | | | 19.5 |
+| `standby` | 2 | 6.1 | | 6.9 | | | 13.0 |
+| `snm` | 300 | 1.7 | 1.8 | 1.6 | 1.8 | 1.8 | 8.6 |
+| `wake` | 3 | 2.3 | 2.3 | 2.3 | | | 6.9 |
+| `bist_flow` | 1 | | | | | | 3.6 |
+| `energy` | 1 | 3.1 | | | | | 3.1 |
+| `write` | 30 | | 3.0 | | | | 3.0 |
+| `rbl_hold` | 1 | | | 0.4 | | | 0.4 |
 | `bist` | 1 | | | | | | under 0.1 |
-| all | 414 | | | | | | 178.6 |
+| all | 414 | | | | | | 339.7 |
 
-The planted faults took 287 s of wall time more at the end, most of it
+The planted faults took the rest of the wall time at the end, most of it
 `model` at ss and ff for the `sae` fault.
 
 The whole-macro runs are the five of `macro` and the two of `standby`; timing,
 energy and the wake's wordline glitch come from the critical path, which
-reads within 0.5 % of the whole macro (`doc/notes/critical-path-agreement.md`).
-The levers measured and taken or refused, and the history of runs B to L, are
-in `doc/notes/sign-off-cost.md`.
+reads within 0.2 % of the whole macro at every corner
+(`doc/notes/critical-path-agreement.md`). The levers measured and taken or
+refused, and the history of runs B to M, are in `doc/notes/sign-off-cost.md`.
 
 ## Model
 
@@ -256,17 +260,17 @@ Testbenches). It reads word 5 (0x0000), word 10 (0xFFFF) and word 5 again on
 the `access` bench's harness, steps and pacing, and takes its access time as
 `access` does.
 
-In run M the model and the transistor read agree within 0.6 % at every
+In run N the model and the transistor read agree within 0.6 % at every
 corner, and the model's transistor read agrees with the `access` bench, which
-holds the same critical path and reads two words more, within 0.05 %:
+holds the same critical path and reads two words more, within 0.2 %:
 
 | corner | model access | critical-path read | `access` bench | `access_error_pct` | read margin | word-error probability | model standby |
 |---|---|---|---|---|---|---|---|
-| tt_1v80_27c | 3.578 ns | 3.560 ns | 3.560 ns | 0.49 % | 10.1 sigma | 7.2e-23 | 9.59 nA |
-| ss_1v62_0c | 5.102 ns | 5.072 ns | 5.074 ns | 0.59 % | 7.6 sigma | 2.3e-13 | 0.98 nA |
-| ff_1v98_70c | 2.868 ns | 2.854 ns | 2.854 ns | 0.47 % | 12.7 sigma | 6.4e-36 | 893 nA |
-| sf_1v62_0c | 4.512 ns | 4.485 ns | 4.485 ns | 0.60 % | 10.0 sigma | 8.1e-23 | 1.05 nA |
-| fs_1v98_70c | 3.288 ns | 3.273 ns | 3.273 ns | 0.46 % | 10.2 sigma | 2.5e-23 | 816 nA |
+| tt_1v80_27c | 3.569 ns | 3.560 ns | 3.560 ns | 0.25 % | 10.1 sigma | 7.3e-23 | 9.59 nA |
+| ss_1v62_0c | 5.097 ns | 5.069 ns | 5.074 ns | 0.56 % | 7.6 sigma | 2.3e-13 | 0.976 nA |
+| ff_1v98_70c | 2.865 ns | 2.852 ns | 2.854 ns | 0.45 % | 12.7 sigma | 6.3e-36 | 893 nA |
+| sf_1v62_0c | 4.509 ns | 4.493 ns | 4.485 ns | 0.37 % | 10.0 sigma | 8.1e-23 | 1.05 nA |
+| fs_1v98_70c | 3.290 ns | 3.273 ns | 3.273 ns | 0.51 % | 10.2 sigma | 2.5e-23 | 816 nA |
 
 The model's standby of 9.59 nA at tt and 893 nA at ff stands beside 9.36 nA
 and 887 nA from the whole-macro `standby` bench. At ss the read margin is set
@@ -405,34 +409,35 @@ Inputs change 0.5 ns after the rising edge, except in the late cycles of
 benches `model/bench.py`, `benches/bist.py` and `flow/bist_flow.py`. Every transient runs on
 KLU.
 
-| bench | holds | what it does | figures | corners | one run in run M |
+| bench | holds | what it does | figures | corners | one run in run N |
 |---|---|---|---|---|---|
-| `macro` | whole macro asleep with `vddp` at 0, a different word in every row set by `.ic` on `vret` | wakes with `clk` held high and every input asserted, reads all 16 starting words, writes checkerboard, reads it and writes the inverse, reads back and clears word 3, sleeps for 123 ns with `clk` running, wakes with `clk` low under a write of ones to word 3 that must be ignored, and reads the inverse back (90 cycles); every other cycle at the 3 ns setup and 0.5 ns hold, cycles in pairs at 40 % and 60 % duty, `dout` sampled 0.3 ns before the next edge; a read or a write that lands on the wrong row shows as an error | `bit_errors` (every read), `wake_errors` (the 16 reads after the first wake), `retention_errors` (the 16 after the second), `sleep_end_vdda_v`, `sleep_end_vddp_v` | all five | 21 min |
-| `access` | critical path, array set by `.ic` | writes 0x0000 to word 5 and 0xFFFF to word 10 over their inverses, then reads words 5, 10, 10, 5 and 10, on 50 ps steps, paced at 0.1 ns through the first nanosecond after each clock edge; `dout` edges are counted on every bit of every read, one where the value changes and none where it repeats | `access_ns`, `dout_edges_max`, `wl_off_margin_ns`, `sense_margin_ns`, `sense_trip_v`, the path crossings `t_rd_en_ns` to `t_sout_ns` | all five | 3.5 min |
+| `macro` | whole macro asleep with `vddp` at 0, a different word in every row set by `.ic` on `vret` | wakes with `clk` held high and every input asserted, reads all 16 starting words, writes checkerboard, reads it and writes the inverse, reads back and clears word 3, sleeps for 123 ns with `clk` running, wakes with `clk` low under a write of ones to word 3 that must be ignored, and reads the inverse back (90 cycles); every other cycle at the 3 ns setup and 0.5 ns hold, cycles in pairs at 40 % and 60 % duty, `dout` sampled 0.3 ns before the next edge; a read or a write that lands on the wrong row shows as an error | `bit_errors` (every read), `wake_errors` (the 16 reads after the first wake), `retention_errors` (the 16 after the second), `sleep_end_vdda_v`, `sleep_end_vddp_v` | all five | 42 min |
+| `access` | critical path, array set by `.ic` | writes 0x0000 to word 5 and 0xFFFF to word 10 over their inverses, then reads words 5, 10, 10, 5 and 10, on 50 ps steps, paced at 0.1 ns through the first nanosecond after each clock edge; `dout` edges are counted on every bit of every read, one where the value changes and none where it repeats | `access_ns`, `dout_edges_max`, `wl_off_margin_ns`, `sense_margin_ns`, `sense_trip_v`, the path crossings `t_rd_en_ns` to `t_sout_ns` | all five | 7.2 min |
 | `access_whole` (`make access-whole`, outside CI) | whole macro, array set by `.ic` | the same as `access` | the same as `access` | all five | 7.6 min |
-| `energy` | critical path, array set by `.ic` | reads words 5, 10, 5, 10, 10 and 10; supply charge of each read of word 10 from its rising edge to the next | `read_energy_pj` (the worst read of word 10 right after word 5), `read_energy_repeat_pj` (word 10 between two reads of word 10) | tt | 2.1 min |
-| `standby` | whole macro asleep, array set by `.ic` | 1 us of sleep with `clk` running, supply charge over the whole clock periods in the last 200 ns | `standby_na` | tt and ff at `vret` 1.05 V | 4.8 min |
-| `wake` | critical path, `vddp` from 0 | `sleep` falls with `clk` held high for 55 ns, the `en` and `we` latches set and every input asserted, up to the first access | `wake_ns`, `wl_wake_max_v` | tt, ss, ff | 1.6 min |
+| `energy` | critical path, array set by `.ic` | reads words 5, 10, 5, 10, 10 and 10; supply charge of each read of word 10 from its rising edge to the next | `read_energy_pj` (the worst read of word 10 right after word 5), `read_energy_repeat_pj` (word 10 between two reads of word 10) | tt | 3.1 min |
+| `standby` | whole macro asleep, array set by `.ic` | 1 us of sleep with `clk` running, supply charge over the whole clock periods in the last 200 ns | `standby_na` | tt and ff at `vret` 1.05 V | 6.1 min |
+| `wake` | critical path, `vddp` from 0 | `sleep` falls with `clk` held high for 55 ns, the `en` and `we` latches set and every input asserted, up to the first access | `wake_ns`, `wl_wake_max_v` | tt, ss, ff | 2.3 min |
 | `snm` | bit cell | butterfly of one instance in hold, q and qb forced in turn through 1 mohm | `hold_snm_mv` | all five, 30 samples, at 0.95 V and 0.8 V | 0.7 s a sample |
 | `write` | bit cell, 15 loading cells, write driver, WWL driver | writes a 1, then a 0, against the stored value | `write_ns` | ss, 30 samples | 3 s a sample |
 | `rbl_hold` | column, decoder-sized RWL driver loaded by the other 15 columns | cell 0 holds 0, the other 15 hold 1, RWL high for 26 ns, then a DC sweep of the same sense inverter | `rbl_margin_mv` | ff | 6 s |
 | `read` | column, as `rbl_hold` | one cell discharges RBL to its own sense trip, then 15 leaking cells hold RBL for 26 ns against the keeper, then the trip sweep | `read_discharge_ns`, `read_droop_margin_mv` | ss and ff, 30 samples | 8 to 10 s a sample |
-| `model` | command: cell, read path, column and sense decks, the periphery with the array as loads, its sleep leakage, then the critical-path read (see Model) | block simulations at the corner, the model, one transistor read | `access_error_pct`, `model_access_ns`, `path_access_ns`, `word_error_probability`, `model_standby_na`, every parameter and term | all five | 4.5 min |
+| `model` | command: cell, read path, column and sense decks, the periphery with the array as loads, its sleep leakage, then the critical-path read (see Model) | block simulations at the corner, the model, one transistor read | `access_error_pct`, `model_access_ns`, `path_access_ns`, `word_error_probability`, `model_standby_na`, every parameter and term | all five | 7.4 min |
 | `bist` | command: Icarus | the self-checking March C- bench around the macro's model | `failures`, `unknown_outputs` | none | 0.5 s |
-| `bist_flow` | command: OpenROAD flow scripts, two threads | the stock flow on the controller, then timing of the routed design at the slow and fast corners | `route_violations`, `setup_slack_ns`, `hold_slack_ns` | none (both libraries in one run) | 1.9 min |
+| `bist_flow` | command: OpenROAD flow scripts, two threads | the stock flow on the controller, then timing of the routed design at the slow and fast corners | `route_violations`, `setup_slack_ns`, `hold_slack_ns` | none (both libraries in one run) | 3.6 min |
 
 The times are those of the run at ss, or at the bench's first corner, in run
-M, each run on a core of its own with five more beside it; that of
+N, each run on a core of its own with five more beside it, on a machine that
+ran about twice as slow as in run M (section Sign-off cost); that of
 `access_whole` is one `signoff sim` run of commit 00bb3a4. `macro` printed in
-run M:
+run N:
 
 | corner | `bit_errors` | `wake_errors` | `retention_errors` | `sleep_end_vdda_v` | `sleep_end_vddp_v` | time points |
 |---|---|---|---|---|---|---|
-| tt_1v80_27c | 0 | 0 | 0 | 1.0001 | 1.7747 | 11,753 |
-| ss_1v62_0c | 0 | 0 | 0 | 0.95079 | 1.5939 | 11,767 |
-| ff_1v98_70c | 40 | 0 | 40 | 1.0487 | 1.6960 | 11,570 |
-| sf_1v62_0c | 0 | 0 | 0 | 0.95246 | 1.5958 | 11,796 |
-| fs_1v98_70c | 0 | 0 | 0 | 1.0480 | 1.8126 | 11,741 |
+| tt_1v80_27c | 0 | 0 | 0 | 1.00005 | 1.77533 | 13,379 |
+| ss_1v62_0c | 0 | 0 | 0 | 0.950698 | 1.59375 | 13,423 |
+| ff_1v98_70c | 0 | 0 | 0 | 1.04935 | 1.69717 | 13,132 |
+| sf_1v62_0c | 0 | 0 | 0 | 0.952383 | 1.59524 | 13,358 |
+| fs_1v98_70c | 0 | 0 | 0 | 1.04897 | 1.81107 | 13,544 |
 
 The second sleep ends when `vdda` is within 5 mV of `vret`, while `vddp` is
 still above 0.8 of `vdd`, and the run fails when either figure is outside
@@ -467,18 +472,24 @@ does not move in six digits at ss. The `read` bench's discharge and droop
 moved by under 0.02 % and 1.1 mV with its steps halved (sample 7 at ss and
 ff). The `model` bench's timing decks (`model/bench.py --half-steps`) moved
 every time they print by at most 0.69 % at ss and 1.48 % at ff (`t_out_ns`)
-on the first release, and the model's error against the transistor read by
-0.02 percentage points. `snm` is a DC sweep, and `write` and `rbl_hold` were
+on the first release. With the second release's `control` the wordline stage
+moved by 3.1 % at ff on the access deck's pacing grid, so the model's timing
+decks now pace their edges at 0.05 ns, and halving then moves every time by
+at most 0.25 % at ss and 0.81 % at ff, and the model's error against the
+transistor read by 0.09 percentage points. `snm` is a DC sweep, and `write` and `rbl_hold` were
 not rerun with halved steps.
 
 `macro` reads logic levels only, 0.3 ns before each edge, on steps of at most
-1 ns by gear at the default tolerance. A looser `reltol=3e-3` flipped cells
+0.5 ns by gear at the default tolerance. A looser `reltol=3e-3` flipped cells
 within one step with no wordline on their rows, by the trapezoidal rule at tt
-and by gear at fs in run K, 2 ns steps at the default tolerance did so at ff
-in run L, and `reltol=1e-2` read three wrong bits at sf
-(`doc/notes/macro-integration-method.md`, `doc/notes/macro-reltol.md`). The
-same stimulus on 0.5 ns steps at the default tolerance printed the same counts
-and sleep figures at ss.
+and by gear at fs in run K, steps of 2 ns and 1 ns at the default tolerance
+did so at ff in runs L and M, and `reltol=1e-2` read three wrong bits at sf
+(`doc/notes/macro-integration-method.md`, `doc/notes/macro-reltol.md`,
+`doc/notes/macro-ff-second-wake.md`). The flips are second solutions of a
+step's equations, not the circuit: they came with the same step under
+Sparse 1.3 as under KLU, and a tighter step control removed them. At ss the
+deck on 1 ns steps printed the same counts and rail figures as on its 0.5 ns
+steps.
 
 ## Layout
 

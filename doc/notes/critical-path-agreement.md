@@ -6,7 +6,60 @@ same read sequence, and `make access-whole CORNER=...` runs it outside CI.
 Every figure below must agree within 2 %, and the comparison is made again
 whenever `control`, `decoder`, `io` or the column change.
 
-## Access
+## Access, second release's `control`
+
+Runs on commit e9cb2fa (the second release's `control`, before the array
+rail's decoupling of commit 695b998, which both netlists take from the same
+`header`; not run again on it), each `signoff sim` in one clone, three or
+four at a time. Each cell gives the whole macro, then the critical path,
+then the difference in percent of the whole macro's figure. Times are after
+the clock pin crosses half supply.
+
+| figure | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | sf_1v62_0c | fs_1v98_70c |
+|---|---|---|---|---|---|
+| `access_ns` | 3.5598 / 3.5598 (+0.00 %) | 5.0743 / 5.0743 (+0.00 %) | 2.8541 / 2.8541 (+0.00 %) | 4.4846 / 4.4846 (+0.00 %) | 3.2728 / 3.2728 (+0.00 %) |
+| `dout_edges_max` | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
+| `t_rd_en_ns` | 0.3256 / 0.3256 (+0.00 %) | 0.4822 / 0.4822 (+0.00 %) | 0.2577 / 0.2577 (-0.00 %) | 0.4136 / 0.4136 (+0.00 %) | 0.2887 / 0.2887 (+0.00 %) |
+| `t_rwl_ns` | 0.5040 / 0.5048 (+0.15 %) | 0.7449 / 0.7459 (+0.14 %) | 0.3962 / 0.3969 (+0.18 %) | 0.6473 / 0.6483 (+0.16 %) | 0.4367 / 0.4374 (+0.15 %) |
+| `t_sae_ns` | 3.0951 / 3.0951 (+0.00 %) | 4.3993 / 4.3994 (+0.00 %) | 2.4995 / 2.4995 (+0.00 %) | 3.8897 / 3.8898 (+0.00 %) | 2.8737 / 2.8737 (+0.00 %) |
+| `t_rbl_trip_ns` | 0.7440 / 0.7449 (+0.11 %) | 1.1366 / 1.1383 (+0.15 %) | 0.5682 / 0.5688 (+0.10 %) | 0.9057 / 0.9068 (+0.12 %) | 0.6768 / 0.6776 (+0.12 %) |
+| `t_sout_ns` | 0.8791 / 0.8801 (+0.11 %) | 1.3789 / 1.3809 (+0.15 %) | 0.6585 / 0.6591 (+0.10 %) | 1.0673 / 1.0684 (+0.11 %) | 0.8003 / 0.8011 (+0.10 %) |
+| `wl_off_margin_ns` | 0.6500 / 0.6496 (-0.07 %) | 1.0308 / 1.0304 (-0.04 %) | 0.4491 / 0.4489 (-0.03 %) | 0.9203 / 0.9201 (-0.03 %) | 0.5527 / 0.5525 (-0.03 %) |
+| `sense_margin_ns` | 2.1104 / 2.1094 (-0.05 %) | 2.8709 / 2.8685 (-0.08 %) | 1.7590 / 1.7585 (-0.03 %) | 2.7248 / 2.7236 (-0.04 %) | 1.9566 / 1.9556 (-0.05 %) |
+| `sense_trip_v` | 0.9016 / 0.9016 (+0.00 %) | 0.7901 / 0.7901 (+0.00 %) | 1.0059 / 1.0059 (+0.00 %) | 0.6909 / 0.6909 (+0.00 %) | 1.1208 / 1.1208 (+0.00 %) |
+
+The largest difference is 0.18 % (`t_rwl_ns` at ff). As on the first
+release's `control`, the critical path reads its wordline 0.14 to 0.18 %
+later and its bitline and sense crossings up to 0.15 % later, while `sae`,
+which sets the access time, agrees to four digits.
+
+| runs | folders | CPU time |
+|---|---|---|
+| whole macro, `make access-whole CORNER=...` | `build/access_whole/<corner>` | 29.7 CPU-minutes for tt, ss and ff side by side, about 10 a run |
+| critical path, `signoff sim signoff/pukora.toml access --corner ...` | `build/access/<corner>` | |
+
+## Energy and wake, second release's `control`
+
+The same commit, the whole-macro figures from the `energy` and `wake` decks
+generated with the whole macro in place of the critical path
+(`stimulus.deck` of each bench with its top set to `pukora`, through a
+scratch configuration that differs from `signoff/pukora.toml` only in those
+two deck paths), the critical-path ones from the committed decks:
+
+| figure | whole macro | critical path | difference |
+|---|---|---|---|
+| `read_energy_pj`, tt_1v80_27c | 3.9481 pJ | 3.9488 pJ | +0.02 % |
+| `read_energy_repeat_pj`, tt_1v80_27c | 2.8437 pJ | 2.8439 pJ | +0.01 % |
+| `wl_wake_max_v`, ss_1v62_0c | 0.1174 V | 0.11827 V | +0.74 % |
+| `wake_ns`, ss_1v62_0c | 1.1344 ns | 1.1265 ns | -0.70 % |
+
+Every figure agrees within 2 % at every corner it was run at.
+
+## First release's `control`
+
+The comparison as first made, on the first release's `control`:
+
+### Access
 
 Each cell gives the whole macro, then the critical path, then the difference
 in percent of the whole macro's figure. Times are after the clock pin crosses
@@ -39,7 +92,7 @@ The whole-macro runs were made from the working copy that became commit
 00bb3a4, with `benches/access_whole.sp`, the cells and the extraction checked
 against it by checksum.
 
-## Energy and wake
+### Energy and wake
 
 | figure | whole macro | critical path | difference |
 |---|---|---|---|

@@ -145,3 +145,14 @@ already held most steps under 1 ns. It is within the 200 CPU-minutes, and over
 the 30 minutes of wall time aimed at. It ended in SIGNOFF FAIL on
 `array_pattern` and `retention` at ff (`doc/notes/macro-ff-second-wake.md`),
 which `signoff/pending` now lists.
+
+Run N (the same on commit 695b998, `macro` on steps of at most 0.5 ns and
+the array rail decoupled, `-j 6` with nothing beside it) took 66 minutes 13 s
+and 361.2 CPU-minutes (356.9 user and 4.3 system), and ended both
+configurations in SIGNOFF PASS. Its five `macro` runs took 200.7 run-minutes
+(37.6 to 42.3 each, so the bench's time limit went from 40 to 60 minutes),
+`model` 40.4 and `access` 40.3. The benches whose decks had not changed since
+run M took 1.9 to 2.3 times their run-M times (`snm`, `read`, `write`,
+`bist_flow`), so the machine ran about twice as slow as in run M, and the
+0.5 ns steps of `macro` added 14 % time points on top. The budget is listed
+in `signoff/pending` with these figures.

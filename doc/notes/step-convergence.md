@@ -195,3 +195,62 @@ Every figure moves by less than 2 %, the RWL crossing at ff most, as on the
 first release's `control`. `energy` at tt moved `read_energy_pj` from 3.94878
 to 3.9373 pJ (+0.29 %) and `read_energy_repeat_pj` from 2.84393 to
 2.84423 pJ (-0.01 %).
+
+## Model bench and `wake` with the second release's `control`
+
+`model/bench.py --half-steps` at ff on commit e9cb2fa, through a scratch
+configuration that differs from `signoff/pukora.toml` only in that command
+line, moved the model's wordline stage `t_wl_ns` from 0.14302 to 0.13869 ns
+(+3.12 %) and `path_t_rwl_ns` by +1.94 %. Both are crossings 0.1 to 0.4 ns
+after an edge, read on the access deck's 0.1 ns pacing grid. The model's
+timing decks now pace the 1.1 ns around each edge at 0.05 ns
+(`PACING_SCALE` in `model/bench.py`), and the same pair of runs on the
+netlist of commit 695b998 (the array rail's decoupling included) gave:
+
+| corner | figure | full step | half step | change |
+|---|---|---|---|---|
+| ss_1v62_0c | `model_access_ns` | 5.097 | 5.0909 | +0.12 % |
+| | `path_access_ns` | 5.0687 | 5.063 | +0.11 % |
+| | `t_en_ns` | 0.48225 | 0.48136 | +0.18 % |
+| | `t_wl_ns` | 0.26761 | 0.2674 | +0.08 % |
+| | `t_sense_ns` | 0.18979 | 0.18979 | 0 |
+| | `t_sae_ns` | 4.5925 | 4.5876 | +0.11 % |
+| | `t_out_ns` | 0.50453 | 0.50328 | +0.25 % |
+| | `model_bitline_path_ns` | 1.1875 | 1.1865 | +0.09 % |
+| | `path_t_rd_en_ns` | 0.47894 | 0.47789 | +0.22 % |
+| | `path_t_rwl_ns` | 0.74242 | 0.74072 | +0.23 % |
+| | `path_t_rbl_trip_ns` | 1.1352 | 1.1331 | +0.18 % |
+| | `path_t_sout_ns` | 1.3765 | 1.375 | +0.11 % |
+| | `path_t_sae_ns` | 4.3968 | 4.398 | -0.03 % |
+| ff_1v98_70c | `model_access_ns` | 2.8651 | 2.8571 | +0.28 % |
+| | `path_access_ns` | 2.8522 | 2.8418 | +0.37 % |
+| | `t_en_ns` | 0.25655 | 0.25613 | +0.17 % |
+| | `t_wl_ns` | 0.1391 | 0.13878 | +0.23 % |
+| | `t_sense_ns` | 0.069043 | 0.069049 | -0.01 % |
+| | `t_sae_ns` | 2.6105 | 2.6046 | +0.23 % |
+| | `t_out_ns` | 0.25451 | 0.25246 | +0.81 % |
+| | `model_bitline_path_ns` | 0.58543 | 0.58469 | +0.13 % |
+| | `path_t_rd_en_ns` | 0.25476 | 0.25437 | +0.15 % |
+| | `path_t_rwl_ns` | 0.39068 | 0.38998 | +0.18 % |
+| | `path_t_rbl_trip_ns` | 0.56206 | 0.56164 | +0.08 % |
+| | `path_t_sout_ns` | 0.65134 | 0.65123 | +0.02 % |
+| | `path_t_sae_ns` | 2.4965 | 2.4965 | 0 |
+
+Every time moves by less than 1 %. `access_error_pct`, the difference of
+two of them in percent of one, moved from 0.558 to 0.551 at ss and from
+0.452 to 0.539 at ff, by 0.09 percentage points against its 15 % limit.
+
+`python3 benches/convergence.py wake ss_1v62_0c` on commit e9cb2fa, before
+the array rail's decoupling, left both figures of the critical-path `wake`
+deck unchanged in six digits at 0.25 ns against its 0.5 ns: `wake_ns`
+1.12652 ns and `wl_wake_max_v` 0.118269 V. It was not run again on the
+decoupled rail.
+
+## `macro` on 0.5 ns steps
+
+`macro` moved from 1 ns to 0.5 ns steps at the default tolerance
+(`doc/notes/macro-ff-second-wake.md`). At ss_1v62_0c, on the netlist of
+commit 695b998, the two steps gave the same counts (0 wrong bits in every
+group) and the same rail figures within 0.1 mV (`sleep_end_vdda_v` 0.95069
+and 0.9507 V, `sleep_end_vddp_v` 1.5939 and 1.5938 V), in 11,761 and 13,423
+time points.
