@@ -468,7 +468,7 @@ most 0.79 % at ss and 1.94 % at ff (the RWL crossing after the clock).
 Without the pacing the `rd_en` and RWL crossings at ff had moved by 2.0 % and
 2.45 % on the whole macro. `energy` (0.5 ns) moves by 0.29 %, `standby` (2 ns)
 by 0.14 % on the first release, and `wake` (0.5 ns and the default tolerance)
-does not move in six digits at ss. The `read` bench's discharge and droop
+does not move in six digits at ss, before and after the array rail's decoupling. The `read` bench's discharge and droop
 moved by under 0.02 % and 1.1 mV with its steps halved (sample 7 at ss and
 ff). The `model` bench's timing decks (`model/bench.py --half-steps`) moved
 every time they print by at most 0.69 % at ss and 1.48 % at ff (`t_out_ns`)

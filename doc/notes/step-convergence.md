@@ -243,8 +243,21 @@ two of them in percent of one, moved from 0.558 to 0.551 at ss and from
 `python3 benches/convergence.py wake ss_1v62_0c` on commit e9cb2fa, before
 the array rail's decoupling, left both figures of the critical-path `wake`
 deck unchanged in six digits at 0.25 ns against its 0.5 ns: `wake_ns`
-1.12652 ns and `wl_wake_max_v` 0.118269 V. It was not run again on the
-decoupled rail.
+1.12652 ns and `wl_wake_max_v` 0.118269 V.
+
+On commit 695b998, with the array rail decoupled (the same decks as run N),
+`python3 benches/convergence.py` gave:
+
+| bench, corner | figure | committed step | halved step | change |
+|---|---|---|---|---|
+| wake, ss_1v62_0c | `wake_ns` | 1.12731 ns (0.5 ns) | 1.12731 ns (0.25 ns) | 0 |
+| | `wl_wake_max_v` | 0.113947 V | 0.113947 V | 0 |
+| energy, tt_1v80_27c | `read_energy_pj` | 3.95489 pJ (0.5 ns) | 3.9434 pJ (0.25 ns) | +0.29 % |
+| | `read_energy_repeat_pj` | 2.84349 pJ | 2.8438 pJ | -0.01 % |
+
+The committed figures are run N's to six digits. `access` takes the same
+time points on the decoupled rail as before it (4,551 at ss) and prints the
+same figures within 0.1 %, so its check above stands.
 
 ## `macro` on 0.5 ns steps
 
