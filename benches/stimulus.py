@@ -222,9 +222,11 @@ ACCESS_PACING_NS = (-0.1, 1.0, 0.1)
 # integrates by gear at the default tolerance on steps of at most 0.5 ns: a looser
 # reltol=3e-3 flipped cells in one step with no wordline on their rows, by
 # trapezoidal steps at tt and by gear at fs and sf, and steps of 2 ns and 1 ns at
-# the default tolerance did so at ff
+# the default tolerance did so at ff. Twice the default truncation-error tolerance
+# (trtol=14) takes 18 % fewer time points and left every count and both sleep-end
+# rails unchanged within 3 mV at all five corners.
 MACRO_MAX_STEP_NS = 0.5
-MACRO_OPTIONS = "method=gear"
+MACRO_OPTIONS = "method=gear trtol=14"
 
 # the standby deck spends its whole run asleep, where only the clock gate moves
 STANDBY_MAX_STEP_NS = 2.0

@@ -18,9 +18,9 @@ xsw_a vdda gvdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 * four cycles at ss
 xsw_r vdda gret vret vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* array rail decoupling, 1 pF of MIM over the array (22 um square, a fifth of its area): with
-* the cells and wiring alone the rail sagged by 126 mV at ff as a write flipped a row of 16
-* cells, and by 84 mV with it
+* array rail decoupling, 1 pF of MIM (22 um square, a fifth of the array's area, to sit over
+* the array once the macro is drawn): with the cells and wiring alone the rail sagged by 126 mV
+* at ff as a write flipped a row of 16 cells, and by 81 mV with it
 xdc_a vdda vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * break-before-make: each gate waits for the other switch's gate, delayed by two stages

@@ -156,3 +156,40 @@ run M took 1.9 to 2.3 times their run-M times (`snm`, `read`, `write`,
 `bist_flow`), so the machine ran about twice as slow as in run M, and the
 0.5 ns steps of `macro` added 14 % time points on top. The budget is listed
 in `signoff/pending` with these figures.
+
+## After run N: levers measured on the same machine
+
+Run M's own critical-path `wake` deck (commit e9cb2fa) at tt took 2.1
+CPU-minutes alone on the machine after run N and again before these
+measurements, and 2.05 to 2.2 each with six copies side by side, against
+1.6 in run M. Runs side by side do not slow each other here; the machine
+itself is slower than in run M. The `access` deck of commit f03c158 at ss took
+8.4 CPU-minutes alone, against 7.2 run-minutes in run N, so the machine ran
+as it did for run N.
+
+Each lever below was run through `signoff sim` on a clone of f03c158 with
+only that change, against the run-N figures of the same deck:
+
+| lever | measured effect | kept |
+|---|---|---|
+| `access` with a largest step of 0.1 ns in place of 50 ps, the pacing after each rising edge as it is | 2,526 time points against 4,551 at ss, 5.7 CPU-minutes against 8.4; at ff `wl_off_margin_ns` moved by -1.86 % and `t_rd_en_ns` by -1.52 % | no: the same step in `model` moved `t_out_ns` at ff by -2.59 % (6.5 CPU-minutes against 8.5 at ss) |
+| `access` with a largest step of 0.5 ns and `trtol=1` | 1,842 time points, 5.6 CPU-minutes at ss; every figure within 1.8 % at ss and ff | no: the same saving as 0.1 ns steps, with a tighter tolerance that the step-halving check would have to follow |
+| `access` with a largest step of 0.5 ns alone | 1,117 time points, 4.0 CPU-minutes at ss; `access_ns` at ff 11.5 % short | no |
+| the `sae` fault aimed at `dout_edges` (`access` at ss, one run) in place of `word_errors` (`model` at ss and ff) | the patched `access` at ss read `dout_edges_max` = 2 and `sense_margin_ns` = -1.18 ns, 8.1 CPU-minutes against about 17 | no: it is the fault that shows the model's word-error row catching a slip |
+| `macro` at `trtol=14`, twice the default truncation-error tolerance | 10,810 to 11,044 time points against 13,133 to 13,545 (18 % fewer), 32 to 36 CPU-minutes a run with five side by side; `bit_errors`, `wake_errors` and `retention_errors` 0 at all five corners, `sleep_end_vdda_v` unchanged and `sleep_end_vddp_v` within 3 mV | yes |
+
+The critical path's fixed cost was measured on the `access` deck at ss: ngspice
+spent 86 s expanding its 2,362 kit devices into 484,921 lines (each device a
+subcircuit that carries the kit's model bins) and 9 s more on the operating
+point, so each of its 16 runs a sign-off (`access`, `model`'s transistor read,
+`wake`, `energy` and the `sae` fault's two `model` runs) starts with about
+1.6 CPU-minutes before its first time point.
+
+Why the budget stays open: `macro` must run whole at all five corners
+(`array_pattern` names every corner, and `wake_errors` and `retention_errors`
+follow it), and its 3,258 devices cost about 0.15 CPU-seconds a time point
+here. 90 cycles at 0.5 ns steps need at least 4,835 time points, and the
+pins' edges and the circuit's own about 6,000 more; the looser settings that
+would take fewer (2 ns or 1 ns steps, `reltol=3e-3`) flipped cells at one
+corner or another. The five runs alone are about 170 CPU-minutes on this
+machine, and the other benches add about 140.
