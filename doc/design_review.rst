@@ -205,7 +205,7 @@ was rated (serious, moderate). The second review's cases are C1 to C3.
        it. The margin came back in ``control``: a half-scale ``clkd`` copy of
        the enable and wordline path, one long-channel margin stage, and a
        two-stage ``sae`` chain (``doc/notes/read-energy-worst-read.md``).
-     - ``energy`` at tt in run N (``read_energy_pj``, with
+     - ``energy`` at tt in run O (``read_energy_pj``, with
        ``read_energy_repeat_pj``).
    * - R20
      - After a short sleep with ``vddp`` still up, a wake with ``clk`` low set
@@ -216,7 +216,7 @@ was rated (serious, moderate). The second review's cases are C1 to C3.
        a high phase of ``clk`` after the wake. The behavioural model sets
        ``ready`` 1.2 ns after the wake, as the circuit, and makes an access
        before ``ready`` unknown.
-     - The second wake of ``macro`` in run N (``retention_errors``), met at
+     - The second wake of ``macro`` in run O (``retention_errors``), met at
        all five corners on 0.5 ns steps (run M's 1 ns steps had read 40 wrong
        bits at ff, jumps of the simulator's solution,
        ``doc/notes/macro-ff-second-wake.md``), the review's own
@@ -229,7 +229,7 @@ was rated (serious, moderate). The second review's cases are C1 to C3.
      - ``access`` reads word 10 twice in a row as well, and counts ``dout``
        edges on every bit: one where the value changes, none where it
        repeats.
-     - ``dout_edges`` at ss in run N, and ``dout_edges_max`` printed at every
+     - ``dout_edges`` at ss in run O, and ``dout_edges_max`` printed at every
        corner.
    * - R22
      - The model's bitline term is 37 % short and its leakage sign wrong,
@@ -242,7 +242,7 @@ was rated (serious, moderate). The second review's cases are C1 to C3.
      - No bench ran the 40 % or 60 % duty cycle that the pins allow.
      - moderate
      - ``macro`` runs part of its cycles at 40 % duty and part at 60 %.
-     - ``array_pattern`` in run N, met at all five corners.
+     - ``array_pattern`` in run O, met at all five corners.
    * - R24
      - ``make corners`` printed neither access time nor read energy.
      - moderate
@@ -255,10 +255,12 @@ was rated (serious, moderate). The second review's cases are C1 to C3.
      - serious
      - The cost is planned per bench and corner, and the whole-macro runs are
        cut to the five of ``macro`` and the two of ``standby``.
-     - The wall and CPU time of run N, with each bench's CPU time, in the
-       README: 361 CPU-minutes, over the 200 of the budget, on a machine that
-       ran about twice as slow as in run M (185 CPU-minutes); the budget is
-       listed in ``signoff/pending``.
+     - The wall and CPU time of run O, with each bench's CPU time, in the
+       README: 325 CPU-minutes, over the 200 of the budget, the best of three
+       recorded attempts (run N at 361, the levers measured after it, and run
+       O with ``macro`` at ``trtol=14``), on a machine that runs run M's
+       decks 1.3 to 2.3 times as long as in run M (185 CPU-minutes); the
+       budget is listed in ``signoff/pending``.
    * - R26
      - One deck cannot hold ``macro``'s tolerances and the wake's wordline
        glitch.
@@ -266,9 +268,10 @@ was rated (serious, moderate). The second review's cases are C1 to C3.
      - ``wake`` is a short deck on the critical path at 0.5 ns steps and the
        default tolerance. ``macro`` keeps the logic-level counts, after a run
        at 0.5 ns and the default tolerance showed them unchanged.
-     - ``wake`` at tt, ss and ff in run N, and the step-convergence runs of
+     - ``wake`` at tt, ss and ff in run O, and the step-convergence runs of
        ``wake`` and ``macro`` in ``doc/notes/step-convergence.md``. ``macro``
-       runs on 0.5 ns steps at the default tolerance, since 2 ns steps at
+       runs on 0.5 ns steps at the default ``reltol`` (and ``trtol=14``,
+       which left every count unchanged at all five corners), since 2 ns steps at
        ``reltol=3e-3`` and 1 ns steps at the default tolerance each flipped
        cells in a step at one corner (``doc/notes/macro-ff-second-wake.md``).
    * - R27

@@ -66,21 +66,21 @@ must not rely on the first edge after a wake.
 
 ## Results
 
-Run N is `bash .ci/run` (which runs `make test`) with an empty `HOME` and
-`CI=true` on a clean clone of commit 695b998, with a copy of the shared folder
+Run O is `bash .ci/run` (which runs `make test`) with an empty `HOME` and
+`CI=true` on a clean clone of commit 6f51505, with a copy of the shared folder
 beside it, on this 8-core machine, after `python3 -m pip uninstall -y
 matplotlib pillow pytest`, so that `.ci/run` installed them itself. It drew
 and extracted the column, passed the unit tests and the deck regeneration
 check, and ended `signoff run signoff/column.toml` in SIGNOFF PASS. `signoff
 run signoff/pukora.toml -j 6` met all 24 rows and both stretch rows at every
 corner they name and caught all three of its planted faults, and ended in
-SIGNOFF PASS. The sign-off took 361 CPU-minutes, over its budget of 200, which
+SIGNOFF PASS. The sign-off took 325 CPU-minutes, over its budget of 200, which
 `signoff/pending` lists (section Sign-off cost). The column is simulated from
 its extraction (capacitance only) in every testbench that holds it. The
 decoder, header, control and io are simulated from their schematics with
 estimated wire loads, and `snm` and `write` hold the schematic bit cell.
-`doc/datasheet.md` is generated from run N by `make datasheet RUN=build/runN
-COLUMN_RUN=build/runN_column`, two copies of its `build/signoff/pukora` and
+`doc/datasheet.md` is generated from run O by `make datasheet RUN=build/runO
+COLUMN_RUN=build/runO_column`, two copies of its `build/signoff/pukora` and
 `build/signoff/column`.
 
 | row | limit | result | where | view |
@@ -118,21 +118,21 @@ periphery of the macro has no layout. Its notes list the blocks simulated
 from their netlists (the kit cells, header, control, io and decoder), and the
 column is the extracted one. The first release judged `read_energy` on word
 10 read again after itself, which now takes 2.84 pJ (`read_energy_repeat_pj`
-in run N, 3.29 pJ in the first release's run H), and its `control` drew
+in run O, 3.29 pJ in the first release's run H), and its `control` drew
 4.24 pJ on the worst read (`doc/notes/read-energy-worst-read.md`).
 
-At ss the read splits as follows (run N, `access` at ss, times after the clock
+At ss the read splits as follows (run O, `access` at ss, times after the clock
 pin crosses half supply): `rd_en` 0.48 ns, RWL 0.75 ns, RBL at the trip
 1.14 ns, `sout` 1.38 ns, `sae` 4.40 ns and `dout` 5.07 ns (first release:
 4.35 ns to `sae`, 4.99 ns to `dout`). `sae` is placed for the slowest bitline
 of a mismatched array, so the `sae` chain, not the bitline, sets the access
 time. The sense trip is 0.79 V at ss, 0.90 V at tt and 1.01 V at ff. The
 waveforms of that read are in `doc/access_ss.png`, made by `python3
-doc/plot_access.py` from the `access` data of run N at ss.
+doc/plot_access.py` from the `access` data of run O at ss.
 
 ![one read at ss](doc/access_ss.png)
 
-The four planted faults are caught in run N (check `faults` of each
+The four planted faults are caught in run O (check `faults` of each
 configuration):
 
 | fault | slip | caught by |
@@ -151,54 +151,63 @@ planted fault stays aimed at `word_errors`.
 
 ### Sign-off cost
 
-Run N took 66 minutes 13 s of wall time and 361.2 CPU-minutes (356.9 user
-and 4.3 system, of `bash .ci/run` and everything it started, from the shell's
+Run O took 60 minutes 11 s of wall time and 325.4 CPU-minutes (320.4 user
+and 5.0 system, of `bash .ci/run` and everything it started, from the shell's
 `time`), against the 200 CPU-minutes the whole sign-off must stay within and
 the 30 minutes of wall time it aims at on 8 cores. It is over both, and
-`signoff/pending` lists the budget. The machine has 8 cores and 24 GB, and
-`make test` ran `signoff run` with `-j 6`, the number of 3.5 GB whole-macro
-runs that fit in its free memory; nothing else ran beside it.
+`signoff/pending` lists the budget with this figure, the best of three
+recorded attempts. The machine is a KVM guest with 8 cores of an Intel Xeon
+at 2.0 GHz and 24 GB, and `make test` ran `signoff run` with `-j 6`, the
+number of 3.5 GB whole-macro runs that fit in its free memory; nothing else
+ran beside it.
 
-Two causes, measured. The machine ran about twice as slow as in run M: the
-benches whose decks did not change since run M took 1.9 to 2.3 times as long
-(`snm` 8.6 against 3.7 run-minutes, `read` 19.5 against 9.0, `write` 3.0
-against 1.4, `bist_flow` 3.6 against 1.9), and the critical-path `wake` deck
-on run M's netlist (commit e9cb2fa) at tt, alone on the machine after run N,
-took 2.1 CPU-minutes against 1.6 run-minutes in run M with five runs beside
-it. And `macro` moved from 1 ns to
-0.5 ns steps, 14 % more time points (13,423 against 11,761 at ss), to stop
-the cell flips of run M (`doc/notes/macro-ff-second-wake.md`). Run M, on
-commit 282c6b6 with `macro` on 1 ns steps, took 35 minutes 30 s and
-184.9 CPU-minutes. Spread over 2 cores, run N's 361 CPU-minutes come to about
-180 minutes, an estimate, over CI's 120; run M's came to about 95.
+The attempts since the sign-off first passed, each measured on this machine:
 
-The run-minutes of each bench in run N, from the first to the last file of
+| attempt | what changed | CPU-minutes | wall time |
+|---|---|---|---|
+| run N, commit 695b998 | `macro` on 0.5 ns steps, so that no corner flips cells | 361.2 | 66 min 13 s |
+| levers after run N, single `signoff sim` runs | `access` and `model` on longer steps, the `sae` fault aimed at `dout_edges`, `macro` at `trtol=14` | see `doc/notes/sign-off-cost.md`; only the last kept | |
+| run O, commit 6f51505 | `macro` at `trtol=14`: 18 % fewer time points, every count unchanged at all five corners | 325.4 | 60 min 11 s |
+
+Why it stays over. `macro` runs the whole macro, 3,258 devices, at all five
+corners, which `array_pattern` names, for 90 cycles on steps of at most
+0.5 ns; 2 ns or 1 ns steps, or `reltol=3e-3`, flipped cells at one corner or
+another (`doc/notes/macro-ff-second-wake.md`). Its five runs took 165
+run-minutes in run O, and the other benches 139. And this machine runs run
+M's own decks 1.3 to 2.3 times as long as it did for run M (184.9
+CPU-minutes on commit 282c6b6, `macro` on 1 ns steps): run M's critical-path
+`wake` deck at tt takes 2.1 CPU-minutes here, alone or with five copies
+beside it, against 1.6 in run M, and the benches unchanged since run M took
+1.9 to 2.3 times as long in run N. Spread over 2 cores, run O's 325
+CPU-minutes come to about 165 minutes, an estimate, over CI's 120.
+
+The run-minutes of each bench in run O, from the first to the last file of
 each run's folder, each run on a core of its own:
 
 | bench | runs | tt | ss | ff | sf | fs | run-minutes |
 |---|---|---|---|---|---|---|---|
-| `macro` | 5 | 38.8 | 42.3 | 37.6 | 40.6 | 41.5 | 200.7 |
-| `model` | 5 | 7.9 | 7.4 | 7.9 | 8.8 | 8.4 | 40.4 |
-| `access` | 5 | 8.1 | 7.2 | 7.9 | 9.1 | 8.1 | 40.3 |
-| `read` | 60 | | 8.3 | 11.2 | | | 19.5 |
-| `standby` | 2 | 6.1 | | 6.9 | | | 13.0 |
-| `snm` | 300 | 1.7 | 1.8 | 1.6 | 1.8 | 1.8 | 8.6 |
-| `wake` | 3 | 2.3 | 2.3 | 2.3 | | | 6.9 |
-| `bist_flow` | 1 | | | | | | 3.6 |
-| `energy` | 1 | 3.1 | | | | | 3.1 |
-| `write` | 30 | | 3.0 | | | | 3.0 |
+| `macro` | 5 | 33.4 | 32.2 | 31.3 | 35.2 | 32.9 | 165.0 |
+| `model` | 5 | 7.6 | 7.7 | 7.7 | 8.4 | 8.1 | 39.5 |
+| `access` | 5 | 7.8 | 7.3 | 7.8 | 8.6 | 7.9 | 39.3 |
+| `read` | 60 | | 9.3 | 12.5 | | | 21.8 |
+| `standby` | 2 | 6.5 | | 6.0 | | | 12.5 |
+| `snm` | 300 | 1.8 | 2.0 | 1.7 | 1.8 | 1.9 | 9.2 |
+| `wake` | 3 | 2.1 | 2.0 | 2.1 | | | 6.2 |
+| `bist_flow` | 1 | | | | | | 3.7 |
+| `energy` | 1 | 3.3 | | | | | 3.3 |
+| `write` | 30 | | 3.1 | | | | 3.1 |
 | `rbl_hold` | 1 | | | 0.4 | | | 0.4 |
 | `bist` | 1 | | | | | | under 0.1 |
-| all | 414 | | | | | | 339.7 |
+| all | 414 | | | | | | 304.0 |
 
-The planted faults took the rest of the wall time at the end, most of it
-`model` at ss and ff for the `sae` fault.
+The planted faults took 481 s of wall time at the end, most of it `model` at
+ss and ff for the `sae` fault.
 
 The whole-macro runs are the five of `macro` and the two of `standby`; timing,
 energy and the wake's wordline glitch come from the critical path, which
 reads within 0.2 % of the whole macro at every corner
 (`doc/notes/critical-path-agreement.md`). The levers measured and taken or
-refused, and the history of runs B to M, are in `doc/notes/sign-off-cost.md`.
+refused, and the history of runs B to N, are in `doc/notes/sign-off-cost.md`.
 
 ## Model
 
@@ -260,7 +269,7 @@ Testbenches). It reads word 5 (0x0000), word 10 (0xFFFF) and word 5 again on
 the `access` bench's harness, steps and pacing, and takes its access time as
 `access` does.
 
-In run N the model and the transistor read agree within 0.6 % at every
+In run O the model and the transistor read agree within 0.6 % at every
 corner, and the model's transistor read agrees with the `access` bench, which
 holds the same critical path and reads two words more, within 0.2 %:
 
@@ -409,35 +418,35 @@ Inputs change 0.5 ns after the rising edge, except in the late cycles of
 benches `model/bench.py`, `benches/bist.py` and `flow/bist_flow.py`. Every transient runs on
 KLU.
 
-| bench | holds | what it does | figures | corners | one run in run N |
+| bench | holds | what it does | figures | corners | one run in run O |
 |---|---|---|---|---|---|
-| `macro` | whole macro asleep with `vddp` at 0, a different word in every row set by `.ic` on `vret` | wakes with `clk` held high and every input asserted, reads all 16 starting words, writes checkerboard, reads it and writes the inverse, reads back and clears word 3, sleeps for 123 ns with `clk` running, wakes with `clk` low under a write of ones to word 3 that must be ignored, and reads the inverse back (90 cycles); every other cycle at the 3 ns setup and 0.5 ns hold, cycles in pairs at 40 % and 60 % duty, `dout` sampled 0.3 ns before the next edge; a read or a write that lands on the wrong row shows as an error | `bit_errors` (every read), `wake_errors` (the 16 reads after the first wake), `retention_errors` (the 16 after the second), `sleep_end_vdda_v`, `sleep_end_vddp_v` | all five | 42 min |
-| `access` | critical path, array set by `.ic` | writes 0x0000 to word 5 and 0xFFFF to word 10 over their inverses, then reads words 5, 10, 10, 5 and 10, on 50 ps steps, paced at 0.1 ns through the first nanosecond after each clock edge; `dout` edges are counted on every bit of every read, one where the value changes and none where it repeats | `access_ns`, `dout_edges_max`, `wl_off_margin_ns`, `sense_margin_ns`, `sense_trip_v`, the path crossings `t_rd_en_ns` to `t_sout_ns` | all five | 7.2 min |
+| `macro` | whole macro asleep with `vddp` at 0, a different word in every row set by `.ic` on `vret` | wakes with `clk` held high and every input asserted, reads all 16 starting words, writes checkerboard, reads it and writes the inverse, reads back and clears word 3, sleeps for 123 ns with `clk` running, wakes with `clk` low under a write of ones to word 3 that must be ignored, and reads the inverse back (90 cycles); every other cycle at the 3 ns setup and 0.5 ns hold, cycles in pairs at 40 % and 60 % duty, `dout` sampled 0.3 ns before the next edge; a read or a write that lands on the wrong row shows as an error | `bit_errors` (every read), `wake_errors` (the 16 reads after the first wake), `retention_errors` (the 16 after the second), `sleep_end_vdda_v`, `sleep_end_vddp_v` | all five | 32 min |
+| `access` | critical path, array set by `.ic` | writes 0x0000 to word 5 and 0xFFFF to word 10 over their inverses, then reads words 5, 10, 10, 5 and 10, on 50 ps steps, paced at 0.1 ns through the first nanosecond after each clock edge; `dout` edges are counted on every bit of every read, one where the value changes and none where it repeats | `access_ns`, `dout_edges_max`, `wl_off_margin_ns`, `sense_margin_ns`, `sense_trip_v`, the path crossings `t_rd_en_ns` to `t_sout_ns` | all five | 7.3 min |
 | `access_whole` (`make access-whole`, outside CI) | whole macro, array set by `.ic` | the same as `access` | the same as `access` | all five | 7.6 min |
-| `energy` | critical path, array set by `.ic` | reads words 5, 10, 5, 10, 10 and 10; supply charge of each read of word 10 from its rising edge to the next | `read_energy_pj` (the worst read of word 10 right after word 5), `read_energy_repeat_pj` (word 10 between two reads of word 10) | tt | 3.1 min |
-| `standby` | whole macro asleep, array set by `.ic` | 1 us of sleep with `clk` running, supply charge over the whole clock periods in the last 200 ns | `standby_na` | tt and ff at `vret` 1.05 V | 6.1 min |
-| `wake` | critical path, `vddp` from 0 | `sleep` falls with `clk` held high for 55 ns, the `en` and `we` latches set and every input asserted, up to the first access | `wake_ns`, `wl_wake_max_v` | tt, ss, ff | 2.3 min |
-| `snm` | bit cell | butterfly of one instance in hold, q and qb forced in turn through 1 mohm | `hold_snm_mv` | all five, 30 samples, at 0.95 V and 0.8 V | 0.7 s a sample |
-| `write` | bit cell, 15 loading cells, write driver, WWL driver | writes a 1, then a 0, against the stored value | `write_ns` | ss, 30 samples | 3 s a sample |
-| `rbl_hold` | column, decoder-sized RWL driver loaded by the other 15 columns | cell 0 holds 0, the other 15 hold 1, RWL high for 26 ns, then a DC sweep of the same sense inverter | `rbl_margin_mv` | ff | 6 s |
-| `read` | column, as `rbl_hold` | one cell discharges RBL to its own sense trip, then 15 leaking cells hold RBL for 26 ns against the keeper, then the trip sweep | `read_discharge_ns`, `read_droop_margin_mv` | ss and ff, 30 samples | 8 to 10 s a sample |
-| `model` | command: cell, read path, column and sense decks, the periphery with the array as loads, its sleep leakage, then the critical-path read (see Model) | block simulations at the corner, the model, one transistor read | `access_error_pct`, `model_access_ns`, `path_access_ns`, `word_error_probability`, `model_standby_na`, every parameter and term | all five | 7.4 min |
-| `bist` | command: Icarus | the self-checking March C- bench around the macro's model | `failures`, `unknown_outputs` | none | 0.5 s |
-| `bist_flow` | command: OpenROAD flow scripts, two threads | the stock flow on the controller, then timing of the routed design at the slow and fast corners | `route_violations`, `setup_slack_ns`, `hold_slack_ns` | none (both libraries in one run) | 3.6 min |
+| `energy` | critical path, array set by `.ic` | reads words 5, 10, 5, 10, 10 and 10; supply charge of each read of word 10 from its rising edge to the next | `read_energy_pj` (the worst read of word 10 right after word 5), `read_energy_repeat_pj` (word 10 between two reads of word 10) | tt | 3.3 min |
+| `standby` | whole macro asleep, array set by `.ic` | 1 us of sleep with `clk` running, supply charge over the whole clock periods in the last 200 ns | `standby_na` | tt and ff at `vret` 1.05 V | 6.5 min |
+| `wake` | critical path, `vddp` from 0 | `sleep` falls with `clk` held high for 55 ns, the `en` and `we` latches set and every input asserted, up to the first access | `wake_ns`, `wl_wake_max_v` | tt, ss, ff | 2.0 min |
+| `snm` | bit cell | butterfly of one instance in hold, q and qb forced in turn through 1 mohm | `hold_snm_mv` | all five, 30 samples, at 0.95 V and 0.8 V | 2 s a sample |
+| `write` | bit cell, 15 loading cells, write driver, WWL driver | writes a 1, then a 0, against the stored value | `write_ns` | ss, 30 samples | 6 s a sample |
+| `rbl_hold` | column, decoder-sized RWL driver loaded by the other 15 columns | cell 0 holds 0, the other 15 hold 1, RWL high for 26 ns, then a DC sweep of the same sense inverter | `rbl_margin_mv` | ff | 26 s |
+| `read` | column, as `rbl_hold` | one cell discharges RBL to its own sense trip, then 15 leaking cells hold RBL for 26 ns against the keeper, then the trip sweep | `read_discharge_ns`, `read_droop_margin_mv` | ss and ff, 30 samples | 19 to 25 s a sample |
+| `model` | command: cell, read path, column and sense decks, the periphery with the array as loads, its sleep leakage, then the critical-path read (see Model) | block simulations at the corner, the model, one transistor read | `access_error_pct`, `model_access_ns`, `path_access_ns`, `word_error_probability`, `model_standby_na`, every parameter and term | all five | 7.7 min |
+| `bist` | command: Icarus | the self-checking March C- bench around the macro's model | `failures`, `unknown_outputs` | none | under 0.1 min |
+| `bist_flow` | command: OpenROAD flow scripts, two threads | the stock flow on the controller, then timing of the routed design at the slow and fast corners | `route_violations`, `setup_slack_ns`, `hold_slack_ns` | none (both libraries in one run) | 3.7 min |
 
 The times are those of the run at ss, or at the bench's first corner, in run
-N, each run on a core of its own with five more beside it, on a machine that
-ran about twice as slow as in run M (section Sign-off cost); that of
-`access_whole` is one `signoff sim` run of commit 00bb3a4. `macro` printed in
-run N:
+O, each run on a core of its own with five more beside it, on a machine that
+runs run M's decks 1.3 to 2.3 times as long as in run M (section Sign-off
+cost); that of `access_whole` is one `signoff sim` run of commit 00bb3a4.
+`macro`, at `trtol=14` on steps of at most 0.5 ns, printed in run O:
 
 | corner | `bit_errors` | `wake_errors` | `retention_errors` | `sleep_end_vdda_v` | `sleep_end_vddp_v` | time points |
 |---|---|---|---|---|---|---|
-| tt_1v80_27c | 0 | 0 | 0 | 1.00005 | 1.77533 | 13,379 |
-| ss_1v62_0c | 0 | 0 | 0 | 0.950698 | 1.59375 | 13,423 |
-| ff_1v98_70c | 0 | 0 | 0 | 1.04935 | 1.69717 | 13,132 |
-| sf_1v62_0c | 0 | 0 | 0 | 0.952383 | 1.59524 | 13,358 |
-| fs_1v98_70c | 0 | 0 | 0 | 1.04897 | 1.81107 | 13,544 |
+| tt_1v80_27c | 0 | 0 | 0 | 1.00005 | 1.77564 | 11,043 |
+| ss_1v62_0c | 0 | 0 | 0 | 0.950698 | 1.59389 | 10,809 |
+| ff_1v98_70c | 0 | 0 | 0 | 1.04935 | 1.69819 | 10,840 |
+| sf_1v62_0c | 0 | 0 | 0 | 0.952388 | 1.59541 | 11,002 |
+| fs_1v98_70c | 0 | 0 | 0 | 1.04897 | 1.81386 | 11,004 |
 
 The second sleep ends when `vdda` is within 5 mV of `vret`, while `vddp` is
 still above 0.8 of `vdd`, and the run fails when either figure is outside
@@ -480,7 +489,10 @@ transistor read by 0.09 percentage points. `snm` is a DC sweep, and `write` and 
 not rerun with halved steps.
 
 `macro` reads logic levels only, 0.3 ns before each edge, on steps of at most
-0.5 ns by gear at the default tolerance. A looser `reltol=3e-3` flipped cells
+0.5 ns by gear at the default `reltol` and twice the default truncation-error
+tolerance (`trtol=14`), which against the default `trtol` took 18 % fewer
+time points and left every count unchanged and both sleep-end rails within
+3 mV at all five corners (run O against run N). A looser `reltol=3e-3` flipped cells
 within one step with no wordline on their rows, by the trapezoidal rule at tt
 and by gear at fs in run K, steps of 2 ns and 1 ns at the default tolerance
 did so at ff in runs L and M, and `reltol=1e-2` read three wrong bits at sf

@@ -176,7 +176,7 @@ only that change, against the run-N figures of the same deck:
 | `access` with a largest step of 0.5 ns and `trtol=1` | 1,842 time points, 5.6 CPU-minutes at ss; every figure within 1.8 % at ss and ff | no: the same saving as 0.1 ns steps, with a tighter tolerance that the step-halving check would have to follow |
 | `access` with a largest step of 0.5 ns alone | 1,117 time points, 4.0 CPU-minutes at ss; `access_ns` at ff 11.5 % short | no |
 | the `sae` fault aimed at `dout_edges` (`access` at ss, one run) in place of `word_errors` (`model` at ss and ff) | the patched `access` at ss read `dout_edges_max` = 2 and `sense_margin_ns` = -1.18 ns, 8.1 CPU-minutes against about 17 | no: it is the fault that shows the model's word-error row catching a slip |
-| `macro` at `trtol=14`, twice the default truncation-error tolerance | 10,810 to 11,044 time points against 13,133 to 13,545 (18 % fewer), 32 to 36 CPU-minutes a run with five side by side; `bit_errors`, `wake_errors` and `retention_errors` 0 at all five corners, `sleep_end_vdda_v` unchanged and `sleep_end_vddp_v` within 3 mV | yes |
+| `macro` at `trtol=14`, twice the default truncation-error tolerance | 10,809 to 11,043 time points against 13,132 to 13,544 (18 % fewer), 32 to 36 CPU-minutes a run with five side by side; `bit_errors`, `wake_errors` and `retention_errors` 0 at all five corners, `sleep_end_vdda_v` unchanged and `sleep_end_vddp_v` within 3 mV | yes |
 
 The critical path's fixed cost was measured on the `access` deck at ss: ngspice
 spent 86 s expanding its 2,362 kit devices into 484,921 lines (each device a
@@ -185,11 +185,21 @@ point, so each of its 16 runs a sign-off (`access`, `model`'s transistor read,
 `wake`, `energy` and the `sae` fault's two `model` runs) starts with about
 1.6 CPU-minutes before its first time point.
 
+Run O (`bash .ci/run` on a clean clone of commit 6f51505, with `macro` at
+`trtol=14`, matplotlib, Pillow and pytest uninstalled first, `-j 6` with
+nothing beside it) took 60 minutes 11 s and 325.4 CPU-minutes (320.4 user
+and 5.0 system), and ended both configurations in SIGNOFF PASS with every
+figure as in run N but `macro`'s `sleep_end_vddp_v` (within 3 mV). Its five
+`macro` runs took 165.0 run-minutes (31.3 to 35.2 each) against run N's
+200.7, and all its benches 304.0 against 339.7; the planted faults took 481 s
+of wall time at the end.
+
 Why the budget stays open: `macro` must run whole at all five corners
 (`array_pattern` names every corner, and `wake_errors` and `retention_errors`
 follow it), and its 3,258 devices cost about 0.15 CPU-seconds a time point
 here. 90 cycles at 0.5 ns steps need at least 4,835 time points, and the
 pins' edges and the circuit's own about 6,000 more; the looser settings that
 would take fewer (2 ns or 1 ns steps, `reltol=3e-3`) flipped cells at one
-corner or another. The five runs alone are about 170 CPU-minutes on this
-machine, and the other benches add about 140.
+corner or another. In run O the five runs took 165 CPU-minutes and the other
+benches 139, on a machine on which run M's own decks run 1.3 to 2.3 times as
+long as in run M.

@@ -267,3 +267,22 @@ commit 695b998, the two steps gave the same counts (0 wrong bits in every
 group) and the same rail figures within 0.1 mV (`sleep_end_vdda_v` 0.95069
 and 0.9507 V, `sleep_end_vddp_v` 1.5939 and 1.5938 V), in 11,761 and 13,423
 time points.
+
+## `macro` at twice the default truncation-error tolerance
+
+Commit 6f51505 runs `macro` with `trtol=14` on the same 0.5 ns largest step.
+Against run N's deck (`trtol` at its default of 7), run O printed the same
+counts at all five corners (0 wrong bits in every group), `sleep_end_vdda_v`
+within 5 uV and `sleep_end_vddp_v` within 3 mV, in 18 % fewer time points:
+
+| corner | time points, run N | run O | `sleep_end_vddp_v`, run N | run O |
+|---|---|---|---|---|
+| tt_1v80_27c | 13,379 | 11,043 | 1.77533 V | 1.77564 V |
+| ss_1v62_0c | 13,423 | 10,809 | 1.59375 | 1.59389 |
+| ff_1v98_70c | 13,132 | 10,840 | 1.69717 | 1.69819 |
+| sf_1v62_0c | 13,358 | 11,002 | 1.59524 | 1.59541 |
+| fs_1v98_70c | 13,544 | 11,004 | 1.81107 | 1.81386 |
+
+The criteria on those rails (`vdda` within 5 mV of `vret`, `vddp` above 0.8 of
+`vdd`) hold with the same margins. No other deck changed, and run O printed
+every other figure as run N did.
