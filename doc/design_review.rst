@@ -193,7 +193,7 @@ was rated (serious, moderate). The second review's cases are C1 to C3.
      - ``.ci/run`` installs matplotlib, which brings Pillow, into the
        ``python3`` that runs the tests, and stops when a module the project
        imports is missing.
-     - Run N, on a clean clone after ``python3 -m pip uninstall -y
+     - Run O, on a clean clone after ``python3 -m pip uninstall -y
        matplotlib pillow``.
    * - R19
      - ``energy`` read the same word four times, so the address, ``din``

@@ -204,8 +204,9 @@ The planted faults took 481 s of wall time at the end, most of it `model` at
 ss and ff for the `sae` fault.
 
 The whole-macro runs are the five of `macro` and the two of `standby`; timing,
-energy and the wake's wordline glitch come from the critical path, which
-reads within 0.2 % of the whole macro at every corner
+energy and the wake's wordline glitch come from the critical path, whose
+access figures read within 0.2 % of the whole macro at every corner, and
+energy and wake within 0.8 %, on commit 6f51505
 (`doc/notes/critical-path-agreement.md`). The levers measured and taken or
 refused, and the history of runs B to N, are in `doc/notes/sign-off-cost.md`.
 
@@ -410,7 +411,7 @@ rows' storage nets on their shared latch and the nets of the left-out
 devices on `vss`. The generator stops when a file, cell or device it reads is
 missing or garbled. The critical path holds 2,362 devices against 3,262 in
 the whole macro, and its `access`, `energy` and `wake` agree with the whole
-macro within 0.5 % (`doc/notes/critical-path-agreement.md`).
+macro within 0.8 % (`doc/notes/critical-path-agreement.md`).
 
 Inputs change 0.5 ns after the rising edge, except in the late cycles of
 `macro`. Every figure is printed by `benches/measure.py` or

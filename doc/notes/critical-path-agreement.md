@@ -6,11 +6,49 @@ same read sequence, and `make access-whole CORNER=...` runs it outside CI.
 Every figure below must agree within 2 %, and the comparison is made again
 whenever `control`, `decoder`, `io` or the column change.
 
+## On the decoupled array rail (commit 6f51505)
+
+Commit 695b998 gave `header` the array rail's 1 pF of decoupling, which both
+netlists take. The whole-macro figures below are `make access-whole`'s deck
+(`signoff sim signoff/pukora.toml access_whole --corner ...`, five side by
+side, about 12 CPU-minutes a run) on a clone of commit 6f51505, and the
+critical-path figures are run O's `access`. Each cell gives the whole macro,
+then the critical path, then the difference in percent of the whole macro's
+figure; times are after the clock pin crosses half supply.
+
+| figure | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | sf_1v62_0c | fs_1v98_70c |
+|---|---|---|---|---|---|
+| `access_ns` | 3.5598 / 3.5598 (+0.00 %) | 5.0744 / 5.0744 (+0.00 %) | 2.8541 / 2.8541 (+0.00 %) | 4.4846 / 4.4846 (+0.00 %) | 3.2728 / 3.2728 (+0.00 %) |
+| `dout_edges_max` | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
+| `t_rd_en_ns` | 0.3256 / 0.3256 (+0.00 %) | 0.4822 / 0.4822 (+0.00 %) | 0.2577 / 0.2577 (+0.00 %) | 0.4136 / 0.4136 (+0.00 %) | 0.2887 / 0.2887 (+0.00 %) |
+| `t_rwl_ns` | 0.5041 / 0.5048 (+0.14 %) | 0.7450 / 0.7459 (+0.13 %) | 0.3963 / 0.3969 (+0.17 %) | 0.6473 / 0.6483 (+0.15 %) | 0.4368 / 0.4374 (+0.14 %) |
+| `t_sae_ns` | 3.0951 / 3.0951 (+0.00 %) | 4.3993 / 4.3994 (+0.00 %) | 2.4995 / 2.4995 (+0.00 %) | 3.8898 / 3.8899 (+0.00 %) | 2.8737 / 2.8737 (+0.00 %) |
+| `t_rbl_trip_ns` | 0.7441 / 0.7450 (+0.11 %) | 1.1366 / 1.1381 (+0.13 %) | 0.5684 / 0.5690 (+0.11 %) | 0.9058 / 0.9070 (+0.13 %) | 0.6769 / 0.6777 (+0.11 %) |
+| `t_sout_ns` | 0.8790 / 0.8799 (+0.11 %) | 1.3781 / 1.3797 (+0.12 %) | 0.6586 / 0.6592 (+0.10 %) | 1.0670 / 1.0682 (+0.11 %) | 0.8003 / 0.8010 (+0.10 %) |
+| `wl_off_margin_ns` | 0.6499 / 0.6494 (-0.06 %) | 1.0305 / 1.0302 (-0.03 %) | 0.4489 / 0.4488 (-0.03 %) | 0.9201 / 0.9199 (-0.02 %) | 0.5525 / 0.5524 (-0.02 %) |
+| `sense_margin_ns` | 2.1103 / 2.1093 (-0.05 %) | 2.8711 / 2.8691 (-0.07 %) | 1.7587 / 1.7582 (-0.03 %) | 2.7250 / 2.7237 (-0.05 %) | 1.9563 / 1.9554 (-0.05 %) |
+| `sense_trip_v` | 0.9016 / 0.9016 (+0.00 %) | 0.7901 / 0.7901 (+0.00 %) | 1.0059 / 1.0059 (+0.00 %) | 0.6909 / 0.6909 (+0.00 %) | 1.1208 / 1.1208 (+0.00 %) |
+
+The `energy` and `wake` decks with the whole macro in place of the critical
+path (made as in the next section, on the same clone, through a scratch
+configuration that differs from `signoff/pukora.toml` only in those two deck
+paths and their time limits), against run O:
+
+| figure | whole macro | critical path | difference |
+|---|---|---|---|
+| `read_energy_pj`, tt_1v80_27c | 3.95414 pJ | 3.95489 pJ | +0.02 % |
+| `read_energy_repeat_pj`, tt_1v80_27c | 2.84337 pJ | 2.84349 pJ | +0.00 % |
+| `wl_wake_max_v`, ss_1v62_0c | 0.113083 V | 0.113947 V | +0.76 % |
+| `wake_ns`, ss_1v62_0c | 1.13562 ns | 1.12731 ns | -0.73 % |
+
+The largest difference is 0.76 % (`wl_wake_max_v` at ss), and 0.17 % among
+the access figures (`t_rwl_ns` at ff), as before the decoupling.
+
 ## Access, second release's `control`
 
 Runs on commit e9cb2fa (the second release's `control`, before the array
 rail's decoupling of commit 695b998, which both netlists take from the same
-`header`; not run again on it), each `signoff sim` in one clone, three or
+`header`; run again on it above), each `signoff sim` in one clone, three or
 four at a time. Each cell gives the whole macro, then the critical path,
 then the difference in percent of the whole macro's figure. Times are after
 the clock pin crosses half supply.
