@@ -219,7 +219,7 @@ ACCESS_MAX_STEP_NS = 0.05
 ACCESS_PACING_NS = (-0.1, 1.0, 0.1)
 
 # macro reads logic levels only, so it takes longer steps between edges, and it
-# integrates by gear at the default tolerance on steps of at most 0.5 ns: a looser
+# integrates by gear at the default reltol on steps of at most 0.5 ns: a looser
 # reltol=3e-3 flipped cells in one step with no wordline on their rows, by
 # trapezoidal steps at tt and by gear at fs and sf, and steps of 2 ns and 1 ns at
 # the default tolerance did so at ff. Twice the default truncation-error tolerance
