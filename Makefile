@@ -14,42 +14,57 @@ ifeq ($(filter $(CORNER),$(CORNERS)),)
 $(error unknown corner '$(CORNER)'; the corners are: $(CORNERS))
 endif
 
-.PHONY: decks typical corners sim test unit column model bist datasheet access-whole
+.PHONY: decks typical corners sim test unit column replica model floor bist datasheet access-whole
 
 # the critical path takes the drawn column's wiring from its extraction
-decks: build/extracted/column.spice
+decks: build/extracted/column.spice build/extracted/replica.spice
 	python3 benches/stimulus.py
 
-typical: decks build/layout/column.gds
+typical: decks build/layout/column.gds build/layout/replica.gds
 	$(SIM) macro --corner $(CORNER)
 	$(SIM) access --corner $(CORNER)
 	$(SIM) energy --corner $(CORNER)
 
 # the cell benches take their 30 samples and their supplies from the rows
 OTHER_CORNERS := $(subst $(space),$(comma),$(filter-out $(TYPICAL),$(CORNERS)))
-corners: decks build/layout/column.gds
+corners: decks build/layout/column.gds build/layout/replica.gds
 	$(SIM) macro --corner $(OTHER_CORNERS)
 	$(SIM) access energy --corner $(OTHER_CORNERS)
 	$(SIM) snm write
 
 # one bench at one corner: make sim BENCH=write CORNER=ss_1v62_0c
-sim: decks build/layout/column.gds
+sim: decks build/layout/column.gds build/layout/replica.gds
 	$(SIM) $(BENCH) --corner $(CORNER)
 
 # the whole-macro access deck beside the critical path, outside CI: make access-whole CORNER=ss_1v62_0c
-access-whole: decks build/layout/column.gds
+access-whole: decks build/layout/column.gds build/layout/replica.gds
 	$(SIM) access_whole --corner $(CORNER) --out build/access_whole/$(CORNER)
+
+# macro's settings on a second stimulus, outside CI: make interrupted-sleep CORNER=ss_1v62_0c;
+# its error count stands once interrupted-sleep-half, on half the largest step, agrees
+interrupted-sleep: decks build/layout/column.gds build/layout/replica.gds
+	$(SIM) interrupted_sleep --corner $(CORNER) --out build/interrupted_sleep/$(CORNER)
+
+interrupted-sleep-half: decks build/layout/column.gds build/layout/replica.gds
+	$(SIM) interrupted_sleep_half --corner $(CORNER) --out build/interrupted_sleep_half/$(CORNER)
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 build/layout/column.gds: layout/column.tcl
 	$(MAGIC) layout/column.tcl
 
+build/layout/replica.gds: layout/replica.tcl layout/column.tcl
+	$(MAGIC) layout/replica.tcl
+
+# the critical path takes the replica's wiring from its extraction
+build/extracted/replica.spice: build/layout/replica.gds cells/replica.sp cells/bitcell.sp cells/readpath.sp cells/writedriver.sp cells/gates.sp
+	signoff extract signoff/replica.toml replica
+
 # the deck tests look up every probed node in the extracted column
 build/extracted/column.spice: build/layout/column.gds cells/column.sp cells/bitcell.sp cells/readpath.sp cells/writedriver.sp cells/gates.sp
 	signoff extract signoff/column.toml column
 
-unit: build/extracted/column.spice
+unit: build/extracted/column.spice build/extracted/replica.spice
 	python3 -m pytest -q tests
 
 # the generated decks must be the ones committed
@@ -57,6 +72,7 @@ test: unit
 	python3 benches/stimulus.py
 	git diff --exit-code -- benches
 	signoff run signoff/column.toml
+	signoff run signoff/replica.toml
 	@echo "signoff run -j $(JOBS) ($(CORES) cores, $(MEMORY_JOBS) whole-macro runs fit in memory)"
 	signoff run $(CONFIG) -j $(JOBS)
 	@echo "open items (signoff/pending):"
@@ -66,10 +82,18 @@ column:
 	$(MAGIC) layout/column.tcl
 	signoff run signoff/column.toml
 
+replica:
+	$(MAGIC) layout/replica.tcl
+	signoff run signoff/replica.toml
+
 # block simulations at the corner, then the model: make model CORNER=ss_1v62_0c
-model: build/layout/column.gds
+model: build/layout/column.gds build/layout/replica.gds
 	$(SIM) model --corner $(CORNER) --out build/model
 	python3 model/pukora_model.py build/model/spec/model/$(CORNER)/parameters.json
+
+# the read's supply floor, outside CI: the model at ss, 0 C for vdd from 1.62 V down to 1.1 V
+floor: build/layout/column.gds build/layout/replica.gds
+	python3 model/floor.py build/floor
 
 # the March C- controller: its Icarus bench, then the stock OpenROAD flow at the slow and fast corners
 bist:

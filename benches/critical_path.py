@@ -13,7 +13,7 @@ import hashlib
 import re
 from pathlib import Path
 
-import stimulus
+from macro_array import ACCESS_ARRAY, BITS, PATH_ROWS, PATH_TOP, WHOLE_TOP, WORDS
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
@@ -193,7 +193,7 @@ def stored_node(net, parity):
     read stack node are that latch's.
     """
     match = re.fullmatch(r"xcell(\d+)_(q|qb|rn)", net)
-    if not match or int(match.group(1)) in stimulus.PATH_ROWS:
+    if not match or int(match.group(1)) in PATH_ROWS:
         return None
     return group_node(match.group(2), stored_bit(int(match.group(1)), parity))
 
@@ -250,14 +250,14 @@ def load_device(name, nodes, model, given, multiplier, drain_junction=None):
 
 def stored_bit(row, parity):
     """The bit that row holds in the columns of the access array whose bit has this parity."""
-    return (stimulus.ACCESS_ARRAY[row] >> parity) & 1
+    return (ACCESS_ARRAY[row] >> parity) & 1
 
 
 # the netlist
 
 def column_lines(cells, column, extraction, digest, parity):
     ports = column["ports"]
-    other_rows = [row for row in range(stimulus.WORDS) if row not in stimulus.PATH_ROWS]
+    other_rows = [row for row in range(WORDS) if row not in PATH_ROWS]
     devices = cell_devices(cells)
     read_access = device_on(devices, "rbl", "read transistor")
     drain, _, source, _ = devices[read_access][0]
@@ -280,11 +280,11 @@ def column_lines(cells, column, extraction, digest, parity):
         nodes, model, _ = instance(words)
         if model == "bitcell":
             match = re.fullmatch(r"xcell(\d+)", words[0])
-            if match and int(match.group(1)) in stimulus.PATH_ROWS:
+            if match and int(match.group(1)) in PATH_ROWS:
                 kept[words[0]] = " ".join(words)
         elif model in ("readpath", "writedriver"):
             kept[words[0]] = " ".join(words)
-    wanted = [f"xcell{row}" for row in stimulus.PATH_ROWS] + ["xread", "xwrite"]
+    wanted = [f"xcell{row}" for row in PATH_ROWS] + ["xread", "xwrite"]
     if sorted(kept) != sorted(wanted):
         raise PathError(f"cells/column.sp: expected {', '.join(wanted)}, found {', '.join(kept) or 'none'}")
 
@@ -365,14 +365,14 @@ def top_lines(top):
                 words = words[:-1] + [PATH_COLUMNS[int(match.group(1)) % 2]]
                 replaced.add(int(match.group(1)))
         lines.append(" ".join(words))
-    if replaced != set(range(1, stimulus.BITS)):
+    if replaced != set(range(1, BITS)):
         raise PathError("cells/pukora.sp does not hold columns 0 to 15 as xcol0 to xcol15")
     return lines
 
 
 def netlist():
     cells = library()
-    top = subcircuit(cells, stimulus.WHOLE_TOP)
+    top = subcircuit(cells, WHOLE_TOP)
     column = subcircuit(cells, "column")
     text = read_text(EXTRACTED_COLUMN)
     extraction = subcircuits(text, EXTRACTED_COLUMN.relative_to(ROOT)).get("column")
@@ -385,7 +385,7 @@ def netlist():
              f"* from cells/pukora.sp, the cells' schematics and {EXTRACTED_COLUMN.relative_to(ROOT)},",
              f"* sha256 {digest}",
              "",
-             f".subckt {stimulus.PATH_TOP} {' '.join(top['ports'])}"]
+             f".subckt {PATH_TOP} {' '.join(top['ports'])}"]
     lines += top_lines(top)
     lines += [".ends"]
     for parity in PATH_COLUMNS:

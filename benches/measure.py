@@ -166,6 +166,15 @@ def macro(table, bench, supply, retention_supply):
             "sleep_end_vdda_v": vdda, "sleep_end_vddp_v": vddp}
 
 
+def interrupted_sleep(table, bench, supply):
+    """Errors of every judged read, how many reads were judged, and vddp as sleep falls."""
+    judged = bench.groups["judged"]
+    words = [index for index, _ in stimulus.expected_reads(bench.cycles, bench.array) if index in judged]
+    times = [ns(t) for t in scale(table)]
+    return {"bit_errors": bit_errors(table, bench, supply, judged), "judged_words": len(words),
+            "wake_vddp_v": value_at(times, column(table, "v(xdut.vddp)"), bench.sleep_ns[-1][1])}
+
+
 def access(table, bench, supply):
     """Clock to the last dout crossing of the worst read after the first, and the most dout edges of a bit in a read.
 
@@ -332,12 +341,13 @@ def timing(table, bench, supply):
 
     The wordline of each access must fall below 10 % of vddp at least
     wl_off_margin_ns before clkd falls through half supply. The sense margin is
-    sae minus (RWL plus twice the slowest RBL discharge to the trip).
+    sae less the slowest sout of the read, both rising through half supply.
     """
     times, rises = clock_rises(table, supply)
     clkd_falls = crossings(times, column(table, "v(xdut.xctl.clkd)"), supply / 2, "fall")
     sae_rises = crossings(times, column(table, "v(xdut.xctl.sae)"), supply / 2, "rise")
-    trip = trip_level(table, supply)
+    sout_rises = [crossings(times, column(table, f"v(xdut.sout{bit})"), supply / 2, "rise")
+                  for bit in range(stimulus.BITS)]
     wl_margin = math.inf
     sense_margin = math.inf
     for index, cycle in enumerate(bench.cycles):
@@ -352,12 +362,13 @@ def timing(table, bench, supply):
         wl_margin = min(wl_margin, clkd - off)
         if cycle.op != "read":
             continue
-        ends = discharge_ends(table, times, edge, stop, trip)
-        if ends:
+        souts = [next((t for t in bit_rises if edge <= t < stop), None) for bit_rises in sout_rises]
+        souts = [t for t in souts if t is not None]
+        if souts:
             sae = first(sae_rises, edge, stop, "sae rise")
-            sense_margin = min(sense_margin, sae - (rise + 2 * (max(ends) - rise)))
+            sense_margin = min(sense_margin, sae - max(souts))
     if math.isinf(sense_margin):
-        raise MeasureError("no read discharged a bitline")
+        raise MeasureError("no read raised a sense output")
     return {"wl_off_margin_ns": wl_margin, "sense_margin_ns": sense_margin}
 
 
@@ -463,6 +474,8 @@ def figures(bench_name, folder):
     benches = stimulus.benches()
     if bench_name == "macro":
         return macro(read_table(folder / "macro.txt"), benches["macro"], supply, environment("SIGNOFF_VRET"))
+    if bench_name in ("interrupted_sleep", "interrupted_sleep_half"):
+        return interrupted_sleep(read_table(folder / f"{bench_name}.txt"), benches[bench_name], supply)
     if bench_name in ("access", "access_whole"):
         table = read_table(folder / f"{bench_name}.txt")
         found = access(table, benches[bench_name], supply)

@@ -13,15 +13,29 @@ xb_lo s_lo vss vss vdrv vdrv lo sky130_fd_sc_hd__buf_2
 vs_pre s_pre 0 pwl(0 0 3n 0 3.1n {vdd})
 xb_pre s_pre vss vss vdrv vdrv pre_b sky130_fd_sc_hd__buf_2
 
-* read wordline driver, sized as in the decoder
-* rwl is held 0.4 ns past the 26 ns cycle so that its width at half supply is a whole cycle at every corner
-vs_rwb s_rwb 0 pwl(0 {vdd} 4n {vdd} 4.1n 0 30.5n 0 30.6n {vdd})
-xb_rwb s_rwb vss vss vdrv vdrv rwb0 sky130_fd_sc_hd__buf_2
+* read enable, and a row's read driver from it as in the decoder
+* rd_en is held 0.4 ns past the 26 ns cycle so that rwl0 at half supply is high a whole cycle at every corner
+vs_rd_en s_rd_en 0 pwl(0 0 4n 0 4.1n {vdd} 30.5n {vdd} 30.6n 0)
+xb_rd_en s_rd_en vss vss vdrv vdrv rd_en sky130_fd_sc_hd__buf_2
+xrn vdd rd_en rwb0 vdd vss nand2 wn=0.42 wp=0.42
 xrd rwb0 rwl0 vdd vss inv wn=0.84 wp=1.68
 
 * the other 15 columns on rwl0: one 0.42 um read gate each, and 66 um of wire (4.4 um columns at 0.16 fF/um)
 xrwl_gates rwl0 vss gateload w=6.3 l=0.15
 crwl_wire rwl0 vss 10.6f
+
+* replica column on its own copy of the driver, rwlr loaded as a row of 16 columns as in the macro
+xrnr vdd rd_en rwbr vdd vss nand2 wn=0.42 wp=0.42
+xrdr rwbr rwlr vdd vss inv wn=0.84 wp=1.68
+xrwlr_gates rwlr vss gateload w=6.72
+crwlr_wire rwlr vss 11.3f
+xrep rwlr pre_b det vdd vdd vss replica
+
+* sense outputs loaded as in the macro: sout by an output latch's input and 3 fF, det by the sae gate and its wire
+xsout_load sout vss gateload w=1.26
+csout_wire sout vss 3f
+xdet_load det vss gateload w=1.68
+cdet_wire det vss 12f
 
 x1 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
 + rwl0 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
@@ -53,6 +67,27 @@ rforce_rbl force_rbl x1.rbl 1e12
 .ic v(x1.xcell14.q)={(1-selected)*vdd} v(x1.xcell14.qb)={selected*vdd}
 .ic v(x1.xcell15.q)={(1-selected)*vdd} v(x1.xcell15.qb)={selected*vdd}
 
+* replica cells
+.ic v(xrep.xcell0.q)=0 v(xrep.xcell0.qb)={vdd}
+.ic v(xrep.xcell1.q)=0 v(xrep.xcell1.qb)={vdd}
+.ic v(xrep.xcell2.q)=0 v(xrep.xcell2.qb)={vdd}
+.ic v(xrep.xcell3.q)=0 v(xrep.xcell3.qb)={vdd}
+.ic v(xrep.xcell4.q)=0 v(xrep.xcell4.qb)={vdd}
+.ic v(xrep.xcell5.q)=0 v(xrep.xcell5.qb)={vdd}
+.ic v(xrep.xcell6.q)=0 v(xrep.xcell6.qb)={vdd}
+.ic v(xrep.xcell7.q)=0 v(xrep.xcell7.qb)={vdd}
+.ic v(xrep.xcell8.q)=0 v(xrep.xcell8.qb)={vdd}
+.ic v(xrep.xcell9.q)=0 v(xrep.xcell9.qb)={vdd}
+.ic v(xrep.xcell10.q)=0 v(xrep.xcell10.qb)={vdd}
+.ic v(xrep.xcell11.q)=0 v(xrep.xcell11.qb)={vdd}
+.ic v(xrep.xcell12.q)=0 v(xrep.xcell12.qb)={vdd}
+.ic v(xrep.xcell13.q)=0 v(xrep.xcell13.qb)={vdd}
+.ic v(xrep.xcell14.q)=0 v(xrep.xcell14.qb)={vdd}
+.ic v(xrep.xcell15.q)=0 v(xrep.xcell15.qb)={vdd}
+
+* device bypass: 23 % less CPU time at ss with every figure within 0.15 %, in a paired run of three samples
+.option bypass=1
+
 .csparam vdd_cs={vdd}
 
 .control
@@ -61,9 +96,9 @@ set wr_vecnames
 option numdgt=7
 
 * discharging read
-save v(rwl0) v(x1.rbl)
+save v(rwl0) v(x1.rbl) v(sout) v(det)
 tran 10p 12n
-wrdata read_fall.txt v(rwl0) v(x1.rbl)
+wrdata read_fall.txt v(rwl0) v(x1.rbl) v(sout) v(det)
 
 * leaking hold for a whole cycle
 * reset rebuilds the circuit with the new data and keeps the sample's mismatch

@@ -16,6 +16,7 @@ from measure import MeasureError, column, crossings, environment, first, ns, rea
 WORDLINE = "v(rwl0)"
 BITLINE = "v(x1.rbl)"
 SENSE = "v(sout)"
+DETECTOR = "v(det)"
 # a whole cycle, rounded as the specification states the leakage margin
 HOLD_NS = 26.0
 
@@ -60,11 +61,22 @@ def droop_margin_mv(table, trip, supply):
     return (lowest - trip) * 1e3
 
 
+def replica_margin_ns(table, supply):
+    """The real sout through half supply to the replica's detector through half supply, in ns,
+    both the first rise after RWL rises."""
+    times, rise, fall = wordline_pulse(table, supply)
+    sense = first(crossings(times, column(table, SENSE), supply / 2, "rise"), rise, fall, "sout rise")
+    detector = first(crossings(times, column(table, DETECTOR), supply / 2, "rise"), rise, fall, "det rise")
+    return detector - sense
+
+
 def figures(folder):
     folder = Path(folder)
     supply = environment("SIGNOFF_VDD")
     trip = sense_trip(read_table(folder / "read_trip.txt"), supply)
-    return {"read_discharge_ns": discharge_ns(read_table(folder / "read_fall.txt"), trip, supply),
+    fall = read_table(folder / "read_fall.txt")
+    return {"read_discharge_ns": discharge_ns(fall, trip, supply),
+            "replica_margin_ns": replica_margin_ns(fall, supply),
             "read_droop_margin_mv": droop_margin_mv(read_table(folder / "read_hold.txt"), trip, supply)}
 
 

@@ -8,17 +8,20 @@ sequences, so a deck and its expected data cannot drift apart.
 """
 
 import math
+import re
 import sys
 import tomllib
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
+import critical_path
+from macro_array import (ACCESS_ARRAY, BITS, ONES_WORD, PATH_ROWS, PATH_TOP, WHOLE_TOP, WORDS, ZERO_WORD,
+                         checkerboard)
+
 PERIOD_NS = 26.04
 EDGE_NS = 0.1
 HOLD_NS = 0.5
 SETUP_NS = 3.0
-WORDS = 16
-BITS = 16
 
 HERE = Path(__file__).resolve().parent
 
@@ -40,11 +43,6 @@ class Cycle:
     late: bool = False
     duty: float = 0.5
     ignored: bool = False
-
-
-def checkerboard(word, inverse=False):
-    value = 0x5555 if word % 2 == 0 else 0xAAAA
-    return value ^ 0xFFFF if inverse else value
 
 
 def unique(word):
@@ -96,15 +94,6 @@ def macro_cycles(sleep_cycles):
     return [replace(cycle, duty=duty) for cycle, duty in zip(cycles, duties)], ignored
 
 
-# access, timing and energy: two words at complementary addresses, every address bit toggles
-ZERO_WORD = 5
-ONES_WORD = 10
-# the rows that the critical path holds as cells in every column
-PATH_ROWS = (ZERO_WORD, ONES_WORD)
-ACCESS_ARRAY = [0x0000 if w == ZERO_WORD else 0xFFFF if w == ONES_WORD else checkerboard(w)
-                for w in range(WORDS)]
-
-
 def access_array():
     """Words 5 and 10 start inverted, so the two writes of the access bench flip every cell."""
     return [value ^ 0xFFFF if w in (ZERO_WORD, ONES_WORD) else value
@@ -147,11 +136,6 @@ def expected_reads(cycles, array):
         elif cycle.op == "read":
             reads.append((index, memory[cycle.addr]))
     return reads
-
-
-# the subcircuits a harness can hold: the whole macro, or its critical path (benches/path.sp)
-WHOLE_TOP = "pukora"
-PATH_TOP = "pukora_path"
 
 
 @dataclass
@@ -212,21 +196,31 @@ VDDP_KEPT_FRACTION = 0.8
 IGNORED_WORD = 3
 
 # the access deck resolves its edges with this largest step, and with a step
-# pacing of 0.1 ns from just before each rising edge of clk until the read
-# wordline is up at ss, where 50 ps alone moved the rd_en and RWL crossings at
-# ff by 2.0 and 2.45 % against 25 ps
+# pacing of 0.05 ns from just before each rising edge of clk until the read
+# wordline is up at ss: on a 0.1 ns grid, halving the steps and the grid moved
+# the rd_en and RWL crossings at ff by 3.7 and 2.6 %
 ACCESS_MAX_STEP_NS = 0.05
-ACCESS_PACING_NS = (-0.1, 1.0, 0.1)
+ACCESS_PACING_NS = (-0.1, 1.0, 0.05)
 
 # macro reads logic levels only, so it takes longer steps between edges, and it
-# integrates by gear at the default reltol on steps of at most 0.5 ns: a looser
+# integrates by gear at the default tolerances on steps of at most 0.5 ns: a looser
 # reltol=3e-3 flipped cells in one step with no wordline on their rows, by
 # trapezoidal steps at tt and by gear at fs and sf, and steps of 2 ns and 1 ns at
 # the default tolerance did so at ff. Twice the default truncation-error tolerance
-# (trtol=14) takes 18 % fewer time points and left every count and both sleep-end
-# rails unchanged within 3 mV at all five corners.
+# (trtol=14) took 18 % fewer time points and left macro's own counts unchanged, but
+# on an interrupted sleep like the one below it read 7 bits wrong at tt, flipped by
+# the simulator alone, where the default trtol read every word right.
 MACRO_MAX_STEP_NS = 0.5
-MACRO_OPTIONS = "method=gear trtol=14"
+MACRO_OPTIONS = "method=gear"
+
+# interrupted_sleep holds macro's settings to a stimulus they were not chosen on: sleep rises
+# INTERRUPT_AFTER_EDGE_NS after the edge of a write with en still high, the next edge is a write
+# in sleep that must be ignored, and the wake comes with clk low after INTERRUPTED_SLEEP_CYCLES
+# more, long enough for vddp to collapse. Its _half copy runs on half the largest step, and an
+# error count of a whole-macro deck stands only once the two agree.
+INTERRUPT_AFTER_EDGE_NS = 2.0
+INTERRUPTED_WORD = 9
+INTERRUPTED_SLEEP_CYCLES = 12
 
 # the standby deck spends its whole run asleep, where only the clock gate moves
 STANDBY_MAX_STEP_NS = 2.0
@@ -256,6 +250,30 @@ def macro_bench():
     return bench
 
 
+def interrupted_sleep_bench(name="interrupted_sleep", max_step_ns=MACRO_MAX_STEP_NS):
+    """A different word written to every row and read back, a write burst that sleep interrupts,
+    the sleep, and every word read again.
+
+    The interrupted write may land in part, so no read of its word after it is
+    judged. The edge after the wake comes before ready and carries no access.
+    """
+    burst = [Cycle("write", w, unique(w) ^ 0xFFFF) for w in range(INTERRUPTED_WORD - 2, INTERRUPTED_WORD + 1)]
+    cycles = ([Cycle("write", w, value) for w, value in enumerate(UNIQUE_ARRAY)] + read_all() + burst)
+    interrupted = len(cycles) - 1
+    asleep = INTERRUPTED_WORD + 1
+    cycles += [Cycle("write", asleep, unique(asleep) ^ 0xFFFF, ignored=True)]
+    cycles += idle(INTERRUPTED_SLEEP_CYCLES)
+    wake = len(cycles)
+    cycles += idle(1) + read_all()
+    judged = tuple(index for index, cycle in enumerate(cycles) if cycle.op == "read"
+                   and not (index > interrupted and cycle.addr == INTERRUPTED_WORD))
+    bench = Bench(name, cycles, [checkerboard(w) for w in range(WORDS)], RUN_START_NS,
+                  stop_ns=RUN_START_NS + len(cycles) * PERIOD_NS + 1, max_step_ns=max_step_ns,
+                  options=MACRO_OPTIONS, groups={"judged": judged})
+    bench.sleep_ns = [(bench.edge(interrupted) + INTERRUPT_AFTER_EDGE_NS, bench.edge(wake) - CLOCK_LOW_WAKE_NS)]
+    return bench
+
+
 def edge_pacing(bench, grid_scale=1.0):
     """The access pacing windows around every rising edge of the bench, the grid scaled by grid_scale."""
     before, after, grid = ACCESS_PACING_NS
@@ -282,6 +300,8 @@ def benches():
         "standby": Bench("standby", [], UNIQUE_ARRAY, 2.0, stop_ns=1000.0,
                          sleep_ns=[(-1.0, math.inf)], max_step_ns=STANDBY_MAX_STEP_NS),
         "wake": wake_bench(),
+        "interrupted_sleep": interrupted_sleep_bench(),
+        "interrupted_sleep_half": interrupted_sleep_bench("interrupted_sleep_half", MACRO_MAX_STEP_NS / 2),
     }
 
 
@@ -391,11 +411,15 @@ PINS = (["clk", "sleep", "en", "we"] + [f"addr{i}" for i in range(4)]
         + [f"din{i}" for i in range(BITS)])
 
 
-def column_drawn():
-    """True when the macro's configuration simulates the column from its layout."""
+def cell_drawn(name):
+    """True when the macro's configuration simulates the cell name from its layout."""
     with open(HERE.parent / "signoff" / "pukora.toml", "rb") as config:
         cells = tomllib.load(config).get("cell", [])
-    return any(cell.get("name") == "column" and cell.get("layout") for cell in cells)
+    return any(cell.get("name") == name and cell.get("layout") for cell in cells)
+
+
+def column_drawn():
+    return cell_drawn("column")
 
 
 def column_cell_node(column, word, node, drawn):
@@ -413,7 +437,8 @@ def cell_node(bit, word, node, drawn=None):
 
 def cell_ic(array, supply, top=WHOLE_TOP):
     """Storage nodes of every cell that the subcircuit top holds: on the critical path, column 0
-    and the rows PATH_ROWS of the other columns, which are schematic cells."""
+    and the rows PATH_ROWS of the other columns, which are schematic cells. Both tops hold the
+    replica column whole, once cells/pukora.sp instantiates it."""
     drawn = column_drawn()
     lines = []
     for word, value in enumerate(array):
@@ -424,6 +449,40 @@ def cell_ic(array, supply, top=WHOLE_TOP):
             one = (value >> bit) & 1
             q, qb = (supply, "0") if one else ("0", supply)
             lines.append(f".ic v({cell_node(bit, word, 'q', flat)})={q} v({cell_node(bit, word, 'qb', flat)})={qb}")
+    return lines + replica_ic(supply)
+
+
+REPLICA = "xrep"
+
+
+def replica_rows():
+    """Rows of the replica column's cells, none while cells/pukora.sp does not instantiate it."""
+    cells = critical_path.library()
+    held = [words[0] for words in critical_path.subcircuit(cells, WHOLE_TOP)["elements"]
+            if words[0].lower().startswith("x") and critical_path.instance(words)[1] == "replica"]
+    if not held:
+        return []
+    if held != [REPLICA]:
+        raise critical_path.PathError(f"cells/pukora.sp: the replica column must be one instance {REPLICA}, "
+                                      f"found {', '.join(held)}")
+    rows = []
+    for words in critical_path.subcircuit(cells, "replica")["elements"]:
+        match = re.fullmatch(r"xcell(\d+)", words[0])
+        if match:
+            rows.append(int(match.group(1)))
+    if not rows:
+        raise critical_path.PathError("the replica subcircuit holds no cells xcell0 and up")
+    return sorted(rows)
+
+
+def replica_ic(supply):
+    """Every replica cell starts with q low."""
+    drawn = cell_drawn("replica")
+    lines = []
+    for row in replica_rows():
+        q = column_cell_node(f"xdut.{REPLICA}", row, "q", drawn)
+        qb = column_cell_node(f"xdut.{REPLICA}", row, "qb", drawn)
+        lines.append(f".ic v({q})=0 v({qb})={supply}")
     return lines
 
 
@@ -455,6 +514,7 @@ SAVES = {
              + " ".join(f"v(xdut.rwl{i}) v(xdut.wwl{i})" for i in range(WORDS))),
 }
 SAVES["access_whole"] = SAVES["access"]
+SAVES["interrupted_sleep"] = SAVES["interrupted_sleep_half"] = SAVES["macro"]
 
 
 HARNESS = {WHOLE_TOP: "harness.sp", PATH_TOP: "path_harness.sp"}
@@ -544,18 +604,17 @@ def deck(bench):
 
 
 def main(argv):
-    import critical_path
     try:
         (HERE / "path.sp").write_text(critical_path.netlist())
+        known = benches()
+        names = argv[1:] or list(known)
+        for name in names:
+            bench = known.get(name)
+            if bench is None:
+                sys.exit(f"stimulus: unknown bench '{name}', known: {', '.join(known)}")
+            (HERE / f"{name}.sp").write_text(deck(bench))
     except critical_path.PathError as error:
         sys.exit(f"stimulus: {error}")
-    known = benches()
-    names = argv[1:] or list(known)
-    for name in names:
-        bench = known.get(name)
-        if bench is None:
-            sys.exit(f"stimulus: unknown bench '{name}', known: {', '.join(known)}")
-        (HERE / f"{name}.sp").write_text(deck(bench))
     for top, name in HARNESS.items():
         (HERE / name).write_text(harness(top))
 

@@ -1,6 +1,6 @@
-* clock gating, ready detector, enables, clkd and sae timing chains
+* clock gating, ready detector, enables, clkd timing chain and the sae gate
 
-.subckt control clk en_l we_l sleep ready rd_en wr_en wen pre_b lat_open olat vdd vddp vss
+.subckt control clk en_l we_l sleep ready rd_en wr_en wen pre_b lat_open olat det vdd vddp vss
 
 * clock gate on the always-on rail
 * clk meets this gate first, so a clock left running in sleep moves no other node
@@ -51,22 +51,24 @@ xrend renb rd_en vddp vss inv wn=1.26 wp=2.52
 xwrn wq clki wrnb vddp vss nand2
 xwrd wrnb wr_en vddp vss inv wn=1.26 wp=2.52
 
-* clkd: a half-scale copy of the enable and wordline path, each driver and load halved so the
-* delay tracks at half the switched charge, then one long-channel margin stage
+* clkd: a quarter-scale copy of the enable and wordline path, each load a quarter of the
+* wordline's and each driver at minimum size, so the delay tracks on a quarter of the charge,
+* then one long-channel margin stage; the half-scale copy drew 0.05 pJ more a cycle
 xd1 vddp clki d1 vddp vss nand2 wn=0.42 wp=0.42
-xd2 d1 d2 vddp vss inv wn=0.63 wp=1.26
-xd2l d2 vss gateload w=13.5
+xd2 d1 d2 vddp vss inv wn=0.42 wp=0.84
+xd2l d2 vss gateload w=6.75
 xd3 vddp d2 d3 vddp vss nand2 wn=0.42 wp=0.42
-xd4 d3 d4 vddp vss inv wn=0.5 wp=1.0
-xd4l d4 vss gateload w=6.7
-cw_d2 d2 vss 4f
-cw_d4 d4 vss 6.5f
+xd4 d3 d4 vddp vss inv wn=0.42 wp=0.84
+xd4l d4 vss gateload w=3.35
+cw_d2 d2 vss 2f
+cw_d4 d4 vss 3.25f
 * margin: as slow as the five fanout-8 stages it replaced, on a sixth of their gate area
 xd5 d4 d5 vddp vss inv wn=0.42 wp=0.84 l=1.5
 xd10 d5 clkd vddp vss inv wn=0.42 wp=0.84
 
 * precharge runs only while clk and clkd are both low
-xlo clkd clki latn vddp vss nor2 wn=0.84 wp=3.36
+* half the first release's nor, which loaded clki and clkd on every cycle for no gain in time
+xlo clkd clki latn vddp vss nor2 wn=0.42 wp=1.68
 xpre latn pre_b vddp vss inv wn=1.0 wp=2.0
 
 * input latches open on the same condition
@@ -74,11 +76,10 @@ xpre latn pre_b vddp vss inv wn=1.0 wp=2.0
 * inside the 0.5 ns input hold at ss
 xlat sleep clkd clk lat_open vdd vss nor3 wn=1.5 wp=3.0
 
-* sae: clk through two long-channel stages, about 4 ns at ss; fewer, longer stages give the
-* delay of the first release's six l = 1 stages on a third of the switched gate area
-xs_1 clki e1 vddp vss inv wn=0.42 wp=0.42 l=2.5
-xs_2 e1 e6 vddp vss inv wn=0.42 wp=0.42 l=2.5
-xsaen clki e6 saeb vddp vss nand2
+* sae: the replica column's detector, gated by the clock
+* det stays high until rblr is precharged after clkd falls, so clki closes the output latch
+* at the fall of clk, before the real bitlines rise and their sout falls
+xsaen clki det saeb vddp vss nand2
 xsae saeb sae vddp vss inv wn=0.42 wp=0.84
 
 * output latch opens from sae to the fall of clk, on reads only

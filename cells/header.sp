@@ -18,10 +18,13 @@ xsw_a vdda gvdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 * four cycles at ss
 xsw_r vdda gret vret vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* array rail decoupling, 1 pF of MIM (22 um square, a fifth of the array's area, to sit over
-* the array once the macro is drawn): with the cells and wiring alone the rail sagged by 126 mV
-* at ff as a write flipped a row of 16 cells, and by 81 mV with it
-xdc_a vdda vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* array rail decoupling, gate capacitance with channel and body on vss: 0.95 pF awake and 0.91 pF
+* at 0.95 V over the corners; with the cells and wiring alone the rail sagged by 126 mV at ff as
+* a write flipped a row of 16 cells, and by 81 mV with 1 pF
+* fingers of 3 um length keep the channel's time constant (L squared over 12 mobility overdrive)
+* near 0.03 ns at ss, against 0.27 ns for a write to flip a row; the kit's model is quasi-static,
+* so the benches see an ideal capacitor whatever the length
+xdc_a vss vdda vss vss sky130_fd_pr__nfet_01v8 w=5 l=3 m=8 ad=1.45 as=1.45 pd=10.6 ps=10.6
 
 * break-before-make: each gate waits for the other switch's gate, delayed by two stages
 xnv sb gret_d gvdd vdd vss nand2 wn=0.42 wp=0.42

@@ -2,32 +2,36 @@
 * pins reach only transistor gates, so a pin driven high in sleep cannot forward-bias a junction into the collapsed vddp
 
 * transparent while open is high
+* the input gate's pull-up at minimum width: it only has to pass the pin within the low phase,
+* and 22 of them load the latch clocks on every cycle
 .subckt io_inlatch pin open openb q vddp vss
-xin pin open openb s vddp vss tinv
+xin pin open openb s vddp vss tinv wn=0.42 wp=0.42
 xq s q vddp vss inv wn=0.42 wp=0.84
 xfb q openb open s vddp vss tinv wn=0.42 wp=0.42
 .ends
 
 * as io_inlatch, with q and the stored node cleared while ready is low
 .subckt io_clrlatch pin open openb readyb q vddp vss
-xin pin open openb s vddp vss tinv
+xin pin open openb s vddp vss tinv wn=0.42 wp=0.42
 xq readyb s q vddp vss nor2 wn=0.42 wp=0.84
 xfb q openb open s vddp vss tinv wn=0.42 wp=0.42
 .ends
 
-* output latch and driver for a kit flop input and 5 fF of wire, dout clamped low in sleep
+* output latch and driver for a kit inverter input and 5 fF of wire, dout clamped low in sleep
+* the latch gate and the driver at minimum size: the replica opens the latch about 2.5 ns sooner
+* than the delay chain did, which pays for their 0.15 ns at ss, and 16 of each switch on a read
 .subckt io_outlatch sout olat olatb slp dout vddp vss
-xin sout olat olatb s vddp vss tinv
+xin sout olat olatb s vddp vss tinv wn=0.42 wp=0.42
 xn s n vddp vss inv wn=0.42 wp=0.84
 xfb n olatb olat s vddp vss tinv wn=0.42 wp=0.42
-xdrv s dout vddp vss inv wn=0.84 wp=1.68
+xdrv s dout vddp vss inv wn=0.42 wp=0.84
 xcl dout slp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends
 
 .subckt io addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 en we lat_open olat sleep ready a0 a1 a2 a3 en_l we_l d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 sout0 sout1 sout2 sout3 sout4 sout5 sout6 sout7 sout8 sout9 sout10 sout11 sout12 sout13 sout14 sout15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd vddp vss
 
 * latch clocks, 22 input latches and 16 output latches
-xlob lat_open openb vddp vss inv wn=2.0 wp=4.0
+xlob lat_open openb vddp vss inv wn=1.0 wp=2.0
 xolb olat olatb vddp vss inv wn=1.0 wp=2.0
 xrdb ready readyb vddp vss inv wn=0.42 wp=0.84
 cw_open lat_open vss 15f

@@ -30,6 +30,8 @@ VIEWS = {
     "macro": "extracted column with schematic periphery",
     "access": "critical path, extracted column 0, schematic periphery",
     "access_whole": "extracted column with schematic periphery",
+    "interrupted_sleep": "extracted column with schematic periphery",
+    "interrupted_sleep_half": "extracted column with schematic periphery",
     "energy": "critical path, extracted column 0, schematic periphery",
     "standby": "extracted column with schematic periphery",
     "wake": "critical path, extracted column 0, schematic periphery",

@@ -9,7 +9,10 @@ to R17). The signed-off first release was reviewed from its netlists, decks,
 measurement code and a clean-clone run on a fresh machine (R18 to R24), and
 the plan for the second release, the merged and critical-path benches, the
 cost budget, the self-timed read and the supply below 1.62 V, by reading and
-hand calculation (R25 to R29). The table keeps each finding that held, the fix
+hand calculation (R25 to R29). The second release and the plan of the third,
+the replica bitline, the array rail's decoupling and the sign-off's cost, were
+reviewed from the landed design, a clean-clone run and hand calculation (R30 to
+R37). The table keeps each finding that held, the fix
 taken and the testbench or run that now covers it. Severity is as the finding
 was rated (serious, moderate). The second review's cases are C1 to C3.
 
@@ -235,9 +238,11 @@ was rated (serious, moderate). The second review's cases are C1 to C3.
      - The model's bitline term is 37 % short and its leakage sign wrong,
        hidden under ``t_sae``.
      - moderate
-     - Belongs to the self-timed read, whose ``t_sae`` is a bitline, with a
-       row that holds the model's bitline path to the transistor read.
-     - Not covered yet.
+     - The model integrates the discharge over the swing, with the read
+       current as a function of both RBL and the wordline's own rise, and the
+       unselected leakage adds to it (``doc/notes/model-bitline-term.md``).
+     - ``bitline_model`` (``bitline_error_pct``, at most 15 %) at all five
+       corners in run P.
    * - R23
      - No bench ran the 40 % or 60 % duty cycle that the pins allow.
      - moderate
@@ -285,9 +290,76 @@ was rated (serious, moderate). The second review's cases are C1 to C3.
        ``sae`` does.
      - serious
      - The floor is set from the model before any circuit changes.
-     - Belongs to the self-timed read (``make floor``), not built yet.
+     - ``make floor`` (the model at ss, 0 C from 1.62 V to 1.1 V), whose table
+       is in the README.
    * - R29
      - Nothing closes the output latch under a replica ``sae``.
      - moderate
-     - ``sae`` stays the AND of ``clki`` and the replica's detector.
-     - Belongs to the self-timed read, not built yet.
+     - ``sae`` stays the AND of ``clki`` and the replica's detector, and the
+       real RWL falls at the fall of ``clk``.
+     - ``bit_errors`` of ``macro`` at all five corners and ``dout_edges`` at
+       ss in run P.
+   * - R30
+     - The array rail's 1 pF of decoupling was a MIM capacitor, a device the
+       specification does not allow.
+     - serious
+     - ``nfet_01v8`` gate capacitance with channel and body on ``vss``,
+       120 um2 in fingers of 3 um length.
+     - ``tests/test_devices.py`` (every device under ``cells/`` is
+       ``nfet_01v8`` or ``pfet_01v8``) and ``macro`` at all five corners in
+       run P.
+   * - R31
+     - The replica's energy share counted ``rblr`` as one bitline, and a
+       replica that alone makes 0.2 ns of margin at ff swings several times
+       that.
+     - serious
+     - Two replica cells and 17 fF on ``rblr`` hold the replica at a real
+       bitline's rate, and two long-channel inverters after its detector make
+       the fixed margin. The charge is paid for by a quarter-scale ``clkd``
+       copy, smaller ``dout`` drivers, latch gates and read nands
+       (``doc/notes/replica-sizing.md``,
+       ``doc/notes/read-energy-replica-levers.md``).
+     - ``replica_margin`` at ss and ff and ``read_energy`` at tt in run P.
+       The aim of 3.8 pJ stays in ``signoff/pending``.
+   * - R32
+     - The model's word-error rule failed a replica that reads every word
+       right.
+     - serious
+     - A word is wrong when a bit has not reached ``dout`` 8 ns after the
+       clock or a held bitline droops through the trip. The model prints the
+       late-bit probability beside it.
+     - ``word_errors`` at ss and ff and ``access_tail`` at ss in run P.
+   * - R33
+     - The decoupling's time constant was judged against the wrong pulse.
+     - moderate
+     - Fingers of 3 um length, 0.03 ns at ss.
+     - The device lengths in ``cells/header.sp``. No bench can see it,
+       because the kit's model is quasi-static.
+   * - R34
+     - The replica's planted fault would move no figure of the model.
+     - moderate
+     - The slip puts the replica driver's enable on ``wr_en``, so the replica
+       never fires on a read, and the fault is aimed at ``word_errors``.
+     - Check ``faults`` of ``signoff/pukora.toml`` in run P.
+   * - R35
+     - The sign-off cannot end on 2 cores within CI's 120 minutes.
+     - serious
+     - The 200 CPU-minutes stay an aim in ``signoff/pending``. The sign-off
+       must end within 75 minutes on 8 cores, and the README states the
+       2-core limit.
+     - The wall and CPU time of run P in the README.
+   * - R36
+     - ``benches/stimulus.py`` and ``benches/critical_path.py`` imported each
+       other.
+     - moderate
+     - The array's constants live in ``benches/macro_array.py``, and
+       ``stimulus.py`` imports ``critical_path.py``, never the reverse.
+     - The unit tests, which import each module on its own.
+   * - R37
+     - ``macro``'s ``trtol=14`` flipped cells on an interrupted sleep it was
+       not chosen on.
+     - serious
+     - ``macro`` is back at the default ``trtol``. The failing case is the
+       ``interrupted_sleep`` deck, run outside CI with its half-step twin.
+     - ``make interrupted-sleep`` at all five corners, in the README and
+       ``doc/notes/interrupted-sleep.md``.

@@ -1,5 +1,6 @@
 import re
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -240,3 +241,19 @@ def test_storage_nets_of_the_other_rows():
     assert critical_path.stored_node("xcell5_q", 1) is None
     assert critical_path.stored_node("xcell10_qb", 0) is None
     assert critical_path.stored_node("xwrite_db", 0) is None
+
+
+# the import runs one way
+
+@pytest.mark.parametrize("module, absent", [("critical_path", "stimulus"), ("macro_array", "critical_path")])
+def test_module_imports_alone(module, absent):
+    code = (f"import sys; sys.path.insert(0, {str(ROOT / 'benches')!r}); import {module}; "
+            f"print({absent!r} in sys.modules)")
+    result = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "False"
+
+
+def test_stimulus_and_critical_path_share_the_array():
+    assert critical_path.PATH_ROWS is stimulus.PATH_ROWS
+    assert critical_path.ACCESS_ARRAY is stimulus.ACCESS_ARRAY

@@ -1,5 +1,6 @@
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -10,8 +11,6 @@ import critical_path  # noqa: E402
 import stimulus  # noqa: E402
 
 EXTRACTED_COLUMN = ROOT / "build" / "extracted" / "column.spice"
-SCHEMATICS = ["pukora", "column", "bitcell", "readpath", "writedriver", "decoder", "header", "control",
-              "io", "gates"]
 
 
 def logical_lines(text):
@@ -79,15 +78,25 @@ def included(deck):
     return files
 
 
+def drawn_cells():
+    """The cells that the macro's configuration simulates from their extraction."""
+    with open(ROOT / "signoff" / "pukora.toml", "rb") as config:
+        cells = tomllib.load(config).get("cell", [])
+    return [cell["name"] for cell in cells if cell.get("layout")]
+
+
 def deck_netlist(name):
     """The cells of the run, then every file the deck includes, the harness as the deck's own top level."""
     netlist = Netlist()
     if not EXTRACTED_COLUMN.is_file():
         pytest.fail(f"{EXTRACTED_COLUMN.relative_to(ROOT)} is missing: make build/extracted/column.spice")
-    if stimulus.column_drawn():
-        netlist.read(EXTRACTED_COLUMN.read_text())
-    for cell in SCHEMATICS:
-        netlist.read((ROOT / "cells" / f"{cell}.sp").read_text())
+    for cell in drawn_cells():
+        extracted = ROOT / "build" / "extracted" / f"{cell}.spice"
+        if not extracted.is_file():
+            pytest.fail(f"{extracted.relative_to(ROOT)} is missing: make {extracted.relative_to(ROOT)}")
+        netlist.read(extracted.read_text())
+    for path in sorted((ROOT / "cells").glob("*.sp")):
+        netlist.read(path.read_text())
     deck = (ROOT / "benches" / f"{name}.sp").read_text()
     top = ""
     for path in included(deck):
@@ -163,3 +172,13 @@ def test_critical_path_holds_two_rows_as_cells():
         held = row in stimulus.PATH_ROWS
         assert netlist.inner_net("deck", f"xdut.xcol3.xcell{row}.q") == held, row
         assert not netlist.inner_net("deck", f"xdut.xcol3.xcell{row}_q"), row
+
+
+def test_every_deck_starts_the_replica_with_q_low():
+    rows = stimulus.replica_rows()
+    separator = "_" if stimulus.cell_drawn("replica") else "."
+    for name in GENERATED:
+        deck = (ROOT / "benches" / f"{name}.sp").read_text()
+        for row in rows:
+            node = f"xdut.xrep.xcell{row}{separator}q"
+            assert f".ic v({node})=0 v({node}b)=" in deck, (name, row)

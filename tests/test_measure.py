@@ -210,6 +210,25 @@ def ignored_write_landed():
             if expected_bit(written, bit) != expected_bit(held, bit)]
 
 
+
+# interrupted sleep: vddp collapses in the sleep and comes back at the wake
+
+WAKE_VDDP = 0.39
+
+
+def interrupted_table(name="interrupted_sleep", upsets=(), end_ns=None):
+    bench = stimulus.benches()[name]
+    rise, fall = bench.sleep_ns[0]
+    signals = {"v(clk)": clock(bench, SUPPLY), **dout_signals(bench, SUPPLY, upsets),
+               "v(xdut.vddp)": [(0.0, SUPPLY), (rise, SUPPLY), (fall, WAKE_VDDP), (fall + 1.0, SUPPLY)]}
+    return table(signals, bench.stop_ns if end_ns is None else end_ns)
+
+
+def interrupted_upset(number, bench):
+    """An upset of one bit of read number, to the level it must not have."""
+    word = stimulus.expected_reads(bench.cycles, bench.array)[number][1]
+    return [(number, 6, SUPPLY * (1 - expected_bit(word, 6)))]
+
 # wake deck: asleep with vddp at 0, sleep falls with clk held high, the run ends at the first access
 
 SLEEP_FALL_NS = stimulus.WAKE_SLEEP_FALL_NS
@@ -537,6 +556,45 @@ def test_macro_missing_rail_or_read():
             measure.macro(macro_table(end_ns=end), bench, SUPPLY, RETENTION_SUPPLY)
 
 
+# interrupted sleep
+
+def test_interrupted_sleep_clean():
+    bench = stimulus.benches()["interrupted_sleep"]
+    figures = measure.interrupted_sleep(interrupted_table(), bench, SUPPLY)
+    assert figures == pytest.approx({"bit_errors": 0, "judged_words": 2 * WORDS - 1, "wake_vddp_v": WAKE_VDDP},
+                                    abs=1e-9)
+
+
+@pytest.mark.parametrize("number, counted", [(0, 1), (9, 1), (15, 1), (16, 1), (25, 0), (26, 1), (31, 1)],
+                         ids=["first", "interrupted word before", "last of the table", "first after the wake",
+                              "interrupted word after", "word written in sleep", "last"])
+def test_interrupted_sleep_judges_all_but_the_interrupted_word(number, counted):
+    bench = stimulus.benches()["interrupted_sleep"]
+    columns = interrupted_table(upsets=interrupted_upset(number, bench))
+    assert measure.interrupted_sleep(columns, bench, SUPPLY)["bit_errors"] == counted
+
+
+def test_interrupted_sleep_write_in_sleep_that_lands():
+    bench = stimulus.benches()["interrupted_sleep"]
+    word = stimulus.INTERRUPTED_WORD + 1
+    held, written = stimulus.unique(word), stimulus.unique(word) ^ 0xFFFF
+    upsets = [(WORDS + word, bit, SUPPLY * expected_bit(written, bit)) for bit in range(BITS)]
+    assert stimulus.expected_reads(bench.cycles, bench.array)[upsets[0][0]][1] == held
+    assert measure.interrupted_sleep(interrupted_table(upsets=upsets), bench, SUPPLY)["bit_errors"] == BITS
+
+
+def test_interrupted_sleep_missing_rail_or_read():
+    bench = stimulus.benches()["interrupted_sleep"]
+    for name in ("v(xdut.vddp)", "v(dout3)"):
+        columns = interrupted_table()
+        del columns[name]
+        with pytest.raises(MeasureError):
+            measure.interrupted_sleep(columns, bench, SUPPLY)
+    clipped = interrupted_table(end_ns=bench.edge(len(bench.cycles)) - 2.0)
+    with pytest.raises(MeasureError):
+        measure.interrupted_sleep(clipped, bench, SUPPLY)
+
+
 # access
 
 
@@ -798,24 +856,25 @@ def test_wake_deck_timeline():
 # timing margins of the access deck
 
 @pytest.mark.parametrize("wl_margins, rbl_ends, sense", [
-    ([0.5, 0.9, 0.8, 1.0, 0.85, 0.7, 0.95], {3: 2.3, 6: 1.9}, 3.7 - 2 * (2.3 - 0.91)),
-    ([0.95, 0.9, 0.8, 1.0, 0.85, 0.7, 0.5], {3: 1.9, 6: 2.3}, 3.7 - 2 * (2.3 - 0.94)),
+    ([0.5, 0.9, 0.8, 1.0, 0.85, 0.7, 0.95], {3: 2.3, 6: 1.9}, 4.61 - (2.3 + 0.4)),
+    ([0.95, 0.9, 0.8, 1.0, 0.85, 0.7, 0.5], {3: 1.9, 6: 2.3}, 4.64 - (2.3 + 0.4)),
 ], ids=["worst first", "worst last"])
 def test_timing_worst_cycle(wl_margins, rbl_ends, sense):
     columns = access_table([7.5, 5.4, 0.0, 5.3, 5.5], wl_margins=wl_margins, rbl_ends=rbl_ends, supply=SUPPLY)
     figures = measure.timing(columns, stimulus.benches()["access"], SUPPLY)
     assert figures["wl_off_margin_ns"] == pytest.approx(0.5, abs=1e-6)
-    # sae less the wordline rise and twice its distance to the slowest trip
+    # sae less the slowest sout of the read, bit 9, 0.4 ns after its trip
     assert figures["sense_margin_ns"] == pytest.approx(sense, abs=1e-6)
 
 
 def test_timing_negative_margins():
     wl_margins = [0.5, 0.9, -0.2, 1.0, 0.85, 0.7, 0.95]
-    columns = access_table([7.5, 5.4, 0.0, 5.3, 5.5], wl_margins=wl_margins, rbl_ends={3: 3.0, 6: 1.9},
+    columns = access_table([7.5, 5.4, 0.0, 5.3, 5.5], wl_margins=wl_margins, rbl_ends={3: 4.5, 6: 1.9},
                            supply=SUPPLY)
     figures = measure.timing(columns, stimulus.benches()["access"], SUPPLY)
     assert figures["wl_off_margin_ns"] == pytest.approx(-0.2, abs=1e-6)
-    assert figures["sense_margin_ns"] == pytest.approx(3.7 - 2 * (3.0 - 0.91), abs=1e-6)
+    # the slowest sout at 4.9 ns, after sae at 4.61 ns
+    assert figures["sense_margin_ns"] == pytest.approx(4.61 - 4.9, abs=1e-6)
 
 
 def test_timing_without_discharge():
@@ -953,12 +1012,17 @@ FIGURE_CASES = {
     "macro": (SUPPLY, lambda: {"macro.txt": macro_table([(20, 2, SUPPLY / 2)])},
               {"bit_errors": 1, "wake_errors": 0, "retention_errors": 0,
                "sleep_end_vdda_v": 1.003, "sleep_end_vddp_v": 0.9 * SUPPLY}),
+    "interrupted_sleep": (SUPPLY, lambda: {"interrupted_sleep.txt": interrupted_table(
+        upsets=interrupted_upset(3, stimulus.benches()["interrupted_sleep"]))},
+        {"bit_errors": 1, "judged_words": 31, "wake_vddp_v": WAKE_VDDP}),
+    "interrupted_sleep_half": (SUPPLY, lambda: {"interrupted_sleep_half.txt": interrupted_table(
+        "interrupted_sleep_half")}, {"bit_errors": 0, "judged_words": 31, "wake_vddp_v": WAKE_VDDP}),
     "access": (SLOW_SUPPLY, lambda: {"access.txt": access_table([7.5, 5.6, 0.0, 5.4, 5.9])},
                {"access_ns": 6.15, "dout_edges_max": 1, **access_path(4),
-                "wl_off_margin_ns": 0.9, "sense_margin_ns": 0.9, "sense_trip_v": TRIP}),
+                "wl_off_margin_ns": 0.9, "sense_margin_ns": 1.9, "sense_trip_v": TRIP}),
     "access_whole": (SLOW_SUPPLY, lambda: {"access_whole.txt": access_table([7.5, 5.9, 0.0, 5.4, 5.6])},
                      {"access_ns": 6.15, "dout_edges_max": 1, **access_path(1),
-                      "wl_off_margin_ns": 0.9, "sense_margin_ns": 0.9, "sense_trip_v": TRIP}),
+                      "wl_off_margin_ns": 0.9, "sense_margin_ns": 1.9, "sense_trip_v": TRIP}),
     "energy": (SUPPLY, lambda: {"energy.txt": energy_table(CURRENTS, 2e-6)},
                {"read_energy_pj": 3.33312, "read_energy_repeat_pj": 2.39568}),
     "standby": (SUPPLY, lambda: {"standby.txt": standby_table()},

@@ -36,14 +36,21 @@ def pulse(rise, fall, supply, ramp=RAMP_NS):
 
 
 
+SENSE_NS = 0.2
+MARGIN_NS = 0.3
+
+
 def fall_table(through, supply=SLOW_SUPPLY, rise=RWL_RISE_NS, fall=9.0, start=None, trip=TRIP,
-               precharged=2.0):
-    """RWL up at `rise`, RBL falling in 1 ns to 0 through the trip at `through`, then precharged again."""
+               precharged=2.0, margin=MARGIN_NS):
+    """RWL up at `rise`, RBL falling in 1 ns to 0 through the trip at `through`, then precharged again;
+    sout rises SENSE_NS after the trip and det `margin` after sout (None: det never rises)."""
     begin = through - (supply - trip) / supply
     low = supply if start is None else start
     rbl = [(0.0, low), (precharged - 0.2, low), (precharged, supply), (begin, supply),
            (begin + 1.0, 0.0), (10.0, 0.0), (10.5, supply)]
-    return table({"v(rwl0)": pulse(rise, fall, supply), "v(x1.rbl)": rbl}, 12.0)
+    sout = pulse(through + SENSE_NS, 10.2, supply, ramp=0.1)
+    det = [(0.0, 0.0), (12.0, 0.0)] if margin is None else pulse(through + SENSE_NS + margin, 10.8, supply, ramp=0.1)
+    return table({"v(rwl0)": pulse(rise, fall, supply), "v(x1.rbl)": rbl, "v(sout)": sout, "v(det)": det}, 12.0)
 
 
 def hold_table(dips, supply=FAST_SUPPLY, rise=HOLD_START_NS, fall=HOLD_END_NS):
@@ -182,6 +189,32 @@ def test_droop_missing_bitline():
 
 # figures from files and the command line
 
+# replica_margin_ns
+
+@pytest.mark.parametrize("margin", [0.25, 0.6])
+def test_replica_margin_known_answer(margin):
+    figure = readport.replica_margin_ns(fall_table(5.6, margin=margin), SLOW_SUPPLY)
+    assert figure == pytest.approx(margin, abs=1e-6)
+
+
+def test_replica_margin_negative_when_detector_first():
+    figure = readport.replica_margin_ns(fall_table(5.6, margin=-0.15), SLOW_SUPPLY)
+    assert figure == pytest.approx(-0.15, abs=1e-6)
+
+
+def test_replica_margin_detector_never_rises():
+    with pytest.raises(MeasureError):
+        readport.replica_margin_ns(fall_table(5.6, margin=None), SLOW_SUPPLY)
+
+
+@pytest.mark.parametrize("missing", ["v(sout)", "v(det)"])
+def test_replica_margin_missing_column(missing):
+    columns = fall_table(5.6)
+    del columns[missing]
+    with pytest.raises(MeasureError):
+        readport.replica_margin_ns(columns, SLOW_SUPPLY)
+
+
 def write_run(folder, supply, trip, through, dips):
     write_wrdata(folder / "read_fall.txt", fall_table(through, supply, trip=trip))
     write_wrdata(folder / "read_hold.txt", hold_table(dips, supply))
@@ -192,10 +225,11 @@ def test_figures_from_files(tmp_path, monkeypatch):
     write_run(tmp_path, SLOW_SUPPLY, TRIP, 5.45, [(10.0, 1.4)])
     monkeypatch.setenv("SIGNOFF_VDD", str(SLOW_SUPPLY))
     figures = readport.figures(tmp_path)
-    assert set(figures) == {"read_discharge_ns", "read_droop_margin_mv"}
+    assert set(figures) == {"read_discharge_ns", "replica_margin_ns", "read_droop_margin_mv"}
     # files carry eight significant digits, as ngspice writes them with numdgt=7
     assert figures["read_discharge_ns"] == pytest.approx(0.45, abs=1e-5)
     assert figures["read_droop_margin_mv"] == pytest.approx(750.0, abs=1e-3)
+    assert figures["replica_margin_ns"] == pytest.approx(MARGIN_NS, abs=1e-5)
 
 
 @pytest.mark.parametrize("name", ["read_fall.txt", "read_hold.txt", "read_trip.txt"])
@@ -237,7 +271,8 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(FAST_SUPPLY))
     readport.main()
-    assert capsys.readouterr().out == "read_discharge_ns = 0.2\nread_droop_margin_mv = 900\n"
+    assert capsys.readouterr().out == ("read_discharge_ns = 0.2\nreplica_margin_ns = 0.3\n"
+                                       "read_droop_margin_mv = 900\n")
 
 
 def run_script(environment):

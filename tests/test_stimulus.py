@@ -163,14 +163,143 @@ def test_access_deck_is_paced_after_every_edge():
     assert len(bench.paced) == len(bench.cycles)
     for k, (start, stop, grid) in enumerate(bench.paced):
         assert start < bench.edge(k) and stop == pytest.approx(bench.edge(k) + 1.0)
-        assert grid == pytest.approx(2 * bench.max_step_ns)
+        assert grid == pytest.approx(bench.max_step_ns)
     deck = stimulus.deck(bench)
     body = deck.split("vpace pace 0 pwl(", 1)[1].split(")")[0]
     corners = [float(t) for t in re.findall(r"([0-9.]+)n 0", body)]
-    assert len(corners) == 12 * len(bench.cycles)
+    assert len(corners) == 23 * len(bench.cycles)
     gaps = [b - a for a, b in zip(corners, corners[1:])]
-    assert min(gaps) == pytest.approx(0.1) and max(gaps) == pytest.approx(stimulus.PERIOD_NS - 1.1)
+    assert min(gaps) == pytest.approx(0.05) and max(gaps) == pytest.approx(stimulus.PERIOD_NS - 1.1)
 
 
 def test_unpaced_deck_has_no_pacing_source():
     assert "vpace" not in stimulus.deck(stimulus.benches()["macro"])
+
+
+# macro's settings, and the interrupted sleep that holds them to another stimulus
+
+def test_macro_integrates_at_the_default_tolerances():
+    deck = stimulus.deck(stimulus.benches()["macro"])
+    assert ".option method=gear\n" in deck
+    assert "trtol" not in deck and "reltol" not in deck
+    assert "tran 0.5n " in deck
+
+
+def level_at(steps, time):
+    return [level for at, level in steps if at <= time][-1]
+
+
+def interrupted():
+    bench = stimulus.benches()["interrupted_sleep"]
+    rise, fall = bench.sleep_ns[0]
+    index = max(k for k in range(len(bench.cycles)) if bench.edge(k) < rise)
+    return bench, index, rise, fall
+
+
+def test_interrupted_sleep_sequence():
+    bench, index, _, _ = interrupted()
+    word = stimulus.INTERRUPTED_WORD
+    ops = [(cycle.op, cycle.addr) for cycle in bench.cycles]
+    reads = [("read", w) for w in range(WORDS)]
+    burst = [("write", w) for w in (word - 2, word - 1, word)]
+    asleep = [("idle", 0)] * stimulus.INTERRUPTED_SLEEP_CYCLES
+    assert ops == ([("write", w) for w in range(WORDS)] + reads + burst + [("write", word + 1)] + asleep
+                   + [("idle", 0)] + reads)
+    assert bench.cycles[index] == stimulus.Cycle("write", word, 0x7F96)
+    assert stimulus.unique(word) == 0x8069
+    assert bench.cycles[index + 1].ignored
+    assert [cycle.ignored for cycle in bench.cycles].count(True) == 1
+    assert [cycle.data for cycle in bench.cycles[:WORDS]] == [stimulus.unique(w) for w in range(WORDS)]
+    # every word is written over a different one
+    assert all(stimulus.unique(w) != value for w, value in enumerate(bench.array))
+
+
+def test_interrupted_sleep_timeline():
+    bench, index, rise, fall = interrupted()
+    assert rise == pytest.approx(bench.edge(index) + 2.0)
+    # en is high at the interrupted edge and at the edge in sleep, low from then on
+    en = stimulus.pin_points(bench)["en"]
+    assert level_at(en, bench.edge(index)) == level_at(en, bench.edge(index + 1)) == 1
+    assert level_at(en, bench.edge(index + 2)) == 0
+    assert level_at(en, fall) == 0
+    # an edge in sleep with en high, 12 idle cycles asleep, and the wake with clk low before an idle edge
+    asleep = [k for k in range(len(bench.cycles)) if rise < bench.edge(k) < fall]
+    assert asleep == list(range(index + 1, index + 2 + stimulus.INTERRUPTED_SLEEP_CYCLES))
+    wake = asleep[-1] + 1
+    assert bench.edge(wake) - fall == pytest.approx(stimulus.CLOCK_LOW_WAKE_NS)
+    assert level_at(stimulus.clock_points(bench), fall) == 0
+    assert bench.cycles[wake].op == "idle"
+    assert not bench.asleep_at_start() and not bench.hostile_until_ns
+    assert bench.stop_ns > bench.edge(len(bench.cycles))
+
+
+def test_interrupted_word_is_not_judged_after_the_interruption():
+    bench, index, _, _ = interrupted()
+    judged = bench.groups["judged"]
+    reads = [k for k, cycle in enumerate(bench.cycles) if cycle.op == "read"]
+    assert len(reads) == 2 * WORDS and len(judged) == 2 * WORDS - 1
+    (skipped,) = set(reads) - set(judged)
+    assert skipped > index and bench.cycles[skipped].addr == stimulus.INTERRUPTED_WORD
+    # the same word is judged in the table before it, and the write in sleep must leave its word
+    assert WORDS + stimulus.INTERRUPTED_WORD in judged
+    expected = dict(stimulus.expected_reads(bench.cycles, bench.array))
+    after = [k for k in judged if k > index]
+    assert {bench.cycles[k].addr: expected[k] for k in after}[stimulus.INTERRUPTED_WORD + 1] == \
+        stimulus.unique(stimulus.INTERRUPTED_WORD + 1)
+
+
+def test_interrupted_sleep_runs_on_macro_settings_and_on_half_the_step():
+    benches = stimulus.benches()
+    full, half = benches["interrupted_sleep"], benches["interrupted_sleep_half"]
+    assert full.options == half.options == stimulus.MACRO_OPTIONS
+    assert full.max_step_ns == stimulus.MACRO_MAX_STEP_NS == 2 * half.max_step_ns
+    assert full.cycles == half.cycles and full.sleep_ns == half.sleep_ns and full.groups == half.groups
+    lines = [stimulus.deck(bench).split("\n") for bench in (full, half)]
+    differing = [(a, b) for a, b in zip(*lines) if a != b]
+    assert len(lines[0]) == len(lines[1])
+    assert [a.split()[:2] for a, _ in differing] == [["pukora", "interrupted_sleep"], ["tran", "0.5n"],
+                                                     ["wrdata", "interrupted_sleep.txt"]]
+    assert differing[1] == ("tran 0.5n 1721.64n 0 0.5n", "tran 0.25n 1721.64n 0 0.25n")
+
+
+# the replica column's starting state
+
+def replica_cells(monkeypatch, root, instance="xrep rwlr pre_b det vdda vddp vss replica", rows=(0, 1, 2)):
+    """A library of a top and a replica column, for the generator to read in place of cells/."""
+    folder = root / "cells"
+    folder.mkdir()
+    monkeypatch.setattr(stimulus.critical_path, "ROOT", root)
+    monkeypatch.setattr(stimulus.critical_path, "CELLS", folder)
+    (folder / "pukora.sp").write_text(".subckt pukora clk vdd vss\n" + (instance + "\n" if instance else "")
+                                      + "xhead vdd vss header\n.ends\n")
+    (folder / "replica.sp").write_text(".subckt replica rwlr pre_b sout vdda vddp vss\n"
+                                       + "".join(f"xcell{row} vss rwlr wbl wblb rblr vdda vss bitcell\n"
+                                                 for row in rows)
+                                       + "xread rblr pre_b sout vddp vss readpath\n.ends\n")
+
+
+@pytest.mark.parametrize("drawn, node", [(False, "xdut.xrep.xcell2.q"), (True, "xdut.xrep.xcell2_q")])
+def test_replica_cells_start_with_q_low(tmp_path, monkeypatch, drawn, node):
+    replica_cells(monkeypatch, tmp_path)
+    monkeypatch.setattr(stimulus, "cell_drawn", lambda name: drawn and name == "replica")
+    lines = stimulus.replica_ic("{vdd}")
+    assert len(lines) == 3
+    assert lines[2] == f".ic v({node})=0 v({node}b)={{vdd}}"
+    assert stimulus.cell_ic([0] * WORDS, "{vret}")[-1] == f".ic v({node})=0 v({node}b)={{vret}}"
+
+
+def test_no_replica_no_lines(tmp_path, monkeypatch):
+    replica_cells(monkeypatch, tmp_path, instance=None)
+    assert stimulus.replica_ic("{vdd}") == []
+    assert len(stimulus.cell_ic([0] * WORDS, "{vdd}")) == WORDS * stimulus.BITS
+
+
+@pytest.mark.parametrize("instance, rows", [
+    ("xreplica rwlr pre_b det vdda vddp vss replica", (0, 1)),
+    ("xrep rwlr pre_b det vdda vddp vss replica\nxrep2 rwlr pre_b det vdda vddp vss replica", (0, 1)),
+    ("xrep rwlr pre_b det vdda vddp vss replica", ())],
+    ids=["other name", "two replicas", "no cells"])
+def test_garbled_replica(tmp_path, monkeypatch, instance, rows):
+    replica_cells(monkeypatch, tmp_path, instance, rows)
+    with pytest.raises(stimulus.critical_path.PathError):
+        stimulus.replica_ic("{vdd}")

@@ -10,26 +10,30 @@ array moves to a 1.0 V retention rail.
 The cell's two-transistor read stack (a read transistor gated by RWL in series
 with a pull-down gated by the stored node) decouples the read from the storage
 latch, so a read never disturbs the cell and the read margin does not shrink
-with the supply. Every device is `nfet_01v8` or `pfet_01v8`, except the array
-rail's 1 pF of decoupling, a MIM capacitor. The logic that
-runs the macro (clock gating, the `ready` flop, enables, latches) is
-transistors too. The read column (16 cells, precharge, keeper, sense inverter
-and write driver) is drawn in Magic, and every testbench that holds it
-simulates its extracted netlist.
+with the supply. The read is self-timed: a replica column beside column 15
+discharges its own bitline through two cells that always read, and its
+detector opens the output latch, so the sense time follows the read current
+across process, supply and temperature. Every device is `nfet_01v8` or
+`pfet_01v8`, the array rail's decoupling included, which is gate capacitance.
+The logic that runs the macro (clock gating, the `ready` flop, enables,
+latches) is transistors too. The read column (16 cells, precharge, keeper,
+sense inverter and write driver) and the replica column are drawn in Magic,
+and every testbench that holds them simulates their extracted netlists.
 
 ```
              addr din en we                         clk sleep
                   |                                   |    |
           +-------v--------+   lat_open, olat  +------v----v-----+
           |      io        |<------------------|     control     |
-          | input latches  |   en_l we_l       | clkd, sae chain |
+          | input latches  |   en_l we_l       | clkd chain, sae |
           | output latches |------------------>| ready flop (vdd)|
-          +---+--------^---+                   +--+-----------+--+
-          a   |  d     | sout           rd_en wr_en|  wen pre_b|
-          +---v----+   |                   +-------v--+        |
-          |decoder |-->| 16 RWL, 16 WWL -->|  16 x column      |
-          |4 to 16 |   |                   |  16 cells, read   |<--+
-          +--------+   +-------------------|  path, write drv  |
+          +---+--------^---+                   +--+--------+--+--+
+          a   |  d     | sout           rd_en wr_en|  wen pre_b  ^ det
+          +---v----+   |                   +-------v--+--------+ |
+          |decoder |-->| 16 RWL, 16 WWL -->|  16 x column      | |
+          |4 to 16 |   |                   |  16 cells, read   | |
+          |        |---+----- rwlr ------->|  path, write drv, | |
+          +--------+   +-------------------|  replica column --+-+
                                            +---------+---------+
                  +------------------------+          | vdda
          vdd --->|        header          |----------+
@@ -63,6 +67,36 @@ periphery rail being good, whatever `clk` and the rail were at the wake, so
 `clk` may be high, low or stopped during the wake. The behavioural model
 (`rtl/pukora.sv`) makes an access before `ready` unknown, so a controller
 must not rely on the first edge after a wake.
+
+## Self-timed read
+
+A read opens at the rising edge of `clk`: `rd_en` rises, the decoder raises the
+selected RWL, and every cell that holds a 1 discharges its read bitline until
+the sense inverter's output `sout` rises. The output latch passes `sout` to
+`dout` while `olat` is high, which is from `sae` to the fall of `clk` on read
+cycles. `sae` is the AND of the clock and `det`, the replica column's detector.
+
+The replica column stands beside column 15 at the far end of the wordlines. It
+is drawn from the column's own cell, read path and write driver
+(`cells/replica.sp`, `layout/replica.tcl`):
+
+| part | size | reason |
+|---|---|---|
+| replica cells | 2, rows 0 and 1, read pull-down gate on `vdda` | they read on every cycle; two in parallel halve the relative variance of one cell's read current |
+| held-off cells | 14, both wordlines on `vss` | load `rblr` as the unselected cells load a real bitline |
+| `rblr` capacitor | `nfet_01v8` gate, 2 um by 1 um, about 17 fF | with the two cells, `rblr` falls at the rate of a nominal real bitline, so the replica follows the read current |
+| detector | the column's read path (precharge, keeper, sense inverter), then two inverters at l = 0.4 um | the sense trip is the real one; the inverters give the fixed 0.2 ns of margin at ff and drive `det` across the array |
+| `rwlr` driver | a copy of a row's RWL driver in the decoder, its select tied high | `rwlr` rises with the selected RWL on every read |
+| `rwlr` load | 16 read gates of 0.42 um and 11.3 fF of wire | a full row's load, so `rwlr` is never earlier than a real RWL |
+
+`det` stays high until `rblr` is precharged, which starts only at the fall of
+`clkd`, so `clki` in the `sae` gate closes the output latch at the fall of
+`clk`, before the real bitlines rise and their `sout` falls. The real RWL keeps
+falling at the fall of `clk`. A bit whose `sout` rises after `sae` still reaches
+`dout`, late and with a second edge, before the latch closes.
+
+The sizes come from the `read` bench's margin and from the worst read's energy
+(`doc/notes/replica-sizing.md`, `doc/notes/read-energy-replica-levers.md`).
 
 ## Results
 
@@ -132,22 +166,22 @@ doc/plot_access.py` from the `access` data of run O at ss.
 
 ![one read at ss](doc/access_ss.png)
 
-The four planted faults are caught in run O (check `faults` of each
+The four planted faults are caught in run P (check `faults` of each
 configuration):
 
 | fault | slip | caught by |
 |---|---|---|
 | `tests/faults/cell_pullup_gate.patch` | the gate of the bit cell's q-side pull-up on q | `hold_snm` |
 | `tests/faults/cell_q_mcon.patch` | the contact from q to the other inverter's gates left out of the drawn column | the column's LVS |
-| `tests/faults/control_sae_tap.patch` | the `sae` gate's second input on the clock, not the end of the delay chain | `word_errors` (probability 1 at ss and ff) |
+| `tests/faults/replica_driver_enable.patch` | the replica wordline's nand enabled by `wr_en`, not `rd_en` | `word_errors` (probability 1 at ss and ff) |
 | `tests/faults/march_element_direction.patch` | March C- element 3 counting up | `bist_bench` |
 
-The `sae` slip also shows in the critical-path `access` deck, whose repeated
-read of word 10 drops every `dout` bit as the output latch opens and raises
-it again at `sout`: at ss it printed `dout_edges_max` = 2 and
-`sense_margin_ns` = -1.19 ns (one `signoff sim` run on commit 5b7ea83, with
-the first release's `control` patched, through a scratch configuration). The
-planted fault stays aimed at `word_errors`.
+With the replica's driver on `wr_en`, `rwlr` never rises on a read, so `det`,
+`sae` and `olat` stay low and every read leaves `dout` as it was. The model's
+`lumped` deck finds no `olat` rise in a read, so `t_sae` is infinite and the
+word-error probability is 1. The critical-path read then finds no `dout` edge,
+and the bench leaves `access_error_pct` unprinted, so `model_agreement` would
+fail as not measured in a normal run.
 
 ### Sign-off cost
 
@@ -221,43 +255,55 @@ critical path of the macro's own blocks and prints the model's error against
 it (`access_error_pct`, row `model_agreement`).
 
 The read bitline discharges from `vdd` to the sense trip through the selected
-cell against the keeper and the 15 unselected stacks, and the output latch
-opens at `sae`:
+cell against the keeper, helped by the leakage of the 15 unselected stacks, as
+the wordline rises. The replica bitline does the same through k cells on
+`rwlr`, with 16 - k held off, and its detector opens the output latch:
 
     t_access = max(t_en + t_wl + t_bl + t_sense, t_sae) + t_out
-    t_bl     = C_RBL (vdd - V_trip) / (I_read - I_keeper - 15 I_leak)
+    t_bl     = integral from vdd to V_trip of C_RBL dV / (I_read(V, RWL(t)) - I_keeper(V) + 15 I_leak(V))
+    t_sae    = t_en + t_wlr + t_rblr + t_det + t_and
+    t_rblr   = integral from vdd to V_trip of C_rblr dV / (k I_read(V, rwlr(t)) - I_keeper(V) + (16 - k) I_leak(V))
 
-A bit read as a discharge fails when its net current misses the charge
-C_RBL (vdd - V_trip) in the window before `sae`, and a bit held at the
-precharged value fails when 16 leaking stacks (the 15 unselected and the
-selected one) pull its bitline through the trip within a 26.04 ns cycle:
+t_bl starts where the wordline crosses half supply and follows the
+wordline's own rise, because a cell conducts only once its RWL is well above
+threshold (`doc/notes/model-bitline-term.md`). A bit is wrong when its `dout`
+has not settled 8 ns after the clock, the access time that the specification
+promises, or when a held bit's bitline droops through the trip within a
+26.04 ns cycle. A word is wrong when `sae` or any of its 16 bits is late, or a
+held bit droops. A bit slower than `sae` but within 8 ns is not wrong: the
+output latch is still open, and its `dout` moves a second time. The read
+current of a bit is drawn with the spread sqrt(sigma(I_read)^2 + 15
+sigma(I_leak)^2), and the replica's with sqrt(k) sigma(I_read):
 
-    window  = t_sae - t_en - t_wl - t_sense
-    z_read  = (mean(I_read) - 15 mean(I_leak) - I_keeper - C_RBL (vdd - V_trip) / window)
-              / sqrt(sigma(I_read)^2 + 15 sigma(I_leak)^2)
     z_hold  = (I_keeper + C_RBL (vdd - V_trip) / 26.04 ns - 16 mean(I_leak)) / (4 sigma(I_leak))
-    p_bit   = Q(z_read) + Q(z_hold)
-    P_word  = 1 - (1 - p_bit)^16
+    P_word  = 1 - P(sae and all 16 bits settle dout by 8 ns, and no held bit droops)
 
-where Q is the upper tail of the standard normal distribution. In sleep the
-array sits on `vret` and the periphery is off:
+The model also prints the probability of a late bit (`late_bit_probability`,
+a word with a bit whose `sout` rises after `sae`) and the access time that all
+but 1e-9 of words meet (`access_tail_ns`, row `access_tail`, at most 8 ns at
+ss). A read whose output latch does not open within the clock's high phase in
+the `lumped` deck gives an infinite `t_sae`, and the model then counts every
+word as wrong (probability 1). In sleep the array sits on `vret` and the
+periphery is off:
 
     I_standby = 256 mean(I_cell) + I_vdd
 
 | symbol | meaning | deck of `model/bench.py` |
 |---|---|---|
-| I_read | read stack current, RWL and q high, 30 cells with mismatch | `cells`, DC sweep of RBL |
+| I_read(V, RWL) | read stack current against RBL and the wordline, q high, 30 cells with mismatch | `cells_gate`, nested DC sweep |
 | I_leak | unselected stack current, RWL low and q high, 30 cells with mismatch | `cells` |
 | I_keeper | keeper current into RBL, precharge off | `readpath`, DC sweep of RBL |
 | V_trip | RBL where `sout` passes half supply | `readpath` |
 | C_RBL | RBL capacitance of the extracted column, from its admittance at 0.2 to 1 GHz through a bias tee | `rbl_ac` |
 | t_sense | RBL at the trip to `sout` at half supply, RBL ramped at the mean discharge slope | `sense` |
-| t_en, t_wl, t_sae, t_out | clock to `rd_en`, `rd_en` to RWL, clock to `olat`, `olat` to `dout`, worst of two reads | `lumped`: header, control, decoder and io with the array as gate loads and its extracted wiring, `sout` driven by sources |
+| C_rblr | `rblr` capacitance of the extracted replica, the same way | `rblr_ac` |
+| k | replica cells, counted in `cells/replica.sp` | |
+| t_det | the replica's detector on its own slope, loaded by the `sae` gate and the `det` wire | `sense_replica` |
+| t_en, t_wl, t_wlr, t_and, t_out, RWL(t), rwlr(t) | clock to `rd_en`, `rd_en` to RWL and to `rwlr`, `det` to `olat`, `olat` to `dout`, the wordline waveforms, worst of two reads | `lumped`: header, control, decoder, io and the replica with the array as gate loads and its extracted wiring, `sout` driven by sources |
 | I_cell | one cell's current from `vret` at 1.05 V, wordlines and bitlines low, 30 cells with mismatch | `cells_sleep` |
 | I_vdd | `vdd` and `vret` current of the header and periphery in sleep, `clk` running | `sleep`, as `standby` without the array |
 
-Currents are taken at mid-swing, (vdd + V_trip) / 2, as the average over the
-discharge. The signoff header runs the kit without mismatch unless a row has
+The signoff header runs the kit without mismatch unless a row has
 samples, so the `cells` and `cells_sleep` decks switch it on themselves after
 the header (`.param MC_MM_SWITCH=1`, with the header's fixed seed), and the
 model refuses a parameter file in which any spread is zero. The spreads are
@@ -430,8 +476,10 @@ KLU.
 | `snm` | bit cell | butterfly of one instance in hold, q and qb forced in turn through 1 mohm | `hold_snm_mv` | all five, 30 samples, at 0.95 V and 0.8 V | 2 s a sample |
 | `write` | bit cell, 15 loading cells, write driver, WWL driver | writes a 1, then a 0, against the stored value | `write_ns` | ss, 30 samples | 6 s a sample |
 | `rbl_hold` | column, decoder-sized RWL driver loaded by the other 15 columns | cell 0 holds 0, the other 15 hold 1, RWL high for 26 ns, then a DC sweep of the same sense inverter | `rbl_margin_mv` | ff | 26 s |
-| `read` | column, as `rbl_hold` | one cell discharges RBL to its own sense trip, then 15 leaking cells hold RBL for 26 ns against the keeper, then the trip sweep | `read_discharge_ns`, `read_droop_margin_mv` | ss and ff, 30 samples | 19 to 25 s a sample |
-| `model` | command: cell, read path, column and sense decks, the periphery with the array as loads, its sleep leakage, then the critical-path read (see Model) | block simulations at the corner, the model, one transistor read | `access_error_pct`, `model_access_ns`, `path_access_ns`, `word_error_probability`, `model_standby_na`, every parameter and term | all five | 7.7 min |
+| `read` | column and the drawn replica column beside it, each on its own copy of the decoder's RWL driver from one `rd_en`, `rwl0` loaded by the other 15 columns and `rwlr` by a full row, `sout` and `det` loaded as in the macro, every replica cell an instance of its own | one cell discharges RBL to its own sense trip while the replica fires, then 15 leaking cells hold RBL for 26 ns against the keeper, then the trip sweep; device bypass on | `read_discharge_ns`, `replica_margin_ns` (the real `sout` to `det`, both at half supply), `read_droop_margin_mv` | ss and ff, 30 samples | run P |
+| `replica_fire` (`signoff/replica.toml`) | the drawn replica alone, `rwlr` from a copy of the decoder's RWL driver loaded by a full row | precharge released, then one read enable | `replica_ns`, `rwlr` at half supply to `sout` at half supply | tt, ss, ff | 5 s |
+| `interrupted_sleep` (`make interrupted-sleep`, outside CI) | whole macro | a different word written to and read from every row, `sleep` raised 2 ns after the edge of a write with `en` high, a write in sleep, 12 cycles asleep, a wake with `clk` low, 16 reads; on `macro`'s settings, and as `interrupted_sleep_half` on 0.25 ns steps | `bit_errors` (the interrupted word not judged), `judged_words`, `wake_vddp_v` | all five | 27 CPU-minutes at tt |
+| `model` | command: cell, read path, column, replica and sense decks, the periphery with the array as loads and the replica whole, its sleep leakage, then the critical-path read (see Model) | block simulations at the corner, the model, one transistor read | `access_error_pct`, `bitline_error_pct`, `model_access_ns`, `path_access_ns`, `word_error_probability`, `late_bit_probability`, `access_tail_ns`, `model_standby_na`, every parameter and term | all five | run P |
 | `bist` | command: Icarus | the self-checking March C- bench around the macro's model | `failures`, `unknown_outputs` | none | under 0.1 min |
 | `bist_flow` | command: OpenROAD flow scripts, two threads | the stock flow on the controller, then timing of the routed design at the slow and fast corners | `route_violations`, `setup_slack_ns`, `hold_slack_ns` | none (both libraries in one run) | 3.7 min |
 
@@ -533,8 +581,34 @@ loads the read wordline driver with the gates and wire of the other 15
 columns. The planted layout fault `tests/faults/cell_q_mcon.patch` leaves out
 the metal1 contact that ties `q` to the gates of the other inverter and the
 read pull-down, and LVS fails. `doc/column.png` is made by
-`$PYTHON_EXE doc/plot_column.py` from the GDS. The other blocks (decoder,
-header, control, io) are not drawn and are simulated from their schematics.
+`$PYTHON_EXE doc/plot_column.py` from the GDS.
+
+The replica column is drawn by `layout/replica.tcl`, which sources the
+column's procedures (cell, read path, write driver) and changes only what
+differs. In the two replica cells the read pull-down's gate is cut from `q` and
+tied to `vdda` in li. The replica rows' `rwl` lines join a metal2 strap, the
+pin `rwlr`, and every other wordline, `d` and `wen` go to `vss` inside the
+column, so the replica keeps the column's 4.40 um width and abuts column 15
+with its wordlines stopped 0.14 um short of the shared edge. The `rblr`
+capacitor (fingers of at most 2.98 um) and the two detector inverters sit above
+the read path. Each row labels its storage nodes, because the held-off cells
+are interchangeable in the schematic and their nodes would otherwise keep
+Magic's names in the extraction (`doc/notes/replica-layout.md`).
+
+| figure | column | replica |
+|---|---|---|
+| area (`area_um2`) | 168.04 um2 | 190.96 um2 |
+| extracted wiring (`wiring_fF`) | 95.5 fF | 89.25 fF |
+| read bitline wire, extracted | about 7.5 fF | 8.2 fF |
+
+`make replica` draws it and runs `signoff run signoff/replica.toml` (DRC in
+both rule sets, LVS, extraction and the row `replica_fire`, `rwlr` at half
+supply to the detector at half supply, at most 1.5 ns at tt, ss and ff on the
+extracted replica). Placed flat beside a column, the two show 20 n-implant
+spacing errors on the seam, as two abutted columns do, because Magic grows
+each cell's implants apart; the array's implants must be drawn as one piece
+when the macro is drawn. The other blocks (decoder, header, control, io) are
+not drawn and are simulated from their schematics.
 
 ## Crossed corners
 

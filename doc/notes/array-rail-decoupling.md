@@ -14,13 +14,19 @@ also took `vdda` down by 0.07 to 0.4 V (`doc/notes/macro-ff-second-wake.md`).
 
 ## Fix
 
-`header` puts 1 pF of MIM capacitor (`sky130_fd_pr__cap_mim_m3_1`, 22 um
-square) from `vdda` to `vss`. It is meant to sit over the array on metal 3
-and the capacitor layer, a fifth of the array's 2,689 um2, in pieces beside
-each column's 0.34 um metal-3 `vddp` strap; the macro's layout is not drawn
-yet, so that is a plan and not a check. The model has no leakage for it, and a MIM capacitor has
-none worth counting, so the standby current stays that of the switches and
-cells.
+`header` puts about 1 pF of `nfet_01v8` gate capacitance from `vdda` to
+`vss`: 120 um2 of channel in eight fingers of 5 um by 3 um (w=5 l=3 m=8),
+gate on `vdda`, drain, source and body on `vss`. An AC admittance deck of the
+device alone gave 0.95 to 0.96 pF at 1.62 to 1.98 V and 0.91 pF at 0.95 V at ss,
+tt and ff, against 0.98 pF for the 22 um square MIM capacitor that the second
+release carried, which the specification's two devices do not allow. A gate
+capacitor with both channel ends on `vss` has a time constant near L squared
+over 12 mobility overdrive, so 3 um fingers give about 0.03 ns at ss against
+the 0.27 ns in which a write flips a row. The kit's model is quasi-static,
+so no bench sees the channel's resistance whatever the length, and the length
+rule rests on that hand calculation. The kit's model has no gate leakage, so
+the capacitor adds nothing to the standby current that a bench can see. It is
+placed beside the header once the periphery is drawn.
 
 A larger rail capacitance slows the rail's settling on `vret` in sleep, which
 `macro` requires within 5 mV before its second wake, four cycles after the
@@ -31,8 +37,8 @@ only its off leakage from `vdda` to `vret` when awake. The `vdd` switch stays
 
 ## Result
 
-Runs of `macro` through `signoff sim` on the change (1 ns steps, folders of
-the investigation, not committed):
+Runs of `macro` through `signoff sim` on the MIM capacitor (1 ns steps,
+folders of the investigation, not committed):
 
 | corner | write droop, inverse over checkerboard | `sleep_end_vdda_v` less `vret` |
 |---|---|---|

@@ -19,3 +19,5 @@ not planted.
 
 Fix: the planted fault ties the second input of the `sae` gate to the clock
 (`tests/faults/control_sae_tap.patch`), so that `sae` leaves no window at all.
+The replica bitline replaced the chain, and the planted fault moved to the
+replica's wordline driver (`tests/faults/replica_driver_enable.patch`).
