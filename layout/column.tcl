@@ -14,12 +14,16 @@ proc fy {y} {
     return [expr {$oy + $y}]
 }
 
-proc r {layer x1 y1 x2 y2} {
+proc place {x1 y1 x2 y2} {
     global unit
     set ya [fy $y1]
     set yb [fy $y2]
     if {$ya > $yb} { lassign [list $yb $ya] ya yb }
     box values {*}[lmap v [list $x1 $ya $x2 $yb] {expr {round($v * $unit)}}]
+}
+
+proc r {layer x1 y1 x2 y2} {
+    place $x1 $y1 $x2 $y2
     paint $layer
 }
 

@@ -9,11 +9,7 @@ set procedures_only 1
 source [file join [file dirname [info script]] column.tcl]
 
 proc cut {layer x1 y1 x2 y2} {
-    global unit
-    set ya [fy $y1]
-    set yb [fy $y2]
-    if {$ya > $yb} { lassign [list $yb $ya] ya yb }
-    box values {*}[lmap v [list $x1 $ya $x2 $yb] {expr {round($v * $unit)}}]
+    place $x1 $y1 $x2 $y2
     erase $layer
 }
 

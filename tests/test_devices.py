@@ -1,9 +1,13 @@
 import re
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import critical_path  # noqa: E402
+
 CELLS = ROOT / "cells"
 
 ALLOWED = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}
@@ -17,16 +21,7 @@ UNITS = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 def logical_lines(text):
     """Lines in lower case with continuations joined, comments and blank lines dropped."""
-    lines = []
-    for raw in text.lower().split("\n"):
-        line = re.split(r";|\s\$(?:\s|$)", raw)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line.strip())
-    return lines
+    return critical_path.logical_lines(text.lower())
 
 
 def words_of(line):
