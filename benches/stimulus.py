@@ -504,7 +504,7 @@ DOUTS = " ".join(f"v(dout{i})" for i in range(BITS))
 
 SAVES = {
     "macro": "v(clk) " + DOUTS + " v(xdut.vdda) v(xdut.vddp)",
-    "access": ("v(clk) v(xdut.vddp) v(xdut.rd_en) v(xdut.xctl.clkd) v(xdut.xctl.sae) "
+    "access": ("v(clk) v(xdut.vddp) v(xdut.rd_en) v(xdut.rwlr) v(xdut.det) v(xdut.xctl.clkd) v(xdut.xctl.sae) "
                + " ".join(f"v(xdut.rwl{i}) v(xdut.wwl{i})" for i in (ZERO_WORD, ONES_WORD)) + " "
                + " ".join(f"v(xdut.xcol{i}.rbl) v(xdut.sout{i})" for i in range(BITS)) + " " + DOUTS
                + " v(trip_rbl) v(trip_sout)"),

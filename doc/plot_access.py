@@ -34,7 +34,7 @@ def toggling_read(cycles, before=stimulus.ZERO_WORD, word=stimulus.ONES_WORD):
 READ = toggling_read(stimulus.access_cycles())
 TRACES = [("v(clk)", "clk"), ("v(xdut.rd_en)", "rd_en"), (f"v(xdut.rwl{stimulus.ONES_WORD})", "RWL"),
           ("v(xdut.xcol0.rbl)", "RBL, bit 0"), ("v(xdut.sout0)", "sout, bit 0"),
-          ("v(xdut.xctl.sae)", "sae"), ("v(dout0)", "dout, bit 0")]
+          ("v(xdut.det)", "det, replica"), ("v(xdut.xctl.sae)", "sae"), ("v(dout0)", "dout, bit 0")]
 
 
 def plot(data, out):

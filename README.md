@@ -519,38 +519,31 @@ chain, not by the bitline, so the 1.26 um over 0.42 um inverter is kept.
 Each deck that prints a time, a charge or a glitch was checked against a run
 with its step halved (`python3 benches/convergence.py BENCH CORNER`, recorded
 in `doc/notes/step-convergence.md`). `access` runs on 50 ps steps, paced at
-0.1 ns from just before each rising edge of `clk` to 1 ns after it by a PWL
-source whose corners force time points. On the critical path with the
-second release's `control`, halving both moves every figure it prints by at
-most 0.79 % at ss and 1.94 % at ff (the RWL crossing after the clock).
-Without the pacing the `rd_en` and RWL crossings at ff had moved by 2.0 % and
-2.45 % on the whole macro. `energy` (0.5 ns) moves by 0.29 %, `standby` (2 ns)
-by 0.14 % on the first release, and `wake` (0.5 ns and the default tolerance)
-does not move in six digits at ss, before and after the array rail's decoupling. The `read` bench's discharge and droop
-moved by under 0.02 % and 1.1 mV with its steps halved (sample 7 at ss and
-ff). The `model` bench's timing decks (`model/bench.py --half-steps`) moved
-every time they print by at most 0.69 % at ss and 1.48 % at ff (`t_out_ns`)
-on the first release. With the second release's `control` the wordline stage
-moved by 3.1 % at ff on the access deck's pacing grid, so the model's timing
-decks now pace their edges at 0.05 ns, and halving then moves every time by
-at most 0.25 % at ss and 0.81 % at ff, and the model's error against the
-transistor read by 0.09 percentage points. `snm` is a DC sweep, and `write` and `rbl_hold` were
-not rerun with halved steps.
+0.05 ns from just before each rising edge of `clk` to 1 ns after it by a PWL
+source whose corners force time points. With the replica-timed read, halving
+both moves every figure it prints by at most 0.38 % at ss and 0.97 % at ff; on
+the 0.1 ns grid of the second release the `rd_en` and RWL crossings at ff had
+moved by 3.65 % and 2.56 %. `read` moves by at most 0.48 % (two samples at ss
+and ff, `replica_margin_ns` by 0.03 %), and `energy` (0.5 ns) by 0.89 %.
+`standby` (2 ns) moved by 0.14 % on the first release, and `wake` (0.5 ns and
+the default tolerance) did not move in six digits at ss on the second. The
+`model` bench's timing decks (`model/bench.py --half-steps`) pace their edges
+at 0.05 ns as the `access` deck does. `snm` is a DC sweep, and `write` and
+`rbl_hold` were not rerun with halved steps.
 
 `macro` reads logic levels only, 0.3 ns before each edge, on steps of at most
-0.5 ns by gear at the default `reltol` and twice the default truncation-error
-tolerance (`trtol=14`), which against the default `trtol` took 18 % fewer
-time points and left every count unchanged and both sleep-end rails within
-3 mV at all five corners (run O against run N). A looser `reltol=3e-3` flipped cells
+0.5 ns by gear at the default tolerances. A looser `reltol=3e-3` flipped cells
 within one step with no wordline on their rows, by the trapezoidal rule at tt
 and by gear at fs in run K, steps of 2 ns and 1 ns at the default tolerance
-did so at ff in runs L and M, and `reltol=1e-2` read three wrong bits at sf
+did so at ff in runs L and M, `reltol=1e-2` read three wrong bits at sf, and
+twice the default truncation-error tolerance (`trtol=14`, run O) read seven
+wrong bits on the interrupted-sleep deck at tt
 (`doc/notes/macro-integration-method.md`, `doc/notes/macro-reltol.md`,
-`doc/notes/macro-ff-second-wake.md`). The flips are second solutions of a
-step's equations, not the circuit: they came with the same step under
-Sparse 1.3 as under KLU, and a tighter step control removed them. At ss the
-deck on 1 ns steps printed the same counts and rail figures as on its 0.5 ns
-steps.
+`doc/notes/macro-ff-second-wake.md`, `doc/notes/interrupted-sleep.md`). The
+flips are second solutions of a step's equations, not the circuit: they came
+with the same step under Sparse 1.3 as under KLU, and a tighter step control
+removed them. A whole-macro error count is believed only once the same deck
+on half the largest step agrees.
 
 ## Layout
 

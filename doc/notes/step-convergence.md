@@ -286,3 +286,51 @@ within 5 uV and `sleep_end_vddp_v` within 3 mV, in 18 % fewer time points:
 The criteria on those rails (`vdda` within 5 mV of `vret`, `vddp` above 0.8 of
 `vdd`) hold with the same margins. No other deck changed, and run O printed
 every other figure as run N did.
+`trtol=14` was later withdrawn: on the interrupted-sleep deck at tt it read 7
+wrong bits that the default `trtol` reads right (`doc/notes/interrupted-sleep.md`).
+
+## The replica-timed read
+
+The replica, the smaller periphery and the quarter-scale `clkd` copy moved
+every timing figure, so each deck that prints one was run again against a
+copy with every step halved, on commit 11f868a with the replica and the column
+drawn and extracted, several other runs beside them. The `access` deck's
+pacing grid went from 0.1 ns to 0.05 ns, because on the 0.1 ns grid halving
+moved the `rd_en` and RWL crossings at ff by 3.65 % and 2.56 % (7 and 9 ps) and
+`access_ns` by 1.73 %.
+
+| bench, corner | figure | committed step | halved step | change |
+|---|---|---|---|---|
+| access, ss_1v62_0c | `access_ns` | 2.92441 ns | 2.91757 ns | +0.23 % |
+| | `t_rd_en_ns` | 0.352377 | 0.352039 | +0.10 % |
+| | `t_rwl_ns` | 0.655181 | 0.65424 | +0.14 % |
+| | `t_rbl_trip_ns` | 1.0505 | 1.04929 | +0.12 % |
+| | `t_sout_ns` | 1.28624 | 1.2858 | +0.03 % |
+| | `t_sae_ns` | 2.10664 | 2.10522 | +0.07 % |
+| | `wl_off_margin_ns` | 0.923022 | 0.926582 | -0.38 % |
+| | `sense_margin_ns` | 0.820158 | 0.819413 | +0.09 % |
+| access, ff_1v98_70c | `access_ns` | 1.3773 | 1.36771 | +0.70 % |
+| | `t_rd_en_ns` | 0.188094 | 0.186289 | +0.97 % |
+| | `t_rwl_ns` | 0.340406 | 0.3379 | +0.74 % |
+| | `t_rbl_trip_ns` | 0.512505 | 0.510319 | +0.43 % |
+| | `t_sout_ns` | 0.599093 | 0.597108 | +0.33 % |
+| | `t_sae_ns` | 0.988077 | 0.982158 | +0.60 % |
+| | `wl_off_margin_ns` | 0.364513 | 0.364478 | +0.01 % |
+| | `sense_margin_ns` | 0.385273 | 0.385043 | +0.06 % |
+| read, ss_1v62_0c, sample 2 | `read_discharge_ns` | 0.372673 (10 ps) | 0.372823 (5 ps) | -0.04 % |
+| | `replica_margin_ns` | 0.651171 | 0.651027 | +0.02 % |
+| | `read_droop_margin_mv` | 841.385 (50 ps) | 838.807 (25 ps) | +0.31 % |
+| read, ff_1v98_70c, sample 2 | `read_discharge_ns` | 0.169078 | 0.168265 | +0.48 % |
+| | `replica_margin_ns` | 0.332365 | 0.332279 | +0.03 % |
+| | `read_droop_margin_mv` | 1002.12 | 1004.07 | -0.19 % |
+| energy, tt_1v80_27c | `read_energy_pj` | 3.89989 (0.5 ns) | 3.86563 (0.25 ns) | +0.89 % |
+| | `read_energy_repeat_pj` | 2.80563 | 2.80782 | -0.08 % |
+
+The `read` runs are two samples each (`--samples 2`, since
+`benches/convergence.py` takes one run) through a copy of the configuration
+that points at the halved deck; sample 1 moved by as little. The `access`
+runs at ss and ff on the 0.1 ns grid moved `access_ns` by 0.38 % and 1.73 %.
+The `replica_fire` deck of the replica's own configuration gave the same
+`replica_ns` within 0.005 % on 1, 2 and 10 ps steps at ss, on the replica
+before its detector inverters were drawn; it was not run again after them.
+The model's timing decks were not rerun with halved steps on this release.
