@@ -333,4 +333,9 @@ runs at ss and ff on the 0.1 ns grid moved `access_ns` by 0.38 % and 1.73 %.
 The `replica_fire` deck of the replica's own configuration gave the same
 `replica_ns` within 0.005 % on 1, 2 and 10 ps steps at ss, on the replica
 before its detector inverters were drawn; it was not run again after them.
-The model's timing decks were not rerun with halved steps on this release.
+The `model` bench at ss (`model/bench.py --half-steps` through a copy of the
+configuration, on commit 11f868a) moved every time it prints by at most 0.69 %
+(`t_and_ns`, `det` to `olat`), `model_access_ns` by 0.19 %, `access_tail_ns`
+by 0.17 %, the word-error probability by 0.12 % and the late-bit probability by
+2.6 % of its 3.3e-10; `access_error_pct` moved from 1.85 % to 1.81 % and
+`bitline_error_pct` from 4.31 % to 4.37 %. It was not run at ff.
