@@ -14,7 +14,7 @@ ifeq ($(filter $(CORNER),$(CORNERS)),)
 $(error unknown corner '$(CORNER)'; the corners are: $(CORNERS))
 endif
 
-.PHONY: decks typical corners sim test unit column replica model floor bist datasheet access-whole
+.PHONY: decks typical corners sim test unit column replica model floor bist datasheet access-whole interrupted-sleep interrupted-sleep-half
 
 # the critical path takes the drawn column's wiring from its extraction
 decks: build/extracted/column.spice build/extracted/replica.spice

@@ -339,6 +339,33 @@ macro read wrong together in at most 1.6e-8 of dies. It is judged at ss, where
 the read current is lowest, and at ff, where the leakage is highest, and the
 bench prints the probability at every corner.
 
+### Supply floor
+
+`make floor` runs the `model` bench at ss, 0 C for `vdd` from 1.62 V down to
+1.1 V and prints the model's figures at each supply (outside CI, six runs,
+two at a time). Run F of it, on the cells of commit 11f868a
+(`python3 model/floor.py`, two runs side by side):
+
+| vdd | model access | access tail | read margin | word-error probability | late-bit probability |
+|---|---|---|---|---|---|
+| 1.62 V | 2.871 ns | 3.103 ns | 7.77 sigma | 6.3e-14 | 3.3e-10 |
+| 1.50 V | 3.606 ns | 5.214 ns | 6.70 sigma | 1.6e-10 | 5.4e-8 |
+| 1.40 V | 4.585 ns | none | 5.72 sigma | 8.7e-8 | 2.7e-6 |
+| 1.30 V | 6.258 ns | none | 4.66 sigma | 2.6e-5 | 9.3e-5 |
+| 1.20 V | 9.560 ns | none | 3.41 sigma | 1 | 2.1e-3 |
+| 1.10 V | failed | | | | |
+
+The read floor for a word-error probability of 1e-9 lies between 1.5 V and
+1.4 V, as the plan estimated for the present read stack. Below 1.5 V the
+slowest words of the 1e-9 tail have a read current under the keeper's, so no
+access time covers them ("none"). At 1.2 V the nominal access (9.56 ns) is past
+the specification's 8 ns, which the model holds as its deadline at every
+supply, so every word counts as late. At 1.1 V the `sense` deck stopped with
+"Timestep too small" at its stop time, and the run gave no figures. A lower
+floor needs a larger read stack, with the keeper and the replica sized again.
+The critical-path read agreed with the model within 1.3 % to 1.9 % at every
+supply from 1.2 V to 1.62 V.
+
 ## March C- controller
 
 `rtl/march_cminus.sv` tests the macro in place with March C-: w0, up (r0, w1),
@@ -409,16 +436,19 @@ is listed in `signoff/pending`.
 On a fresh machine:
 
     make typical    # checkerboard, inverse and a different word in each row at tt, 1.8 V, 27 C, then access time and read energy
-    make test       # column drawing and extraction, unit tests, deck regeneration check, both sign-off runs
+    make test       # column and replica drawing and extraction, unit tests, deck regeneration check, the three sign-off runs
 
 | target | what it runs |
 |---|---|
 | `make typical` | `macro`, `access` and `energy` at `tt_1v80_27c` |
 | `make corners` | `macro`, `access` and `energy` at the other four corners, `snm` with 30 mismatch samples at every corner, `write` with 30 samples at ss |
 | `make column` | draws the column (`layout/column.tcl`) and runs `signoff run signoff/column.toml`: DRC, LVS, extraction and `rbl_hold` on the extracted column |
+| `make replica` | draws the replica column (`layout/replica.tcl`) and runs `signoff run signoff/replica.toml`: DRC, LVS, extraction and `replica_fire` on the extracted replica |
 | `make sim BENCH=b CORNER=c` | one testbench at one corner |
 | `make test` | what CI runs (`.ci/run` installs the packages first) |
 | `make decks` | regenerates the critical path, the decks and their harnesses from `benches/stimulus.py` (the drawn column's extraction first) |
+| `make interrupted-sleep CORNER=c`, `make interrupted-sleep-half CORNER=c` | the whole-macro interrupted-sleep deck on `macro`'s settings, and on half its largest step, outside CI |
+| `make floor` | the `model` bench at ss, 0 C from 1.62 V to 1.1 V in 0.1 V steps, outside CI, and the table of its figures |
 | `make access-whole CORNER=c` | the first release's whole-macro `access` deck at one corner, outside CI, to set beside the critical path (`doc/notes/critical-path-agreement.md`) |
 | `make model CORNER=c` | the `model` bench at one corner, then the model's access time, word-error probability and standby current from its parameter file |
 | `make bist` | the March C- controller's Icarus bench (pass or the first failing address on a good memory, `failures`, `unknown_outputs`), then its OpenROAD flow |
