@@ -599,9 +599,10 @@ def datasheet(run, column, column_folder, out, reasons, plots):
     # model
     add("## Model", "",
         "The Python model weighs the read current of the selected cell against the keeper and the leakage of the "
-        "15 unselected cells, with their mismatch spread, and takes its parameters from the cell benches at the "
-        "same corner. A bit fails when its bitline misses the sense trip before `sae`, or when the leakage "
-        "overcomes the keeper within a cycle. Its figures are estimates.", "",
+        "15 unselected cells, with their mismatch spread, times the replica bitline in the same way, and takes its "
+        "parameters from the cell benches at the same corner. A word fails when `sae` or one of its bits puts "
+        "`dout` past 8 ns after the clock, or when the leakage overcomes the keeper within a cycle. Its figures "
+        "are estimates.", "",
         table(["corner", "word-error probability", "standby current"],
               [(name, number(run.figure("model", name, "word_error_probability")),
                 number(run.figure("model", name, "model_standby_na"), "nA")) for name in run.bench_corners("model")]),

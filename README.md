@@ -100,74 +100,83 @@ The sizes come from the `read` bench's margin and from the worst read's energy
 
 ## Results
 
-Run O is `bash .ci/run` (which runs `make test`) with an empty `HOME` and
-`CI=true` on a clean clone of commit 6f51505, with a copy of the shared folder
+Run P is `bash .ci/run` (which runs `make test`) with an empty `HOME` and
+`CI=true` on a clean clone of commit 8691a08, with a copy of the shared folder
 beside it, on this 8-core machine, after `python3 -m pip uninstall -y
 matplotlib pillow pytest`, so that `.ci/run` installed them itself. It drew
-and extracted the column, passed the unit tests and the deck regeneration
-check, and ended `signoff run signoff/column.toml` in SIGNOFF PASS. `signoff
-run signoff/pukora.toml -j 6` met all 24 rows and both stretch rows at every
-corner they name and caught all three of its planted faults, and ended in
-SIGNOFF PASS. The sign-off took 325 CPU-minutes, over its budget of 200, which
-`signoff/pending` lists (section Sign-off cost). The column is simulated from
-its extraction (capacitance only) in every testbench that holds it. The
-decoder, header, control and io are simulated from their schematics with
-estimated wire loads, and `snm` and `write` hold the schematic bit cell.
-`doc/datasheet.md` is generated from run O by `make datasheet RUN=build/runO
-COLUMN_RUN=build/runO_column`, two copies of its `build/signoff/pukora` and
-`build/signoff/column`.
+and extracted the column and the replica column, passed the unit tests and
+the deck regeneration check, and ended `signoff run signoff/column.toml` and
+`signoff run signoff/replica.toml` in SIGNOFF PASS. `signoff run
+signoff/pukora.toml -j 6` met all 27 rows and both stretch rows at every
+corner they name, caught all three of its planted faults, and ended in
+SIGNOFF PASS. The sign-off took 342 CPU-minutes, over its budget of 200, which
+`signoff/pending` lists (section Sign-off cost). The column and the replica
+are simulated from their extractions (capacitance only) in every testbench
+that holds them. The decoder, header, control and io are simulated from their
+schematics with estimated wire loads, and `snm` and `write` hold the schematic
+bit cell. `doc/datasheet.md` is generated from run P by `make datasheet
+RUN=build/runP COLUMN_RUN=build/runP_column`, two copies of its
+`build/signoff/pukora` and `build/signoff/column`. Run O is the second
+release's run, with the `sae` delay chain.
 
-| row | limit | result | where | view |
-|---|---|---|---|---|
-| `function_typical`, bit errors of the whole macro | 0 | 0 | tt_1v80_27c | extracted column |
-| `array_pattern`, bit errors of the whole macro, with every other cycle at the 3 ns setup and 0.5 ns hold and the clock at 40 % and 60 % duty | 0 | 0 at all five corners | every corner | extracted column |
-| `access_time`, clock to `dout` | at most 8 ns | 5.07 ns | ss_1v62_0c | extracted column, critical path |
-| `rbl_margin`, RBL above the trip for 26 ns | at least 150 mV | 963 mV | ff_1v98_70c | extracted column |
-| `column_rbl_margin`, the same in the column's own configuration | at least 150 mV | 962 mV | ff_1v98_70c | extracted column |
-| `hold_snm` at 0.95 V, worst of 30 samples | at least 120 mV | 205.5 mV | fs_1v98_70c, sample 13 | schematic |
-| `write_time`, worst of 30 samples | at most 5 ns | 0.270 ns | ss_1v62_0c, sample 11 | schematic |
-| `standby`, `vdd` plus `vret` current in sleep | at most 80 nA | 9.36 nA | tt_1v80_27c, vret 1.05 V | extracted column |
-| `read_energy`, the worst read: 0xFFFF at word 10 after 0x0000 at word 5 | at most 4 pJ | 3.955 pJ | tt_1v80_27c | extracted column, critical path |
-| `model_agreement`, model against the critical-path read | at most 15 % | 0.56 % | ss_1v62_0c, worst of five corners | model |
-| `bist_bench`, failures of the March C- bench | 0 | 0 | | logic |
-| `bist_reset`, unknown outputs after reset | 0 | 0 | | logic |
-| `bist_routing`, detailed routing violations | 0 | 0 | | logic |
-| `bist_setup_slack`, slow and fast corners, 5 % derate | at least 0 ns | 5.70 ns | slow corner | logic |
-| `bist_hold_slack`, slow and fast corners, 5 % derate | at least 0 ns | 0.225 ns | fast corner | logic |
-| `standby_hot` (stretch) | at most 1000 nA | 887 nA | ff_1v98_70c, vret 1.05 V | extracted column |
-| `hold_snm_0v8` (stretch) | at least 80 mV | 114.9 mV | fs_1v98_70c, sample 13 | schematic |
-| `retention`, errors after a sleep that ends with `vdda` on `vret` and `vddp` still up, and a wake with `clk` low over a write that must be ignored | 0 | 0 at all five corners | every corner | extracted column |
-| `wake_errors`, errors after a wake from a collapsed `vddp` with `clk` high and the `en` and `we` latches set | 0 | 0 at all five corners | every corner | extracted column |
-| `wake_wordline`, highest wordline in the wake | at most 0.2 V | 0.114 V | ss_1v62_0c, worst of three | extracted column, critical path |
-| `wake_time`, `sleep` fall to `vddp` at 95 % | at most 100 ns | 1.13 ns | ss_1v62_0c, worst of three | extracted column, critical path |
-| `wl_off_margin` | at least 0.3 ns | 0.449 ns | ff_1v98_70c, worst of five corners | extracted column, critical path |
-| `sense_margin` | at least 0 ns | 1.76 ns | ff_1v98_70c, worst of five corners | extracted column, critical path |
-| `dout_edges`, `dout` edges per bit and read, a repeated read included | at most 1 | 1 | ss_1v62_0c | extracted column, critical path |
-| `read_discharge`, RWL to the sense trip, worst of 30 samples | at most 1.5 ns | 0.417 ns | ss_1v62_0c, sample 6 | extracted column |
-| `read_droop`, RBL above the trip for 26 ns with 15 leaking cells, worst of 30 samples | at least 150 mV | 888 mV | ff_1v98_70c, sample 12 | extracted column |
-| `word_errors`, the model's word-error probability | at most 1e-9 | 2.3e-13 | ss_1v62_0c, worst of ss and ff | model |
+| row | limit | result | run O | where | view |
+|---|---|---|---|---|---|
+| `function_typical`, bit errors of the whole macro | 0 | 0 | 0 | tt_1v80_27c | extracted column and replica |
+| `array_pattern`, bit errors of the whole macro, with every other cycle at the 3 ns setup and 0.5 ns hold and the clock at 40 % and 60 % duty | 0 | 0 at all five corners | 0 | every corner | extracted column and replica |
+| `access_time`, clock to `dout` | at most 8 ns | 2.92 ns | 5.07 ns | ss_1v62_0c | extracted column and replica, critical path |
+| `rbl_margin`, RBL above the trip for 26 ns | at least 150 mV | 963 mV | 963 mV | ff_1v98_70c | extracted column |
+| `column_rbl_margin`, the same in the column's own configuration | at least 150 mV | 962 mV | 962 mV | ff_1v98_70c | extracted column |
+| `replica_fire`, `rwlr` to the replica's detector, in the replica's own configuration | at most 1.5 ns | 1.21 ns | | ss_1v62_0c, worst of three | extracted replica |
+| `hold_snm` at 0.95 V, worst of 30 samples | at least 120 mV | 205.5 mV | 205.5 mV | fs_1v98_70c, sample 13 | schematic |
+| `write_time`, worst of 30 samples | at most 5 ns | 0.270 ns | 0.270 ns | ss_1v62_0c, sample 11 | schematic |
+| `standby`, `vdd` plus `vret` current in sleep | at most 80 nA | 9.49 nA | 9.36 nA | tt_1v80_27c, vret 1.05 V | extracted column and replica |
+| `read_energy`, the worst read: 0xFFFF at word 10 after 0x0000 at word 5 | at most 4 pJ | 3.900 pJ | 3.955 pJ | tt_1v80_27c | extracted column and replica, critical path |
+| `model_agreement`, model against the critical-path read | at most 15 % | 2.23 % | 0.56 % | fs_1v98_70c, worst of five corners | model |
+| `bitline_model`, the model's bitline path against the critical-path read's slowest `sout` | at most 15 % | 4.91 % | | sf_1v62_0c, worst of five corners | model |
+| `bist_bench`, failures of the March C- bench | 0 | 0 | 0 | | logic |
+| `bist_reset`, unknown outputs after reset | 0 | 0 | 0 | | logic |
+| `bist_routing`, detailed routing violations | 0 | 0 | 0 | | logic |
+| `bist_setup_slack`, slow and fast corners, 5 % derate | at least 0 ns | 5.70 ns | 5.70 ns | slow corner | logic |
+| `bist_hold_slack`, slow and fast corners, 5 % derate | at least 0 ns | 0.225 ns | 0.225 ns | fast corner | logic |
+| `standby_hot` (stretch) | at most 1000 nA | 896 nA | 887 nA | ff_1v98_70c, vret 1.05 V | extracted column and replica |
+| `hold_snm_0v8` (stretch) | at least 80 mV | 114.9 mV | 114.9 mV | fs_1v98_70c, sample 13 | schematic |
+| `retention`, errors after a sleep that ends with `vdda` on `vret` and `vddp` still up, and a wake with `clk` low over a write that must be ignored | 0 | 0 at all five corners | 0 | every corner | extracted column and replica |
+| `wake_errors`, errors after a wake from a collapsed `vddp` with `clk` high and the `en` and `we` latches set | 0 | 0 at all five corners | 0 | every corner | extracted column and replica |
+| `wake_wordline`, highest wordline in the wake | at most 0.2 V | 0.114 V | 0.114 V | ss_1v62_0c, worst of three | extracted column and replica, critical path |
+| `wake_time`, `sleep` fall to `vddp` at 95 % | at most 100 ns | 1.12 ns | 1.13 ns | ss_1v62_0c, worst of three | extracted column and replica, critical path |
+| `wl_off_margin` | at least 0.3 ns | 0.365 ns | 0.449 ns | ff_1v98_70c, worst of five corners | extracted column and replica, critical path |
+| `sense_margin`, `sae` after the slowest `sout` of every read | at least 0 ns | 0.385 ns | | ff_1v98_70c, worst of five corners | extracted column and replica, critical path |
+| `dout_edges`, `dout` edges per bit and read, a repeated read included | at most 1 | 1 | 1 | ss_1v62_0c | extracted column and replica, critical path |
+| `read_discharge`, RWL to the sense trip, worst of 30 samples | at most 1.5 ns | 0.471 ns | 0.417 ns | ss_1v62_0c, sample 27 | extracted column |
+| `replica_margin`, the replica's detector after the real `sout`, worst of 30 samples | at least 0.2 ns | 0.296 ns at ff, 0.506 ns at ss | | ff_1v98_70c and ss_1v62_0c, sample 27 | extracted column and replica |
+| `read_droop`, RBL above the trip for 26 ns with 15 leaking cells, worst of 30 samples | at least 150 mV | 922 mV | 888 mV | ff_1v98_70c, sample 29 | extracted column |
+| `word_errors`, the model's word-error probability on the 8 ns rule | at most 1e-9 | 6.3e-14 | 2.3e-13 (rule of `sae`) | ss_1v62_0c, worst of ss and ff | model |
+| `access_tail`, the access time that all but 1e-9 of words meet | at most 8 ns | 3.10 ns | | ss_1v62_0c | model |
 
 signoff's status lines call every row "met on the schematic", because the
 periphery of the macro has no layout. Its notes list the blocks simulated
 from their netlists (the kit cells, header, control, io and decoder), and the
-column is the extracted one. The first release judged `read_energy` on word
-10 read again after itself, which now takes 2.84 pJ (`read_energy_repeat_pj`
-in run O, 3.29 pJ in the first release's run H), and its `control` drew
-4.24 pJ on the worst read (`doc/notes/read-energy-worst-read.md`).
+column and the replica are the extracted ones. `sense_margin` took `sae` less
+RWL and twice the slowest discharge in run O, a rule for a delay chain; with
+the replica the mismatch margin is `replica_margin`, and `sense_margin` holds
+the nominal read of all 16 bits. `read_discharge` now starts from an RWL
+driven as in the decoder through a nand from `rd_en`, where run O's bench
+drove it through an inverter alone. The repeated read of word 10 takes
+2.81 pJ (`read_energy_repeat_pj`, 2.84 pJ in run O).
 
-At ss the read splits as follows (run O, `access` at ss, times after the clock
-pin crosses half supply): `rd_en` 0.48 ns, RWL 0.75 ns, RBL at the trip
-1.14 ns, `sout` 1.38 ns, `sae` 4.40 ns and `dout` 5.07 ns (first release:
-4.35 ns to `sae`, 4.99 ns to `dout`). `sae` is placed for the slowest bitline
-of a mismatched array, so the `sae` chain, not the bitline, sets the access
-time. The sense trip is 0.79 V at ss, 0.90 V at tt and 1.01 V at ff. The
-waveforms of that read are in `doc/access_ss.png`, made by `python3
-doc/plot_access.py` from the `access` data of run O at ss.
+At ss the read splits as follows (run P, `access` at ss, times after the clock
+pin crosses half supply): `rd_en` 0.35 ns, RWL 0.66 ns, RBL at the trip
+1.05 ns, `sout` 1.29 ns, `sae` 2.11 ns and `dout` 2.92 ns (run O: `sae`
+4.40 ns, `dout` 5.07 ns). `sae` now follows the replica, 0.82 ns after the
+slowest nominal `sout`, and the output latch and the smaller `dout` driver take
+0.81 ns after it. The sense trip is 0.79 V at ss, 0.90 V at tt and 1.01 V at
+ff. The waveforms of that read are in `doc/access_ss.png`, made by `python3
+doc/plot_access.py` from the `access` data of run P at ss.
 
 ![one read at ss](doc/access_ss.png)
 
 The four planted faults are caught in run P (check `faults` of each
-configuration):
+configuration; the replica's configuration has none):
 
 | fault | slip | caught by |
 |---|---|---|
@@ -185,15 +194,18 @@ fail as not measured in a normal run.
 
 ### Sign-off cost
 
-Run O took 60 minutes 11 s of wall time and 325.4 CPU-minutes (320.4 user
-and 5.0 system, of `bash .ci/run` and everything it started, from the shell's
+Run P took 62 minutes 14 s of wall time and 342.4 CPU-minutes (338.3 user
+and 4.1 system, of `bash .ci/run` and everything it started, from the shell's
 `time`), against the 200 CPU-minutes the whole sign-off must stay within and
 the 30 minutes of wall time it aims at on 8 cores. It is over both, and
-`signoff/pending` lists the budget with this figure, the best of three
-recorded attempts. The machine is a KVM guest with 8 cores of an Intel Xeon
-at 2.0 GHz and 24 GB, and `make test` ran `signoff run` with `-j 6`, the
+`signoff/pending` lists the budget. It ends within the 75 minutes on 8 cores
+that hold in their place. The machine is a KVM guest with 8 cores of an Intel
+Xeon at 2.0 GHz and 24 GB, and `make test` ran `signoff run` with `-j 6`, the
 number of 3.5 GB whole-macro runs that fit in its free memory; nothing else
-ran beside it.
+ran beside it. Spread over 2 cores, run P's 342 CPU-minutes come to at least
+171 minutes, an estimate, so the same work on a 2-core machine takes longer
+than CI's 120 minutes (a clean clone of run O pinned to 2 cores took 2 h
+52 min).
 
 The attempts since the sign-off first passed, each measured on this machine:
 
@@ -202,47 +214,56 @@ The attempts since the sign-off first passed, each measured on this machine:
 | run N, commit 695b998 | `macro` on 0.5 ns steps, so that no corner flips cells | 361.2 | 66 min 13 s |
 | levers after run N, single `signoff sim` runs | `access` and `model` on longer steps, the `sae` fault aimed at `dout_edges`, `macro` at `trtol=14` | see `doc/notes/sign-off-cost.md`; only the last kept | |
 | run O, commit 6f51505 | `macro` at `trtol=14`: 18 % fewer time points, every count unchanged at all five corners | 325.4 | 60 min 11 s |
+| device bypass in the `read` deck, a paired `signoff sim` of three samples at ss | 80.8 against 105.2 CPU-seconds (23 % less), every figure within 0.15 % | kept | |
+| run P, commit 8691a08 | `macro` back at the default `trtol`, the replica in every deck that holds the read, the replica's own configuration, bypass in `read` | 342.4 | 62 min 14 s |
 
-Why it stays over. `macro` runs the whole macro, 3,258 devices, at all five
-corners, which `array_pattern` names, for 90 cycles on steps of at most
-0.5 ns; 2 ns or 1 ns steps, or `reltol=3e-3`, flipped cells at one corner or
-another (`doc/notes/macro-ff-second-wake.md`). Its five runs took 165
-run-minutes in run O, and the other benches 139. And this machine runs run
-M's own decks 1.3 to 2.3 times as long as it did for run M (184.9
-CPU-minutes on commit 282c6b6, `macro` on 1 ns steps): run M's critical-path
-`wake` deck at tt takes 2.1 CPU-minutes here, alone or with five copies
-beside it, against 1.6 in run M, and the benches unchanged since run M took
-1.9 to 2.3 times as long in run N. Spread over 2 cores, run O's 325
-CPU-minutes come to about 165 minutes, an estimate, over CI's 120.
+The change adds 17 CPU-minutes over run O, and the lever it brings (bypass in
+`read`, about 8 run-minutes) pays for part of it. `macro` at the default
+`trtol` took 13,238 to 13,547 time points a corner against run O's 10,809 to
+11,043, and 180.5 run-minutes against 165.0; the `interrupted_sleep` deck
+showed `trtol=14` reading wrong bits, so that setting is not a lever
+(`doc/notes/interrupted-sleep.md`). The replica doubles the devices of the
+`read` deck, which still took 27.1 run-minutes against 21.8 with the bypass.
 
-The run-minutes of each bench in run O, from the first to the last file of
+Why it stays over. `macro` runs the whole macro, 151 devices more with the
+replica column and its driver, at all five corners, which `array_pattern` names, for 90 cycles on
+steps of at most 0.5 ns; 2 ns or 1 ns steps, `reltol=3e-3` or `trtol=14`
+flipped cells at one corner or another, on one stimulus or another. Its five
+runs took 180.5 run-minutes in run P, and the other benches 141.3. And this
+machine runs run M's own decks 1.3 to 2.3 times as long as it did for run M
+(184.9 CPU-minutes on commit 282c6b6, `macro` on 1 ns steps).
+
+The run-minutes of each bench in run P, from the first to the last file of
 each run's folder, each run on a core of its own:
 
-| bench | runs | tt | ss | ff | sf | fs | run-minutes |
-|---|---|---|---|---|---|---|---|
-| `macro` | 5 | 33.4 | 32.2 | 31.3 | 35.2 | 32.9 | 165.0 |
-| `model` | 5 | 7.6 | 7.7 | 7.7 | 8.4 | 8.1 | 39.5 |
-| `access` | 5 | 7.8 | 7.3 | 7.8 | 8.6 | 7.9 | 39.3 |
-| `read` | 60 | | 9.3 | 12.5 | | | 21.8 |
-| `standby` | 2 | 6.5 | | 6.0 | | | 12.5 |
-| `snm` | 300 | 1.8 | 2.0 | 1.7 | 1.8 | 1.9 | 9.2 |
-| `wake` | 3 | 2.1 | 2.0 | 2.1 | | | 6.2 |
-| `bist_flow` | 1 | | | | | | 3.7 |
-| `energy` | 1 | 3.3 | | | | | 3.3 |
-| `write` | 30 | | 3.1 | | | | 3.1 |
-| `rbl_hold` | 1 | | | 0.4 | | | 0.4 |
-| `bist` | 1 | | | | | | under 0.1 |
-| all | 414 | | | | | | 304.0 |
+| bench | runs | tt | ss | ff | sf | fs | run-minutes | run O |
+|---|---|---|---|---|---|---|---|---|
+| `macro` | 5 | 35.2 | 36.8 | 35.3 | 37.6 | 35.5 | 180.5 | 165.0 |
+| `model` | 5 | 8.1 | 8.3 | 8.0 | 8.2 | 8.2 | 40.8 | 39.5 |
+| `access` | 5 | 7.9 | 7.5 | 7.9 | 8.6 | 7.7 | 39.5 | 39.3 |
+| `read` | 60 | | 13.6 | 13.5 | | | 27.1 | 21.8 |
+| `standby` | 2 | 5.4 | | 5.3 | | | 10.7 | 12.5 |
+| `snm` | 300 | 1.6 | 1.7 | 1.5 | 1.6 | 1.6 | 7.9 | 9.2 |
+| `wake` | 3 | 2.0 | 1.9 | 1.9 | | | 5.9 | 6.2 |
+| `bist_flow` | 1 | | | | | | 3.3 | 3.7 |
+| `energy` | 1 | 3.0 | | | | | 3.0 | 3.3 |
+| `write` | 30 | | 2.7 | | | | 2.7 | 3.1 |
+| `rbl_hold` | 1 | | | 0.4 | | | 0.4 | 0.4 |
+| `bist` | 1 | | | | | | under 0.1 | under 0.1 |
+| all | 414 | | | | | | 321.8 | 304.0 |
 
-The planted faults took 481 s of wall time at the end, most of it `model` at
-ss and ff for the `sae` fault.
+The planted faults took 403 s of wall time at the end, most of it `model` at
+ss and ff for the replica's fault. The replica's own configuration took about
+a minute.
 
 The whole-macro runs are the five of `macro` and the two of `standby`; timing,
 energy and the wake's wordline glitch come from the critical path, whose
 access figures read within 0.2 % of the whole macro at every corner, and
 energy and wake within 0.8 %, on commit 6f51505
-(`doc/notes/critical-path-agreement.md`). The levers measured and taken or
-refused, and the history of runs B to N, are in `doc/notes/sign-off-cost.md`.
+(`doc/notes/critical-path-agreement.md`); that comparison was not run again
+with the replica, which the critical path holds whole. The levers measured and
+taken or refused, and the history of runs B to O, are in
+`doc/notes/sign-off-cost.md`.
 
 ## Model
 
@@ -316,21 +337,24 @@ Testbenches). It reads word 5 (0x0000), word 10 (0xFFFF) and word 5 again on
 the `access` bench's harness, steps and pacing, and takes its access time as
 `access` does.
 
-In run O the model and the transistor read agree within 0.6 % at every
-corner, and the model's transistor read agrees with the `access` bench, which
-holds the same critical path and reads two words more, within 0.2 %:
+In run P the model and the transistor read agree within 2.3 % at every
+corner, the model's bitline path within 4.9 %, and the model's transistor read
+agrees with the `access` bench, which holds the same critical path and reads
+two words more, within 0.3 %:
 
-| corner | model access | critical-path read | `access` bench | `access_error_pct` | read margin | word-error probability | model standby |
-|---|---|---|---|---|---|---|---|
-| tt_1v80_27c | 3.569 ns | 3.560 ns | 3.560 ns | 0.25 % | 10.1 sigma | 7.3e-23 | 9.59 nA |
-| ss_1v62_0c | 5.097 ns | 5.069 ns | 5.074 ns | 0.56 % | 7.6 sigma | 2.3e-13 | 0.976 nA |
-| ff_1v98_70c | 2.865 ns | 2.852 ns | 2.854 ns | 0.45 % | 12.7 sigma | 6.3e-36 | 893 nA |
-| sf_1v62_0c | 4.509 ns | 4.493 ns | 4.485 ns | 0.37 % | 10.0 sigma | 8.1e-23 | 1.05 nA |
-| fs_1v98_70c | 3.290 ns | 3.273 ns | 3.273 ns | 0.51 % | 10.2 sigma | 2.5e-23 | 816 nA |
+| corner | model access | critical-path read | `access` bench | `access_error_pct` | `bitline_error_pct` | read margin | word-error probability | late-bit probability | access tail | model standby |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_1v80_27c | 1.831 ns | 1.867 ns | 1.868 ns | 1.91 % | 3.28 % | 10.4 sigma | 1.7e-24 | 4.3e-17 | 1.93 ns | 9.68 nA |
+| ss_1v62_0c | 2.871 ns | 2.925 ns | 2.924 ns | 1.85 % | 4.31 % | 7.8 sigma | 6.3e-14 | 3.3e-10 | 3.10 ns | 1.03 nA |
+| ff_1v98_70c | 1.352 ns | 1.377 ns | 1.377 ns | 1.78 % | 2.46 % | 13.1 sigma | 1.4e-38 | 1.4e-26 | 1.40 ns | 908 nA |
+| sf_1v62_0c | 2.423 ns | 2.470 ns | 2.476 ns | 1.90 % | 4.91 % | 10.3 sigma | 5.1e-24 | 5.1e-19 | 2.53 ns | 1.10 nA |
+| fs_1v98_70c | 1.609 ns | 1.645 ns | 1.645 ns | 2.23 % | 2.86 % | 10.5 sigma | 5.8e-25 | 9.5e-16 | 1.70 ns | 843 nA |
 
-The model's standby of 9.59 nA at tt and 893 nA at ff stands beside 9.36 nA
-and 887 nA from the whole-macro `standby` bench. At ss the read margin is set
-by the keeper more than by the `sae` window (`doc/notes/model-fault-candidate.md`).
+The model's standby of 9.68 nA at tt and 908 nA at ff stands beside 9.49 nA
+and 896 nA from the whole-macro `standby` bench. At ss the read margin is set
+by the keeper more than by the time to the 8 ns deadline
+(`doc/notes/model-fault-candidate.md`), and one word in 3e9 has a bit later
+than `sae`, whose `dout` then moves twice.
 
 `make model CORNER=ss_1v62_0c` runs the bench at that corner and prints the
 model's three figures from its parameter file. The row `word_errors` holds the
@@ -495,37 +519,42 @@ Inputs change 0.5 ns after the rising edge, except in the late cycles of
 benches `model/bench.py`, `benches/bist.py` and `flow/bist_flow.py`. Every transient runs on
 KLU.
 
-| bench | holds | what it does | figures | corners | one run in run O |
+| bench | holds | what it does | figures | corners | one run in run P |
 |---|---|---|---|---|---|
-| `macro` | whole macro asleep with `vddp` at 0, a different word in every row set by `.ic` on `vret` | wakes with `clk` held high and every input asserted, reads all 16 starting words, writes checkerboard, reads it and writes the inverse, reads back and clears word 3, sleeps for 123 ns with `clk` running, wakes with `clk` low under a write of ones to word 3 that must be ignored, and reads the inverse back (90 cycles); every other cycle at the 3 ns setup and 0.5 ns hold, cycles in pairs at 40 % and 60 % duty, `dout` sampled 0.3 ns before the next edge; a read or a write that lands on the wrong row shows as an error | `bit_errors` (every read), `wake_errors` (the 16 reads after the first wake), `retention_errors` (the 16 after the second), `sleep_end_vdda_v`, `sleep_end_vddp_v` | all five | 32 min |
-| `access` | critical path, array set by `.ic` | writes 0x0000 to word 5 and 0xFFFF to word 10 over their inverses, then reads words 5, 10, 10, 5 and 10, on 50 ps steps, paced at 0.1 ns through the first nanosecond after each clock edge; `dout` edges are counted on every bit of every read, one where the value changes and none where it repeats | `access_ns`, `dout_edges_max`, `wl_off_margin_ns`, `sense_margin_ns`, `sense_trip_v`, the path crossings `t_rd_en_ns` to `t_sout_ns` | all five | 7.3 min |
+| `macro` | whole macro asleep with `vddp` at 0, a different word in every row set by `.ic` on `vret` | wakes with `clk` held high and every input asserted, reads all 16 starting words, writes checkerboard, reads it and writes the inverse, reads back and clears word 3, sleeps for 123 ns with `clk` running, wakes with `clk` low under a write of ones to word 3 that must be ignored, and reads the inverse back (90 cycles); every other cycle at the 3 ns setup and 0.5 ns hold, cycles in pairs at 40 % and 60 % duty, `dout` sampled 0.3 ns before the next edge; a read or a write that lands on the wrong row shows as an error | `bit_errors` (every read), `wake_errors` (the 16 reads after the first wake), `retention_errors` (the 16 after the second), `sleep_end_vdda_v`, `sleep_end_vddp_v` | all five | 37 min |
+| `access` | critical path, array set by `.ic` | writes 0x0000 to word 5 and 0xFFFF to word 10 over their inverses, then reads words 5, 10, 10, 5 and 10, on 50 ps steps, paced at 0.1 ns through the first nanosecond after each clock edge; `dout` edges are counted on every bit of every read, one where the value changes and none where it repeats | `access_ns`, `dout_edges_max`, `wl_off_margin_ns`, `sense_margin_ns`, `sense_trip_v`, the path crossings `t_rd_en_ns` to `t_sout_ns` | all five | 7.5 min |
 | `access_whole` (`make access-whole`, outside CI) | whole macro, array set by `.ic` | the same as `access` | the same as `access` | all five | 7.6 min |
-| `energy` | critical path, array set by `.ic` | reads words 5, 10, 5, 10, 10 and 10; supply charge of each read of word 10 from its rising edge to the next | `read_energy_pj` (the worst read of word 10 right after word 5), `read_energy_repeat_pj` (word 10 between two reads of word 10) | tt | 3.3 min |
-| `standby` | whole macro asleep, array set by `.ic` | 1 us of sleep with `clk` running, supply charge over the whole clock periods in the last 200 ns | `standby_na` | tt and ff at `vret` 1.05 V | 6.5 min |
-| `wake` | critical path, `vddp` from 0 | `sleep` falls with `clk` held high for 55 ns, the `en` and `we` latches set and every input asserted, up to the first access | `wake_ns`, `wl_wake_max_v` | tt, ss, ff | 2.0 min |
-| `snm` | bit cell | butterfly of one instance in hold, q and qb forced in turn through 1 mohm | `hold_snm_mv` | all five, 30 samples, at 0.95 V and 0.8 V | 2 s a sample |
-| `write` | bit cell, 15 loading cells, write driver, WWL driver | writes a 1, then a 0, against the stored value | `write_ns` | ss, 30 samples | 6 s a sample |
-| `rbl_hold` | column, decoder-sized RWL driver loaded by the other 15 columns | cell 0 holds 0, the other 15 hold 1, RWL high for 26 ns, then a DC sweep of the same sense inverter | `rbl_margin_mv` | ff | 26 s |
-| `read` | column and the drawn replica column beside it, each on its own copy of the decoder's RWL driver from one `rd_en`, `rwl0` loaded by the other 15 columns and `rwlr` by a full row, `sout` and `det` loaded as in the macro, every replica cell an instance of its own | one cell discharges RBL to its own sense trip while the replica fires, then 15 leaking cells hold RBL for 26 ns against the keeper, then the trip sweep; device bypass on | `read_discharge_ns`, `replica_margin_ns` (the real `sout` to `det`, both at half supply), `read_droop_margin_mv` | ss and ff, 30 samples | run P |
+| `energy` | critical path, array set by `.ic` | reads words 5, 10, 5, 10, 10 and 10; supply charge of each read of word 10 from its rising edge to the next | `read_energy_pj` (the worst read of word 10 right after word 5), `read_energy_repeat_pj` (word 10 between two reads of word 10) | tt | 3.0 min |
+| `standby` | whole macro asleep, array set by `.ic` | 1 us of sleep with `clk` running, supply charge over the whole clock periods in the last 200 ns | `standby_na` | tt and ff at `vret` 1.05 V | 5.4 min |
+| `wake` | critical path, `vddp` from 0 | `sleep` falls with `clk` held high for 55 ns, the `en` and `we` latches set and every input asserted, up to the first access | `wake_ns`, `wl_wake_max_v` | tt, ss, ff | 1.9 min |
+| `snm` | bit cell | butterfly of one instance in hold, q and qb forced in turn through 1 mohm | `hold_snm_mv` | all five, 30 samples, at 0.95 V and 0.8 V | 1.6 s a sample |
+| `write` | bit cell, 15 loading cells, write driver, WWL driver | writes a 1, then a 0, against the stored value | `write_ns` | ss, 30 samples | 5.4 s a sample |
+| `rbl_hold` | column, decoder-sized RWL driver loaded by the other 15 columns | cell 0 holds 0, the other 15 hold 1, RWL high for 26 ns, then a DC sweep of the same sense inverter | `rbl_margin_mv` | ff | 24 s |
+| `read` | column and the drawn replica column beside it, each on its own copy of the decoder's RWL driver from one `rd_en`, `rwl0` loaded by the other 15 columns and `rwlr` by a full row, `sout` and `det` loaded as in the macro, every replica cell an instance of its own | one cell discharges RBL to its own sense trip while the replica fires, then 15 leaking cells hold RBL for 26 ns against the keeper, then the trip sweep; device bypass on | `read_discharge_ns`, `replica_margin_ns` (the real `sout` to `det`, both at half supply), `read_droop_margin_mv` | ss and ff, 30 samples | 27 s a sample |
 | `replica_fire` (`signoff/replica.toml`) | the drawn replica alone, `rwlr` from a copy of the decoder's RWL driver loaded by a full row | precharge released, then one read enable | `replica_ns`, `rwlr` at half supply to `sout` at half supply | tt, ss, ff | 5 s |
 | `interrupted_sleep` (`make interrupted-sleep`, outside CI) | whole macro | a different word written to and read from every row, `sleep` raised 2 ns after the edge of a write with `en` high, a write in sleep, 12 cycles asleep, a wake with `clk` low, 16 reads; on `macro`'s settings, and as `interrupted_sleep_half` on 0.25 ns steps | `bit_errors` (the interrupted word not judged), `judged_words`, `wake_vddp_v` | all five | 27 CPU-minutes at tt |
-| `model` | command: cell, read path, column, replica and sense decks, the periphery with the array as loads and the replica whole, its sleep leakage, then the critical-path read (see Model) | block simulations at the corner, the model, one transistor read | `access_error_pct`, `bitline_error_pct`, `model_access_ns`, `path_access_ns`, `word_error_probability`, `late_bit_probability`, `access_tail_ns`, `model_standby_na`, every parameter and term | all five | run P |
+| `model` | command: cell, read path, column, replica and sense decks, the periphery with the array as loads and the replica whole, its sleep leakage, then the critical-path read (see Model) | block simulations at the corner, the model, one transistor read | `access_error_pct`, `bitline_error_pct`, `model_access_ns`, `path_access_ns`, `word_error_probability`, `late_bit_probability`, `access_tail_ns`, `model_standby_na`, every parameter and term | all five | 8.3 min |
 | `bist` | command: Icarus | the self-checking March C- bench around the macro's model | `failures`, `unknown_outputs` | none | under 0.1 min |
-| `bist_flow` | command: OpenROAD flow scripts, two threads | the stock flow on the controller, then timing of the routed design at the slow and fast corners | `route_violations`, `setup_slack_ns`, `hold_slack_ns` | none (both libraries in one run) | 3.7 min |
+| `bist_flow` | command: OpenROAD flow scripts, two threads | the stock flow on the controller, then timing of the routed design at the slow and fast corners | `route_violations`, `setup_slack_ns`, `hold_slack_ns` | none (both libraries in one run) | 3.3 min |
 
 The times are those of the run at ss, or at the bench's first corner, in run
-O, each run on a core of its own with five more beside it, on a machine that
+P, each run on a core of its own with five more beside it, on a machine that
 runs run M's decks 1.3 to 2.3 times as long as in run M (section Sign-off
-cost); that of `access_whole` is one `signoff sim` run of commit 00bb3a4.
-`macro`, at `trtol=14` on steps of at most 0.5 ns, printed in run O:
+cost); that of `access_whole` is one `signoff sim` run of commit 00bb3a4, and
+that of `interrupted_sleep` one at tt before the replica.
+`macro`, at the default tolerances on steps of at most 0.5 ns, printed in run P:
 
 | corner | `bit_errors` | `wake_errors` | `retention_errors` | `sleep_end_vdda_v` | `sleep_end_vddp_v` | time points |
 |---|---|---|---|---|---|---|
-| tt_1v80_27c | 0 | 0 | 0 | 1.00005 | 1.77564 | 11,043 |
-| ss_1v62_0c | 0 | 0 | 0 | 0.950698 | 1.59389 | 10,809 |
-| ff_1v98_70c | 0 | 0 | 0 | 1.04935 | 1.69819 | 10,840 |
-| sf_1v62_0c | 0 | 0 | 0 | 0.952388 | 1.59541 | 11,002 |
-| fs_1v98_70c | 0 | 0 | 0 | 1.04897 | 1.81386 | 11,004 |
+| tt_1v80_27c | 0 | 0 | 0 | 1.00001 | 1.77606 | 13,239 |
+| ss_1v62_0c | 0 | 0 | 0 | 0.950453 | 1.59793 | 13,238 |
+| ff_1v98_70c | 0 | 0 | 0 | 1.04932 | 1.70807 | 13,268 |
+| sf_1v62_0c | 0 | 0 | 0 | 0.951823 | 1.59882 | 13,547 |
+| fs_1v98_70c | 0 | 0 | 0 | 1.04891 | 1.81728 | 13,352 |
+
+These counts have not been repeated on half the largest step with the
+replica in; the `interrupted_sleep` deck, on the same settings, read every
+word right at all five corners on the same cells.
 
 The second sleep ends when `vdda` is within 5 mV of `vret`, while `vddp` is
 still above 0.8 of `vdd`, and the run fails when either figure is outside
@@ -643,5 +672,5 @@ temperatures, the passives crossed against the transistors), through
 The table, with the commands, is in `doc/crossed.md`. The slowest access is
 5.12 ns at ss, 1.62 V, 70 C, and the lowest hold SNM 205.5 mV at fs, 1.62 V,
 70 C. These runs hold the first release's `control`, whole-macro `access` and
-ready flop; the crossings were not run again after the read timing chains and
-the ready flop changed.
+ready flop; the crossings were not run again after the read timing chains,
+the replica bitline and the ready flop changed.

@@ -66,9 +66,25 @@ side on 8 cores.
 
 The two agree, so the count of 0 stands at tt. The interrupted write landed
 whole there (word 9 read back as 0x7F96 after the wake), and the write in
-sleep was ignored. The other four corners are still to be run, and so is
-this deck at `trtol=14`, which would show whether it catches the settings
-that the earlier deck caught.
+sleep was ignored. The deck at `trtol=14` was stopped by the machine's
+out-of-memory killer while other whole-macro runs loaded, so it has not shown
+whether this deck catches the settings that the earlier deck caught.
+
+With the replica column, on the cells of commit 11f868a (the replica drawn and
+extracted, the column too), the deck on `macro`'s settings read every judged
+word right at all five corners, each run through `signoff sim` with up to
+eight runs side by side:
+
+| corner | time points | wall minutes | `bit_errors` | `judged_words` | `wake_vddp_v` |
+|---|---|---|---|---|---|
+| tt_1v80_27c | 8,664 | 31 | 0 | 31 | 0.471 V |
+| ss_1v62_0c | 8,628 | 33 | 0 | 31 | 0.611 V |
+| ff_1v98_70c | 8,658 | 23 | 0 | 31 | 0.335 V |
+| sf_1v62_0c | 8,839 | 38 | 0 | 31 | 0.643 V |
+| fs_1v98_70c | 8,709 | 30 | 0 | 31 | 0.102 V |
+
+The half-step deck has not been run on this design, so these counts are not
+yet confirmed; on the design without the replica it agreed at tt.
 
 ## Running
 

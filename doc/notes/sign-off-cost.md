@@ -203,3 +203,30 @@ would take fewer (2 ns or 1 ns steps, `reltol=3e-3`) flipped cells at one
 corner or another. In run O the five runs took 165 CPU-minutes and the other
 benches 139, on a machine on which run M's own decks run 1.3 to 2.3 times as
 long as in run M.
+
+## Run P, the replica-timed read
+
+Run P (`bash .ci/run` on a clean clone of commit 8691a08, matplotlib,
+Pillow and pytest uninstalled first, `-j 6` with nothing beside it) took
+62 minutes 14 s and 342.4 CPU-minutes (338.3 user and 4.1 system), and ended
+the three configurations (column, replica, pukora) in SIGNOFF PASS. Against
+run O it adds 17 CPU-minutes:
+
+| cause | run-minutes, run O | run P |
+|---|---|---|
+| `macro` at the default `trtol` (13,238 to 13,547 time points against 10,809 to 11,043), 151 devices more | 165.0 | 180.5 |
+| `read` with the drawn replica beside the column, device bypass on | 21.8 | 27.1 |
+| the critical-path benches (`access`, `model`, `wake`, `energy`) with the replica whole | 88.3 | 89.2 |
+| the replica's own configuration (DRC, LVS, extraction, `replica_fire` at three corners) | | about 1 minute of wall time |
+
+`trtol=14` cannot be kept: on the interrupted-sleep deck it read 7 wrong
+bits at tt that the default `trtol` reads right (Design review of the pukora
+plan, R37). The lever measured on one bench at one corner is device bypass in
+the `read` deck: a paired `signoff sim` of three samples at ss took 80.8
+CPU-seconds against 105.2 (23 % less) and moved every figure by at most
+0.15 %. It is kept in `read` alone, where it saved about 8 run-minutes, short
+of the 17 that the release adds. Bypass in `macro` was not tried, because a
+count there must be checked at every corner and on half the largest step
+before it is believed. The budget of 200 CPU-minutes stays open in
+`signoff/pending` with run O's 325 CPU-minutes as its best figure, and run P
+ends within the 75 minutes that hold in its place.
