@@ -296,7 +296,10 @@ was rated (serious, moderate). The second review's cases are C1 to C3.
      - Nothing closes the output latch under a replica ``sae``.
      - moderate
      - ``sae`` stays the AND of ``clki`` and the replica's detector, and the
-       real RWL falls at the fall of ``clk``.
+       real RWL falls at the fall of ``clk``. ``sense_margin`` took ``sae``
+       less RWL and twice the slowest discharge, a rule for a chain sized on
+       nominal bitlines; it now holds ``sae`` after the slowest nominal
+       ``sout`` of each read, and the mismatch margin is ``replica_margin``.
      - ``bit_errors`` of ``macro`` at all five corners and ``dout_edges`` at
        ss in run P.
    * - R30

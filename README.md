@@ -553,8 +553,17 @@ that of `interrupted_sleep` one at tt before the replica.
 | fs_1v98_70c | 0 | 0 | 0 | 1.04891 | 1.81728 | 13,352 |
 
 These counts have not been repeated on half the largest step with the
-replica in; the `interrupted_sleep` deck, on the same settings, read every
-word right at all five corners on the same cells.
+replica in, which `signoff/pending` lists. The `interrupted_sleep` deck
+(`make interrupted-sleep`, outside CI), on the same settings and the cells of
+run P, read every judged word right at all five corners:
+
+| corner | `bit_errors` | `judged_words` | `wake_vddp_v` | time points |
+|---|---|---|---|---|
+| tt_1v80_27c | 0 | 31 | 0.471 V | 8,664 |
+| ss_1v62_0c | 0 | 31 | 0.611 V | 8,628 |
+| ff_1v98_70c | 0 | 31 | 0.335 V | 8,658 |
+| sf_1v62_0c | 0 | 31 | 0.643 V | 8,839 |
+| fs_1v98_70c | 0 | 31 | 0.102 V | 8,709 |
 
 The second sleep ends when `vdda` is within 5 mV of `vret`, while `vddp` is
 still above 0.8 of `vdd`, and the run fails when either figure is outside
@@ -585,7 +594,7 @@ the 0.1 ns grid of the second release the `rd_en` and RWL crossings at ff had
 moved by 3.65 % and 2.56 %. `read` moves by at most 0.48 % (two samples at ss
 and ff, `replica_margin_ns` by 0.03 %), and `energy` (0.5 ns) by 0.89 %.
 `standby` (2 ns) moved by 0.14 % on the first release, and `wake` (0.5 ns and
-the default tolerance) did not move in six digits at ss on the second. The
+the default tolerance) does not move in six digits at ss with the replica. The
 `model` bench's timing decks (`model/bench.py --half-steps`) pace their edges
 at 0.05 ns as the `access` deck does. `snm` is a DC sweep, and `write` and
 `rbl_hold` were not rerun with halved steps.

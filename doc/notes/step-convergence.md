@@ -339,3 +339,7 @@ configuration, on commit 11f868a) moved every time it prints by at most 0.69 %
 by 0.17 %, the word-error probability by 0.12 % and the late-bit probability by
 2.6 % of its 3.3e-10; `access_error_pct` moved from 1.85 % to 1.81 % and
 `bitline_error_pct` from 4.31 % to 4.37 %. It was not run at ff.
+
+`wake` at ss on commit 4ed3779 (`python3 benches/convergence.py wake
+ss_1v62_0c`) printed the same `wake_ns` (1.12299 ns) and `wl_wake_max_v`
+(0.113803 V) on 0.5 ns and 0.25 ns steps, in six digits.
