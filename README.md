@@ -509,9 +509,11 @@ the wiring is every capacitor of the drawn column's extraction
 (`build/extracted/column.spice`, whose checksum the file names), the other
 rows' storage nets on their shared latch and the nets of the left-out
 devices on `vss`. The generator stops when a file, cell or device it reads is
-missing or garbled. The critical path holds 2,362 devices against 3,262 in
-the whole macro, and its `access`, `energy` and `wake` agree with the whole
-macro within 0.8 % (`doc/notes/critical-path-agreement.md`).
+missing or garbled. The replica column, its driver and its row load stay
+whole, since `sae` comes from them. The critical path held 2,362 devices
+against 3,262 in the whole macro before the replica, which adds 151 to each,
+and its `access`, `energy` and `wake` agreed with the whole macro within 0.8 %
+on the second release (`doc/notes/critical-path-agreement.md`).
 
 Inputs change 0.5 ns after the rising edge, except in the late cycles of
 `macro`. Every figure is printed by `benches/measure.py` or
