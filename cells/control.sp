@@ -53,7 +53,7 @@ xwrd wrnb wr_en vddp vss inv wn=1.26 wp=2.52
 
 * clkd: a quarter-scale copy of the enable and wordline path, each load a quarter of the
 * wordline's and each driver at minimum size, so the delay tracks on a quarter of the charge,
-* then one long-channel margin stage; the half-scale copy drew 0.05 pJ more a cycle
+* then one long-channel margin stage
 xd1 vddp clki d1 vddp vss nand2 wn=0.42 wp=0.42
 xd2 d1 d2 vddp vss inv wn=0.42 wp=0.84
 xd2l d2 vss gateload w=6.75

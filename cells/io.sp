@@ -18,8 +18,8 @@ xfb q openb open s vddp vss tinv wn=0.42 wp=0.42
 .ends
 
 * output latch and driver for a kit inverter input and 5 fF of wire, dout clamped low in sleep
-* the latch gate and the driver at minimum size: the replica opens the latch about 2.5 ns sooner
-* than the delay chain did, which pays for their 0.15 ns at ss, and 16 of each switch on a read
+* the latch gate and the driver at minimum size: the replica opens the latch about 2.3 ns sooner
+* than the delay chain did, which leaves room for their slower edges, and 16 of each switch on a read
 .subckt io_outlatch sout olat olatb slp dout vddp vss
 xin sout olat olatb s vddp vss tinv wn=0.42 wp=0.42
 xn s n vddp vss inv wn=0.42 wp=0.84
@@ -31,6 +31,7 @@ xcl dout slp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 .subckt io addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 en we lat_open olat sleep ready a0 a1 a2 a3 en_l we_l d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 sout0 sout1 sout2 sout3 sout4 sout5 sout6 sout7 sout8 sout9 sout10 sout11 sout12 sout13 sout14 sout15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd vddp vss
 
 * latch clocks, 22 input latches and 16 output latches
+* openb at half the first release's driver, since the latch gates it drives are smaller
 xlob lat_open openb vddp vss inv wn=1.0 wp=2.0
 xolb olat olatb vddp vss inv wn=1.0 wp=2.0
 xrdb ready readyb vddp vss inv wn=0.42 wp=0.84
