@@ -83,8 +83,17 @@ eight runs side by side:
 | sf_1v62_0c | 8,839 | 38 | 0 | 31 | 0.643 V |
 | fs_1v98_70c | 8,709 | 30 | 0 | 31 | 0.102 V |
 
-The half-step deck has not been run on this design, so these counts are not
-yet confirmed; on the design without the replica it agreed at tt.
+`interrupted_sleep_half`, the same deck on steps of at most 0.25 ns, then
+ran at the five corners side by side on the same cells (commit 9cb7626) and
+agreed everywhere, so the count of 0 stands at every corner:
+
+| corner | time points | wall minutes | `bit_errors` | `judged_words` | `wake_vddp_v` |
+|---|---|---|---|---|---|
+| tt_1v80_27c | 11,515 | 25 | 0 | 31 | 0.472 V |
+| ss_1v62_0c | 11,207 | 26 | 0 | 31 | 0.611 V |
+| ff_1v98_70c | 11,602 | 24 | 0 | 31 | 0.335 V |
+| sf_1v62_0c | 11,512 | 28 | 0 | 31 | 0.643 V |
+| fs_1v98_70c | 11,574 | 24 | 0 | 31 | 0.102 V |
 
 ## Running
 
