@@ -343,3 +343,19 @@ by 0.17 %, the word-error probability by 0.12 % and the late-bit probability by
 `wake` at ss on commit 4ed3779 (`python3 benches/convergence.py wake
 ss_1v62_0c`) printed the same `wake_ns` (1.12299 ns) and `wl_wake_max_v`
 (0.113803 V) on 0.5 ns and 0.25 ns steps, in six digits.
+
+## `macro` on half its largest step, with the replica
+
+`macro` at the default `trtol` on steps of at most 0.25 ns, through a copy of
+the configuration pointing at a halved deck, on commit 9cb7626 at the five
+corners side by side, printed 0 `bit_errors`, `wake_errors` and
+`retention_errors` at every corner, as run P did on 0.5 ns steps, with
+`sleep_end_vdda_v` and `sleep_end_vddp_v` within 0.1 mV of run P's:
+
+| corner | time points, 0.5 ns (run P) | 0.25 ns | `sleep_end_vddp_v`, run P | 0.25 ns |
+|---|---|---|---|---|
+| tt_1v80_27c | 13,239 | 17,051 | 1.77606 V | 1.77597 V |
+| ss_1v62_0c | 13,238 | 16,625 | 1.59793 | 1.59787 |
+| ff_1v98_70c | 13,268 | 17,230 | 1.70807 | 1.70808 |
+| sf_1v62_0c | 13,547 | 17,068 | 1.59882 | 1.59892 |
+| fs_1v98_70c | 13,352 | 17,194 | 1.81728 | 1.81728 |
