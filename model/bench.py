@@ -18,6 +18,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
+import critical_path  # noqa: E402
 import measure  # noqa: E402
 import pukora_model  # noqa: E402
 import stimulus  # noqa: E402
@@ -68,12 +69,17 @@ def wire_capacitance_ff(netlist, nets):
     return sum(totals.values()) / len(nets)
 
 
+def replica_elements(text):
+    """The element lines of the replica subcircuit, as words."""
+    found = critical_path.subcircuits(text, "cells/replica.sp").get("replica")
+    if found is None:
+        raise BenchError("no subcircuit replica")
+    return found["elements"]
+
+
 def replica_size(text):
     """Replica cells (k) and the added load's gate w and l in um, from the replica subcircuit."""
-    body = re.search(r"^\.subckt\s+replica\s.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not body:
-        raise BenchError("no subcircuit replica")
-    lines = [line.split() for line in body.group(0).splitlines()[1:]]
+    lines = replica_elements(text)
     cells = sum(1 for words in lines if words and words[0][0] in "xX" and words[-1] == "replica_cell")
     loads = [words for words in lines if words and words[0].lower() == "xcap"]
     if not cells:
@@ -90,10 +96,7 @@ def replica_size(text):
 def detector_stages(text):
     """The replica's stages from its read path's output to its port sout, from the replica subcircuit,
     on one supply vdd. Returns the read path's output node and the stages' lines."""
-    body = re.search(r"^\.subckt\s+replica\s.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not body:
-        raise BenchError("no subcircuit replica")
-    lines = [line.split() for line in body.group(0).splitlines()[1:]]
+    lines = replica_elements(text)
     reads = [words for words in lines if words and words[0][0] in "xX" and words[-1] == "readpath"]
     if len(reads) != 1:
         raise BenchError(f"the replica holds {len(reads)} read paths, not one")
